@@ -1,0 +1,83 @@
+* Bowsar comparator
+
+.subckt comparator_inv in out vdd vss wn=0.3u wp=0.6u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+.ends comparator_inv
+
+.subckt comparator_nand2 a b out vdd vss
+xn1 out a s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xn2 s1 b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xp1 out a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xp2 out b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+.ends comparator_nand2
+
+.subckt comparator_nor2 a b out vdd vss
+xn1 out a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xn2 out b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp1 s1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+xp2 out b s1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+.ends comparator_nor2
+
+* Input unit of both pairs. The main pair takes two units a side and the
+* second pair five units 1.012 times as wide, for a width ratio of 2.53.
+* Width sets the noise (gm/ID about 12 at 45 uA a side and the drain capacitance
+* that the pair integrates on). L is twice the minimum for matching.
+.subckt comparator_unit d g s vdd w=4u
+xp d g s vdd sg13_lv_pmos w={w} l=0.26u as={w*0.3u} ad={w*0.3u} ps={2*(w+0.3u)} pd={2*(w+0.3u)}
+.ends comparator_unit
+
+* Tail and both input pairs. da collects the current of the TOPP and FN
+* gates, so the side with the lower gate voltages rises first.
+.subckt comparator_front da db evb TOPP TOPN FP FN vdd
+* The tail is kept strong so that regeneration starts within 0.5 ns of the
+* clock edge. A slower latch hangs at its balance point in transient runs
+* with a coarse time step, because gear integration damps the unstable mode.
+xtail src evb vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmp1 da TOPP src vdd comparator_unit
+xmp2 da TOPP src vdd comparator_unit
+xmn1 db TOPN src vdd comparator_unit
+xmn2 db TOPN src vdd comparator_unit
+xfn1 da FN src vdd comparator_unit w=4.048u
+xfn2 da FN src vdd comparator_unit w=4.048u
+xfn3 da FN src vdd comparator_unit w=4.048u
+xfn4 da FN src vdd comparator_unit w=4.048u
+xfn5 da FN src vdd comparator_unit w=4.048u
+xfp1 db FP src vdd comparator_unit w=4.048u
+xfp2 db FP src vdd comparator_unit w=4.048u
+xfp3 db FP src vdd comparator_unit w=4.048u
+xfp4 db FP src vdd comparator_unit w=4.048u
+xfp5 db FP src vdd comparator_unit w=4.048u
+.ends comparator_front
+
+.subckt comparator VDDA VSSA CLK CKO EN TOPP TOPN FP FN OUT
+
+* CLOCK BUFFER
+xck1 CLK clk_n VDDA VSSA comparator_inv wn=0.5u wp=1u
+xck2 clk_n CKO VDDA VSSA comparator_inv wn=1u wp=2u
+cw_cko CKO 0 20f  ; route to the sequencer bridge
+xck3 CKO ck_local_n VDDA VSSA comparator_inv
+
+* ENABLE
+xen EN en_n VDDA VSSA comparator_inv
+xeval ck_local_n en_n eval VDDA VSSA comparator_nor2
+xevb eval evb VDDA VSSA comparator_inv wn=0.6u wp=1.2u
+
+* STRONGARM LATCH
+xfront da db evb TOPP TOPN FP FN VDDA comparator_front
+xcpa outa outb da VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcpb outb outa db VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcna outa outb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcnb outb outa VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrda da evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrdb db evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xroa outa evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrob outb evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* OUTPUT LATCH
+xsa outa set_n VDDA VSSA comparator_inv
+xsb outb reset_n VDDA VSSA comparator_inv
+xq set_n q_n q VDDA VSSA comparator_nand2
+xqn reset_n q q_n VDDA VSSA comparator_nand2
+xout q_n OUT VDDA VSSA comparator_inv wn=0.6u wp=1.2u
+.ends comparator

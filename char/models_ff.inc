@@ -1,0 +1,5 @@
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.option method=gear reltol=1e-3
+.param vdd=1.32 vddd=1.32

@@ -1,0 +1,5 @@
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.option method=gear reltol=1e-3
+.param vdd=1.08 vddd=1.08

@@ -1,0 +1,5 @@
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.option method=gear reltol=1e-3
+.param vdd=1.2 vddd=1.2

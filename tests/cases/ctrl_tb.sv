@@ -1,0 +1,204 @@
+// Testbench of bowsar_ctrl with a behavioural comparator and loop amplifier.
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+  localparam real PERIOD = 769.2;         // 1.3 MHz
+  localparam real LSB_PER_GAIN = 40.0;    // second-pair input per V/V of gain error
+  localparam int  CONVERSIONS = 8;
+
+  logic       clk = 1'b0, rst_n = 1'b0, cmp = 1'b0, trim_bypass = 1'b0;
+  logic [4:0] trim_in = '0;
+  logic [8:0] dac_bit, dout;
+  logic       dac_trk, dac_rst, cmp_en, amp_en, sel1, sel2, dump1, dump2, cal_open, vg_rst;
+  logic       hold_con, hold_trk, hold_join, tgt_step, tgt_neg, dout_valid, cal_done;
+  logic [4:0] trim, trim_out;
+
+  bowsar_ctrl dut (.*);
+
+  // PARAMETERS
+  int  bypass = 0, bypass_code = 0;
+  real ideal = 12.0;      // trim code, possibly fractional, that gives the target gain
+  real offset = 0.0;      // comparator and amplifier offset in LSB, cancelled by the search
+  real inputs[CONVERSIONS] = '{300.5, 17.25, 511.5, 0.5, 255.9, 256.1, 400.75, 128.5};
+  int  errors = 0;
+
+  initial begin
+    void'($value$plusargs("bypass=%d", bypass));
+    void'($value$plusargs("trim_in=%d", bypass_code));
+    void'($value$plusargs("ideal=%f", ideal));
+    void'($value$plusargs("offset=%f", offset));
+    trim_bypass = (bypass != 0);
+    trim_in = bypass_code[4:0];
+  end
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // BEHAVIOURAL ANALOG
+  // The top plates hold q - D in LSB, q being the input code after tracking
+  // or the DAC code at which they were last reset.
+  real x_now = 0.0, q = 0.0, f;
+  int  conversion = 0;
+
+  function automatic real gain(input real code);
+    return 8.0 * (35.0 + code) / (35.0 + ideal);
+  endfunction
+
+  always @(posedge clk or negedge clk)
+    if (dac_rst) q = dac_trk ? x_now : real'(dac_bit);
+
+  always @(posedge clk)
+    if (cmp_en) begin
+      f = 0.0;
+      if (tgt_step) begin
+        f = offset + (tgt_neg ? -1.0 : 1.0) * (gain(real'(trim)) - gain(ideal + 0.5)) * LSB_PER_GAIN;
+        if (q != 256.0) error($sformatf("calibration compare after a reset at code %0.1f", q));
+      end
+      cmp <= #20 (q - real'(dac_bit) + f > 0.0);
+    end
+
+  // CONVERSION RESULTS
+  always @(posedge clk)
+    if (dout_valid && cal_done && conversion <= CONVERSIONS) begin
+      if (conversion > 0) $display("convert input=%0.2f code=%0d", inputs[conversion - 1], $signed(dout));
+      if (conversion < CONVERSIONS) x_now = inputs[conversion];
+      conversion++;
+    end
+
+  // LINE TABLES
+  // One bit a half cycle, first half then second half, read from the left.
+  logic [0:23] minus_lines [11] = '{
+    24'b111111000000000000000000,   // amp_en
+    24'b111111000000000000000000,   // sel1
+    24'b111111000000000000000000,   // cal_open
+    24'b111100000000000000000000,   // vg_rst
+    24'b111110000000000000000000,   // hold_con
+    24'b110000000000000000000000,   // hold_trk
+    24'b110010000000000000000000,   // dac_rst
+    24'b000011000000000000000000,   // dump1
+    24'b000011111111111111111111,   // tgt_step
+    24'b111111111111111111111111,   // tgt_neg
+    24'b000001111111111111111110};  // cmp_en
+  logic [0:7] plus_lines [11] = '{
+    8'b11111100, 8'b11111100, 8'b11111100, 8'b11110000, 8'b11111000, 8'b11000000,
+    8'b11001000, 8'b00001100, 8'b00001111, 8'b00000000, 8'b00000110};
+  logic [0:25] convert_lines [12] = '{
+    26'b00000000000000000000111100,   // amp_en
+    26'b00000000000000000000110000,   // sel1
+    26'b00000000000000000000001100,   // sel2
+    26'b00000000000000000000110000,   // dump1
+    26'b00000000000000000000001100,   // dump2
+    26'b00000000000000000000001100,   // hold_con
+    26'b00000000000000000000001000,   // hold_trk
+    26'b10000000000000000000000000,   // dac_rst
+    26'b10000000000000000000000000,   // dac_trk
+    26'b01111111111111111110000000,   // cmp_en
+    26'b00000000000000000000000011,   // dout_valid
+    26'b11111111111111111111110011};  // hold_join, from the second conversion
+
+  task automatic error(input string message);
+    errors++;
+    $display("error at %0t ns: %s", $time, message);
+  endtask
+
+  task automatic compare(input string name, input logic value, input logic expected, input int index);
+    if (value !== expected)
+      error($sformatf("%s is %b in half cycle %0d", name, value, index));
+  endtask
+
+  // CHECKS EACH HALF CYCLE
+  int  edges = 0, done_edge = 0;
+  logic [8:0] minus_code;
+  logic [10:0] cal_now;
+  logic [11:0] convert_now;
+
+  always @(posedge clk)
+    if (rst_n) edges++;
+
+  task automatic check_half(input int half);
+    int clear_edge, start, index;
+    clear_edge = trim_bypass ? 3 : 83;
+    cal_now = {amp_en, sel1, cal_open, vg_rst, hold_con, hold_trk, dac_rst, dump1, tgt_step, tgt_neg, cmp_en};
+    convert_now = {amp_en, sel1, sel2, dump1, dump2, hold_con, hold_trk, dac_rst, dac_trk, cmp_en, dout_valid, hold_join};
+
+    if ((^{dac_bit, cal_now, convert_now, sel2, dump2, hold_join, trim, dout, cal_done, trim_out}) === 1'bx)
+      error("unknown output");
+
+    // first trim bit, -Delta then +Delta
+    if (!trim_bypass && edges >= 3 && edges < 19) begin
+      start = edges < 15 ? 3 : 15;
+      index = 2 * (edges - start) + half;
+      for (int line = 0; line < 11; line++)
+        compare($sformatf("calibration line %0d", line), cal_now[10 - line],
+                edges < 15 ? minus_lines[line][index] : plus_lines[line][index], index);
+      if (dac_trk || sel2 || dump2 || hold_join) error("conversion line high in calibration");
+      if (edges == 3 && dac_bit !== 9'd260) error("-Delta rest code");
+      if (edges == 4 && dac_bit !== (half ? 9'd256 : 9'd260)) error("-Delta step code");
+      if (edges == 15 && dac_bit !== 9'd256) error("+Delta rest code");
+      if (edges == 16 && dac_bit !== (half ? 9'd260 : 9'd256)) error("+Delta step code");
+      if (edges == 14 && half) minus_code = dac_bit;
+      if (edges == 17 && dac_bit !== (half ? minus_code : 9'd256)) error("+Delta compare code");
+    end
+
+    // clear cycle
+    if (edges == clear_edge) begin
+      if ({amp_en, sel1, sel2, vg_rst, hold_con, hold_trk} !== 6'b111111) error("clear cycle lines low");
+      if ({dac_trk, dac_rst, cmp_en, dump1, dump2, cal_open, tgt_step, tgt_neg, hold_join, cal_done} !== '0)
+        error("clear cycle lines high");
+    end
+
+    // conversions
+    if (edges > clear_edge && cal_done) begin
+      index = 2 * ((edges - clear_edge - 1) % 13) + half;
+      for (int line = 0; line < 11; line++)
+        compare($sformatf("conversion line %0d", line), convert_now[11 - line], convert_lines[line][index], index);
+      if (edges - clear_edge - 1 >= 12)
+        compare("hold_join", hold_join, convert_lines[11][index], index);
+      else if (hold_join) error("hold_join before the first cycle 12");
+      if ({cal_open, vg_rst, tgt_step, tgt_neg} !== '0) error("calibration line high in conversion");
+    end
+    if (cal_done !== (edges > clear_edge)) error("cal_done");
+  endtask
+
+  always @(posedge clk) begin
+    #(PERIOD / 4);
+    if (rst_n) check_half(0);
+  end
+
+  always @(negedge clk) begin
+    #(PERIOD / 4);
+    if (rst_n) check_half(1);
+  end
+
+  always @(posedge cal_done) begin
+    done_edge = edges;
+    $display("done_cycles = %0d", edges);
+    $display("trim = %0d", trim_out);
+  end
+
+  // RUN
+  initial begin
+    #(3.3 * PERIOD);
+    if ({dac_bit, dac_trk, dac_rst, cmp_en, amp_en, hold_con, hold_trk, trim, dout, cal_done} !== '0)
+      error("outputs not cleared in reset");
+    rst_n = 1'b1;
+    wait (conversion > CONVERSIONS);
+    #(PERIOD / 3);
+    rst_n = 1'b0;
+    #1;
+    if ({dac_bit, dac_trk, dac_rst, cmp_en, amp_en, sel1, sel2, hold_con, hold_trk, hold_join, dout_valid,
+         cal_done, trim} !== '0)
+      error("outputs not cleared by an asynchronous reset");
+    if (done_edge == 0) error("no cal_done");
+    $display("errors = %0d", errors);
+    $finish;
+  end
+
+  initial begin
+    #(300 * PERIOD);
+    $display("error: time-out");
+    $display("errors = %0d", errors + 1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+from bowsar import codes, convert, cputime, supply, waves
+from bowsar.waves import WaveError
+
+import synth
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# TABLES
+def test_table_reads_names_and_columns(tmp_path):
+    table = waves.read(synth.write(tmp_path / "t.dat", {"time": np.array([0.0, 1.0]), "v(xdut.cal_done)": np.array([0.0, 1.2])}))
+    assert list(table["xdut.cal_done"]) == [0.0, 1.2]
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat"])
+def test_garbled_table_fails(name):
+    with pytest.raises(WaveError):
+        waves.read(CASES / name)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WaveError):
+        waves.read(tmp_path / "absent.dat")
+
+
+def test_missing_vector_fails(tmp_path):
+    table = waves.read(synth.write(tmp_path / "t.dat", {"time": np.array([0.0, 1.0]), "a": np.array([0.0, 1.0])}))
+    with pytest.raises(WaveError):
+        table["b"]
+
+
+# EDGES AND WORDS
+def test_crossings_tell_rising_from_falling():
+    time = np.arange(0, 10.0)
+    value = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 1.0])
+    assert list(codes.crossings(time, value, 0.5, rising=True)) == [1.5, 6.5]
+    assert list(codes.crossings(time, value, 0.5, rising=False)) == [4.5]
+
+
+def test_twos_complement():
+    assert list(codes.signed([0, 64, 255, 256, 448, 511])) == [0, 64, 255, -256, -64, -1]
+
+
+def test_codes_and_inputs_are_read_per_conversion(tmp_path):
+    columns = synth.frames([-64, 63, 1, -2], [-0.25, 0.246, 0.004, -0.008])
+    table = waves.read(synth.write(tmp_path / "c.dat", columns))
+    times, values = codes.valid_codes(table, synth.HIGH)
+    assert list(values) == [-64, 63, 1, -2]
+    _, volts = codes.sampled_inputs(table, times, synth.HIGH)
+    assert np.allclose(volts, [-0.25, 0.246, 0.004, -0.008])
+
+
+# CODE ERROR
+def test_code_error_known_answer_in_both_orders():
+    got = [-64, -63, 64, 66]
+    want = [-64, -64, 64, 64]
+    assert codes.worst_code_error(got, want) == pytest.approx(1.25)
+    assert codes.worst_code_error(got[::-1], want[::-1]) == pytest.approx(1.25)
+
+
+def test_code_error_removes_offset_only():
+    assert codes.worst_code_error([-61, 67], [-64, 64]) == pytest.approx(0)
+    assert codes.worst_code_error([-66, 66], [-64, 64]) == pytest.approx(2)
+
+
+def test_code_error_needs_codes():
+    with pytest.raises(ValueError):
+        codes.worst_code_error([], [])
+
+
+def test_convert_judges_every_code_after_cal_done(tmp_path):
+    values = [-64, -64, -61, -64, 64, 64, 64, 64]
+    inputs = [-0.25] * 4 + [0.25] * 4
+    table = waves.read(synth.write(tmp_path / "c.dat", synth.frames(values, inputs)))
+    found, got, expected = convert.figures(table, synth.HIGH)
+    assert found["conversions"] == 8
+    assert list(expected) == [-64] * 4 + [64] * 4
+    assert found["code_error_lsb"] == pytest.approx(2.625)
+
+
+def test_convert_without_cal_done_fails(tmp_path):
+    columns = synth.frames([0, 0], [0, 0])
+    columns["cal_done"][:] = 0
+    with pytest.raises(WaveError):
+        convert.figures(waves.read(synth.write(tmp_path / "c.dat", columns)), synth.HIGH)
+
+
+# SUPPLY STEP
+@pytest.mark.parametrize("first, second", [(0, 3), (3, 0)])
+def test_supply_shift_in_both_directions(tmp_path, first, second):
+    values = [first] * 10 + [second] * 8
+    table = waves.read(synth.write(tmp_path / "s.dat", synth.frames(values, [0] * 18)))
+    step = 2e-6 + 9 * 13 * synth.PERIOD + 5 * synth.PERIOD
+    found = supply.figures(table, synth.HIGH, step)
+    assert found["code_shift_lsb"] == pytest.approx(3)
+
+
+def test_supply_needs_eight_each_side(tmp_path):
+    table = waves.read(synth.write(tmp_path / "s.dat", synth.frames([0] * 12, [0] * 12)))
+    with pytest.raises(WaveError):
+        supply.figures(table, synth.HIGH, 2e-6 + 8 * 13 * synth.PERIOD)
+
+
+# CPU TIME
+def test_cpu_time_takes_the_last_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 12.5\nother\nTotal analysis time (seconds) = 250\n")
+    assert cputime.per_conversion(log, 10) == pytest.approx(25)
+
+
+def test_cpu_time_fails_without_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(WaveError):
+        cputime.analysis_seconds(log)
+    with pytest.raises(WaveError):
+        cputime.analysis_seconds(tmp_path / "absent.log")
+
+
+# CALIBRATION
+def _search(tmp_path, done_after, fp_mv):
+    time = np.arange(0, 130 * synth.PERIOD, 10e-9)
+    cycle = time / synth.PERIOD
+    release = 3.3 * synth.PERIOD
+    columns = {"time": time, "clk": np.where(np.mod(cycle, 1) < 0.5, synth.HIGH, 0.0)}
+    columns["rst_n"] = np.where(time > release, synth.HIGH, 0.0)
+    columns["cal_done"] = np.where(time > release + (done_after + 0.2) * synth.PERIOD, synth.HIGH, 0.0)
+    enabled = (cycle > 10.5) & (cycle < 19.5) | (cycle > 30.5) & (cycle < 31.5)
+    columns["cmp_en"] = np.where(enabled, synth.HIGH, 0.0)
+    columns["fp"] = 0.5 + np.where(cycle > 30, fp_mv, -fp_mv / 2) * 1e-3 / 2
+    columns["fn"] = 0.5 - np.where(cycle > 30, fp_mv, -fp_mv / 2) * 1e-3 / 2
+    columns["topp"] = np.full_like(time, 0.5)
+    columns["topn"] = np.full_like(time, 0.5)
+    for bit in range(5):
+        columns[f"trim_out{bit}"] = np.full_like(time, synth.HIGH if (13 >> bit) & 1 else 0.0)
+    return waves.read(synth.write(tmp_path / "cal.dat", columns))
+
+
+def test_cal_counts_cycles_and_reads_the_code(tmp_path):
+    from bowsar import cal
+    found = cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH)
+    assert found["done_cycles"] == 95
+    assert found["trim_code"] == 13
+    assert found["second_pair_max_mv"] == pytest.approx(8.0, rel=1e-3)
+    assert found["main_pair_reset_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cal_without_done_fails(tmp_path):
+    from bowsar import cal
+    table = _search(tmp_path, 95, 8.0)
+    table.table[:, table.names.index("cal_done")] = 0
+    with pytest.raises(WaveError):
+        cal.figures(table, synth.HIGH)
+
+
+# PRINTING
+def test_report_prints_figures(capsys):
+    from bowsar import report
+    report.run("bench", lambda: {"code_error_lsb": 1.5})
+    assert capsys.readouterr().out == "code_error_lsb = 1.5\n"
+
+
+def test_report_fails_on_a_missing_run(tmp_path, monkeypatch):
+    from bowsar import convert, report
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        report.run("convert", convert.measure)
+    assert stop.value.code != 0

@@ -1,0 +1,72 @@
+# Bowsar
+
+Bowsar is a differential noise-shaping SAR ADC macro for IHP SG13G2, made for the electrode channels of a wearable biopotential SoC. It converts at 100 kS/s from a 1.3 MHz clock, 13 cycles a conversion, and aims at 70 dB SNDR in a 2 kHz band (oversampling ratio 25). A 9-bit binary SAR quantizer sits in a second-order error-feedback loop. The residue left on the DAC after each conversion is integrated by a switched-capacitor filter, whose output is added at the comparator through a second input pair during the next conversion. The filter's amplifier is a resistively loaded differential pair with no common-mode feedback, powered only in the two cycles in which it integrates. Its gain is trimmed after every reset by a binary search on a 5-bit bias code, in which the SAR's own comparator judges the amplified response to a known DAC step in both polarities.
+
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 V. The sequencer and calibration search are one SystemVerilog module, which runs inside ngspice through d_cosim with Verilator.
+
+```
+ INP, INN ──► sar_dac ──top plates──► comparator: main pair        CLK, RST_N, TRIM_BYPASS, TRIM_IN
+ VREFP, VREFN, VCM ┘      │ residue       ▲ second pair ◄── f                     │
+                          ▼               │                                       ▼
+                   loop_switches ◄──► loop_core: amplifier, trim      bowsar_ctrl (SystemVerilog):
+ IBIAS ──────────────────────────────► mirror, filter, hold and       sequencer, SAR register,
+                                        target caps                    calibration search
+           decisions ──► bowsar_ctrl ──► switch lines, trim[4:0], DOUT, DOUT_VALID, CAL_DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs ngspice 45, Verilator with ngspice's vlnggen, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on the design machines. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. Every other verdict, and every figure printed on the way, is for information.
+
+One command sets up a fresh machine and runs the main job, a whole-converter conversion bench at the typical corner:
+
+```
+bash .ci/setup && make convert
+```
+
+One command sets up a fresh machine and runs the tests:
+
+```
+bash .ci/setup && make test
+```
+
+`bash .ci/run` is what CI runs. It sets up the machine, builds the sequencer's library from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.2 V (1.08 to 1.32 V) | analog blocks and switch drivers |
+| VDDD, VSSD | supply | 1.2 V | sequencer |
+| VREFP, VREFN | reference | 1.0 V, 0 V | DAC levels; full scale is ±1.0 V differential, LSB 3.906 mV |
+| VCM | reference | 0.5 V | input common mode, top-plate and virtual-ground reset |
+| IBIAS | current in | 1 µA | reference current of the trim mirror |
+| INP, INN | analog in | 0.5 V ± 0.5 V | differential input |
+| CLK | in | 1.3 MHz | conversion clock |
+| RST_N | in | | power-on reset, calibration starts at its release |
+| TRIM_BYPASS, TRIM_IN[4:0] | in | | load an external trim word instead of searching |
+| DOUT[8:0], DOUT_VALID | out | | two's-complement code (+1/4 FS = +64), one valid pulse a conversion |
+| CAL_DONE, TRIM_OUT[4:0] | out | | search finished, trim in use |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | the blocks, one subcircuit a file, and the macro `bowsar` that joins them |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | sign-off decks and block benches |
+| char/ | the gm/ID, delay and switch tables the blocks were sized from |
+| bowsar/ | Python that reads figures out of the benches' runs |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | design notes, the review table and the record of design failures |
+| tests/ | project tests, their cases and planted faults |
+
+## Benches
+
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), and `make hand-NAME` runs a block bench at tt. `make signoff` runs the whole sign-off.
+
+CPU_TABLE
