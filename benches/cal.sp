@@ -67,6 +67,8 @@ let amp_out = v(aoutp) - v(aoutn)
 meas tran out_high find amp_out at=0.9u
 meas tran out_low find amp_out at=1.9u
 let amp_gain_found = (out_high - out_low)/2m
+let gain_error_pct = 100*abs(amp_gain_found/8 - 1)
+print amp_gain_found gain_error_pct
 alterparam trim_code = 12
 reset
 tran 10n 2u 0 20n uic
@@ -74,8 +76,7 @@ let amp_out = v(aoutp) - v(aoutn)
 meas tran nominal_high find amp_out at=0.9u
 meas tran nominal_low find amp_out at=1.9u
 let amp_gain_nominal = (nominal_high - nominal_low)/2m
-let gain_error_pct = 100*abs(amp_gain_found/8 - 1)
 let untrimmed_error_pct = 100*(amp_gain_nominal/8 - 1)
-print amp_gain_found amp_gain_nominal gain_error_pct untrimmed_error_pct
+print amp_gain_nominal untrimmed_error_pct
 .endc
 .end

@@ -2,6 +2,11 @@ Bowsar comparator alone at 0.5 mV steps with its top-plate and hold-cap loads
 .include ../char/models_tt.inc
 .include ../cells/comparator.sp
 
+* Decisions within a few millivolts need reltol = 1e-4. At the 1e-3 of the
+* model include, gear integration damps the latch's unstable mode and every
+* decision of this bench hangs at the balance point.
+.option reltol=1e-4
+
 * SUPPLY AND CLOCK
 vdda vdda 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 383.6n 769.23n)
@@ -12,13 +17,13 @@ ccko cko 0 10f
 
 * INPUTS
 * Each step lands on a falling clock edge. The main difference d = TOPN - TOPP
-* runs +0.5, -0.5, 0, 0, -1, -1.5, +0.5 mV and the second-pair difference
-* e = FP - FN runs 0, 0, +0.5, -0.5, +0.5, +0.5, 0 mV, so the expected
+* runs +0.5, -0.5, 0, 0, -2.9, -3.6, +0.5 mV and the second-pair difference
+* e = FP - FN runs 0, 0, +0.5, -0.5, +1, +1, 0 mV, so the expected
 * decisions are 1 0 1 0 1 0 and then no firing with EN low.
-vtp tp_src 0 pwl(0 0.49975 484.6n 0.49975 485.6n 0.50025 1253.8n 0.50025 1254.8n 0.5 2792.3n 0.5 2793.3n 0.5005 3561.5n 0.5005 3562.5n 0.50075 4330.8n 0.50075 4331.8n 0.49975)
-vtn tn_src 0 pwl(0 0.50025 484.6n 0.50025 485.6n 0.49975 1253.8n 0.49975 1254.8n 0.5 2792.3n 0.5 2793.3n 0.4995 3561.5n 0.4995 3562.5n 0.49925 4330.8n 0.49925 4331.8n 0.50025)
-vfp fp_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.50025 2023.1n 0.50025 2024.1n 0.49975 2792.3n 0.49975 2793.3n 0.50025 4330.8n 0.50025 4331.8n 0.5)
-vfn fn_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.49975 2023.1n 0.49975 2024.1n 0.50025 2792.3n 0.50025 2793.3n 0.49975 4330.8n 0.49975 4331.8n 0.5)
+vtp tp_src 0 pwl(0 0.49975 484.6n 0.49975 485.6n 0.50025 1253.8n 0.50025 1254.8n 0.5 2792.3n 0.5 2793.3n 0.50145 3561.5n 0.50145 3562.5n 0.5018 4330.8n 0.5018 4331.8n 0.49975)
+vtn tn_src 0 pwl(0 0.50025 484.6n 0.50025 485.6n 0.49975 1253.8n 0.49975 1254.8n 0.5 2792.3n 0.5 2793.3n 0.49855 3561.5n 0.49855 3562.5n 0.4982 4330.8n 0.4982 4331.8n 0.50025)
+vfp fp_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.50025 2023.1n 0.50025 2024.1n 0.49975 2792.3n 0.49975 2793.3n 0.5005 4330.8n 0.5005 4331.8n 0.5)
+vfn fn_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.49975 2023.1n 0.49975 2024.1n 0.50025 2792.3n 0.50025 2793.3n 0.4995 4330.8n 0.4995 4331.8n 0.5)
 rtp tp_src topp 1k
 rtn tn_src topn 1k
 rfp fp_src fp 10k
@@ -101,8 +106,8 @@ echo "decision_main_plus = $&d0 (expect 1)"
 echo "decision_main_minus = $&d1 (expect 0)"
 echo "decision_second_plus = $&d2 (expect 1)"
 echo "decision_second_minus = $&d3 (expect 0)"
-echo "decision_sum_plus = $&d4 (expect 1, -1 mV + 2.53 x 0.5 mV)"
-echo "decision_sum_minus = $&d5 (expect 0, -1.5 mV + 2.53 x 0.5 mV)"
+echo "decision_sum_plus = $&d4 (expect 1, -2.9 mV + 3.24 x 1 mV)"
+echo "decision_sum_minus = $&d5 (expect 0, -3.6 mV + 3.24 x 1 mV)"
 echo "decision_disabled = $&d6 (expect 0, held with EN low)"
 let pass = d0*(1 - d1)*d2*(1 - d3)*d4*(1 - d5)*(1 - d6)
 echo "decisions_ok = $&pass"

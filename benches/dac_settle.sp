@@ -23,10 +23,10 @@ rinn inn_src inn 1k
 * CONTROL LINES
 * Code 384 rests on the plates until tracking runs from 100 ns to 485 ns.
 * RST, TRK and B7 then fall on one edge, leaving code 256, and at 2000 ns
-* the MSB falls as B7 rises.
+* the MSB falls as B7 rises. At 3500 ns RST rises as the MSB returns.
 vtrk trk_src 0 pwl(0 0 100n 0 100.1n {vdd} 485n {vdd} 485.1n 0)
-vrst rst_src 0 pwl(0 {vdd} 485n {vdd} 485.1n 0)
-vb8 b8_src 0 pwl(0 {vdd} 2000n {vdd} 2000.1n 0)
+vrst rst_src 0 pwl(0 {vdd} 485n {vdd} 485.1n 0 3500n 0 3500.1n {vdd})
+vb8 b8_src 0 pwl(0 {vdd} 2000n {vdd} 2000.1n 0 3500n 0 3500.1n {vdd})
 vb7 b7_src 0 pwl(0 {vdd} 485n {vdd} 485.1n 0 2000n 0 2000.1n {vdd})
 rtrk trk_src trk 100
 rrst rst_src rst 100
@@ -43,8 +43,8 @@ ccmpn topn 0 60f
 
 .control
 set num_threads=1
-save rst topp topn inp_src inn_src xdac.rst_g xdac.tgn xdac.tgp xdac.xb8.hi_on xdac.xb7.lo_on xdac.botp8 xdac.botn8
-tran 100p 3500n 0 2n
+save rst b8 topp topn inp_src inn_src xdac.rst_g xdac.tgn xdac.tgp xdac.xb8.x xdac.xb7.y xdac.botp8 xdac.botn8
+tran 100p 3520n 0 2n
 let lsb = 0.950*2/512
 let top = v(topp) - v(topn)
 
@@ -57,14 +57,28 @@ echo "track_error_lsb = $&track_lsb"
 
 * ORDERING
 * The top switch must be off before the transmission gates open and before
-* any reference switch closes.
+* any reference switch closes. The reference switches count as closing when
+* their gates come within 0.3 V of conduction: the MSB's pmos to VREFP and
+* the VREFN nmos of B7, which fell on the same edge.
 meas tran t_top trig v(rst) val=0.6 fall=1 targ v(xdac.rst_g) val=0.6 fall=1
 meas tran t_tg trig v(rst) val=0.6 fall=1 targ v(xdac.tgn) val=0.6 fall=1
-meas tran t_ref trig v(rst) val=0.6 fall=1 targ v(xdac.xb8.hi_on) val=0.6 rise=1
+meas tran t_ref8 trig v(rst) val=0.6 fall=1 targ v(xdac.xb8.x) val=0.7 fall=1
+meas tran t_ref7 trig v(rst) val=0.6 fall=1 targ v(xdac.xb7.y) val=0.3 rise=1
 let lead_tg_ps = 1e12*(t_tg - t_top)
-let lead_ref_ps = 1e12*(t_ref - t_top)
+let lead_ref_ps = 1e12*(min(t_ref8, t_ref7) - t_top)
 echo "top_switch_lead_on_tgate_ps = $&lead_tg_ps"
 echo "top_switch_lead_on_reference_ps = $&lead_ref_ps"
+
+* The top switch and a bit raised with RST must both wait 1 ns after the
+* edge. The top switch counts as closed with rst_g at 0.8 V, within 0.3 V
+* of VCM plus a threshold, and the MSB's bottom plates count as moved at 10 mV.
+meas tran t_close trig v(rst) val=0.6 rise=1 targ v(xdac.rst_g) val=0.8 td=3400n rise=1
+meas tran t_movep trig v(rst) val=0.6 rise=1 targ v(xdac.botp8) val=0.01 td=3400n rise=1
+meas tran t_moven trig v(rst) val=0.6 rise=1 targ v(xdac.botn8) val=0.99 td=3400n fall=1
+let close_ns = 1e9*t_close
+let move_ns = 1e9*min(t_movep, t_moven)
+echo "top_switch_close_after_rst_rise_ns = $&close_ns (at least 1)"
+echo "bit_move_after_rst_rise_ns = $&move_ns (at least 1)"
 
 * BIT UPDATES
 meas tran v1 find top at=870n

@@ -19,35 +19,21 @@ xp1 s1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
 xp2 out b s1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
 .ends comparator_nor2
 
-* Input unit of both pairs. The main pair takes two units a side and the
-* second pair five units 1.012 times as wide, for a width ratio of 2.53.
-* Width sets the noise (gm/ID about 12 at 45 uA a side and the drain capacitance
-* that the pair integrates on). L is twice the minimum for matching.
-.subckt comparator_unit d g s vdd w=4u
-xp d g s vdd sg13_lv_pmos w={w} l=0.26u as={w*0.3u} ad={w*0.3u} ps={2*(w+0.3u)} pd={2*(w+0.3u)}
-.ends comparator_unit
-
 * Tail and both input pairs. da collects the current of the TOPP and FN
-* gates, so the side with the lower gate voltages rises first.
+* gates, so the side with the lower gate voltages rises first. Each pair side
+* is one instance of 2 um fingers, four in the main pair and thirteen in the
+* second. The kit draws an instance's mismatch from its whole area, so the
+* fingers match like separate units. Width sets the noise (gm/ID and the drain
+* capacitance that the pair integrates on). L is twice the minimum for matching.
 .subckt comparator_front da db evb TOPP TOPN FP FN vdd
 * The tail is kept strong so that regeneration starts within 0.5 ns of the
 * clock edge. A slower latch hangs at its balance point in transient runs
 * with a coarse time step, because gear integration damps the unstable mode.
 xtail src evb vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmp1 da TOPP src vdd comparator_unit
-xmp2 da TOPP src vdd comparator_unit
-xmn1 db TOPN src vdd comparator_unit
-xmn2 db TOPN src vdd comparator_unit
-xfn1 da FN src vdd comparator_unit w=4.048u
-xfn2 da FN src vdd comparator_unit w=4.048u
-xfn3 da FN src vdd comparator_unit w=4.048u
-xfn4 da FN src vdd comparator_unit w=4.048u
-xfn5 da FN src vdd comparator_unit w=4.048u
-xfp1 db FP src vdd comparator_unit w=4.048u
-xfp2 db FP src vdd comparator_unit w=4.048u
-xfp3 db FP src vdd comparator_unit w=4.048u
-xfp4 db FP src vdd comparator_unit w=4.048u
-xfp5 db FP src vdd comparator_unit w=4.048u
+xmp da TOPP src vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmn db TOPN src vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xfn da FN src vdd sg13_lv_pmos w=26u l=0.26u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u  ; 13/4 = 3.25 for g = 3.24, which is 2.60 at the top plates over the hold-node alpha of 0.80
+xfp db FP src vdd sg13_lv_pmos w=26u l=0.26u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
 .ends comparator_front
 
 .subckt comparator VDDA VSSA CLK CKO EN TOPP TOPN FP FN OUT

@@ -51,12 +51,11 @@ xpd1 PB PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=2
 cw_tail TAIL VSSA 5f  $ route from the tail to the steering switches
 
 * POWER GATE
-* The tail turns off about 2 ns after AMP_EN falls, so the hold and integrator switches open first.
-* Its turn-on is not delayed.
-xen1 AMP_EN ENB VDDA VSSA loop_core_inv
-xen2 ENB END VDDA VSSA loop_core_inv wn=0.15u wp=0.3u l=2u
-xen3 END ENDB VDDA VSSA loop_core_inv wn=0.15u wp=0.3u l=2u
-xen4 ENB ENDB TAILON VDDA VSSA loop_core_nand
+* The tail turns off about 1 ns after AMP_EN falls, so the hold and integrator switches open first.
+* ENB rises slowly through a weak PMOS into the high threshold of the next stage (char/skew.sp).
+* Turn-on is not delayed.
+xen1 AMP_EN ENB VDDA VSSA loop_core_inv wn=1u wp=0.3u lp=2u
+xen2 ENB TAILON VDDA VSSA loop_core_inv wn=0.3u wp=1.2u
 xsw PB TAILON MIRROR VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xoff PB TAILON VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ holds the tail off
 xen5 TAILON TAILOFF VDDA VSSA loop_core_inv
@@ -176,19 +175,12 @@ cw_fp FP VSSA 15f  $ route to the comparator's second pair, 70 um
 cw_fn FN VSSA 15f  $ route to the comparator's second pair, 70 um
 .ends loop_core
 
-.subckt loop_core_inv A Y VDDA VSSA wn=0.3u wp=0.6u l=0.13u
+.subckt loop_core_inv A Y VDDA VSSA wn=0.3u wp=0.6u l=0.13u lp=0.13u
 xn Y A VSSA VSSA sg13_lv_nmos w={wn} l={l} as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
-xp Y A VDDA VDDA sg13_lv_pmos w={wp} l={l} as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+xp Y A VDDA VDDA sg13_lv_pmos w={wp} l={lp} as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
 .ends loop_core_inv
 
 .subckt loop_core_buf A Y VDDA VSSA
 xi1 A AB VDDA VSSA loop_core_inv
 xi2 AB Y VDDA VSSA loop_core_inv
 .ends loop_core_buf
-
-.subckt loop_core_nand A B Y VDDA VSSA
-xna Y A MID VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xnb MID B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xpa Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-.ends loop_core_nand

@@ -3,30 +3,25 @@
 + X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN CS2BP CS2BN HP HN TP TN
 
 * LINE DRIVERS
-* Lines whose switch groups swap on one clock edge close them about 2 ns after they rise and open them
-* within a gate delay of their fall, so the groups never overlap. S1ON and S2ON also steer the tail in
-* loop_core.
-xsel1 SEL1 VSSA S1ON VDDA VSSA loop_switches_make
-xsel2 SEL2 VSSA S2ON VDDA VSSA loop_switches_make
-xdump1 DUMP1 D1ON D1OFF VDDA VSSA loop_switches_pair
-xdump2 DUMP2 D2ON D2OFF VDDA VSSA loop_switches_pair
-xcon HOLD_CON VSSA HCON VDDA VSSA loop_switches_make
-xjoin HOLD_JOIN VSSA HJON VDDA VSSA loop_switches_make
-xstep TGT_STEP STON STOFF VDDA VSSA loop_switches_pair
+* Every switch gate rises through a weak long-channel PMOS and falls through a strong NMOS, so a group
+* closes 0.5 to 1 ns after its line rises and opens within 0.15 ns of its fall. Groups that swap on one
+* clock edge then never overlap. The NMOS switches sit near VCM and stay off until their gate passes
+* about 0.9 V. D1OFF falls within 0.1 ns of DUMP1, ahead of the top-plate reset in calibration step C3.
+* The join closes last, about 2 ns after its line and after the tail is off. S1ON and S2ON also steer
+* the tail in loop_core.
+xsel1 SEL1 S1ON VDDA VSSA loop_switches_make lp=1u
+xsel2 SEL2 S2ON VDDA VSSA loop_switches_make lp=1u
+xdump1 DUMP1 D1OFF D1ON VDDA VSSA loop_switches_pair lp=1u
+xdump2 DUMP2 D2OFF D2ON VDDA VSSA loop_switches_pair lp=0.5u
 xcal CAL_OPEN CALB VDDA VSSA loop_switches_inv
-xrst VG_RST RSTB VDDA VSSA loop_switches_inv
-xrst2 RSTB RSTON VDDA VSSA loop_switches_inv
-xtrk HOLD_TRK TRKB VDDA VSSA loop_switches_inv
-xtrk2 TRKB TRKON VDDA VSSA loop_switches_inv
+xrst VG_RST RSTON VDDA VSSA loop_switches_make lp=1u
+xtrk HOLD_TRK TRKON VDDA VSSA loop_switches_make lp=1u
+xcon HOLD_CON HCON VDDA VSSA loop_switches_make lp=1u
+xjoin HOLD_JOIN HJON VDDA VSSA loop_switches_make lp=4u
+xstep TGT_STEP STOFF VDDA VSSA loop_switches_inv
+xstep2 STOFF STON VDDA VSSA loop_switches_inv
 xneg TGT_NEG NEGB VDDA VSSA loop_switches_inv
 xneg2 NEGB NEG VDDA VSSA loop_switches_inv
-
-* Target decode: FP side to VREFN and FN side to VREFP for a downward step
-xstb STON STONB VDDA VSSA loop_switches_inv
-xtpd STONB NEG TPDN VDDA VSSA loop_switches_nor
-xtpu STON NEG TPUPB VDDA VSSA loop_switches_nand
-xtnd STONB NEGB TNDN VDDA VSSA loop_switches_nor
-xtnu STON NEGB TNUPB VDDA VSSA loop_switches_nand
 
 * INTEGRATING CAPS
 * Each integrator has its own input pair, so its Ci stays on the outputs in every phase and leaves
@@ -81,12 +76,18 @@ xhtp FP TRKON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhtn FN TRKON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * TARGET STEP
+* Each target plate sits on VCM, or on the reference that a tri-state stage picks: VREFN on the
+* FP side and VREFP on the FN side for a downward step. W 1u settles the 18 fF plate in well under 1 ns.
 xtcp TP STOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtcn TN STOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtlp TP TPDN VREFN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtln TN TNDN VREFN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xthp TP TPUPB VREFP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xthn TN TNUPB VREFP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtpl TPL NEGB VREFN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtpls TP STON TPL VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtph TPH NEGB VREFP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtphs TP STOFF TPH VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtnl TNL NEG VREFN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtnls TN STON TNL VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtnh TNH NEG VREFP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtnhs TN STOFF TNH VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends loop_switches
 
 .subckt loop_switches_inv A Y VDDA VSSA wn=0.3u wp=0.6u l=0.13u
@@ -94,39 +95,23 @@ xn Y A VSSA VSSA sg13_lv_nmos w={wn} l={l} as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0
 xp Y A VDDA VDDA sg13_lv_pmos w={wp} l={l} as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
 .ends loop_switches_inv
 
-.subckt loop_switches_nand A B Y VDDA VSSA
-xna Y A MID VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xnb MID B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xpa Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xpb Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-.ends loop_switches_nand
+* Slow rise, fast fall, input threshold 0.45 V. PMOS L 0.5u to 2u gives 0.6 to 2.6 ns to 0.9 V into
+* 10 fF and 1.7 to 6.3 ns into 30 fF, against 30 to 60 ps for the fall (char/skew.sp).
+.subckt loop_switches_skew A Y VDDA VSSA lp=1u
+xn Y A VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xp Y A VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends loop_switches_skew
 
-.subckt loop_switches_nor A B Y VDDA VSSA
-xna Y A VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xnb Y B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpa MID A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-xpb Y B MID VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-.ends loop_switches_nor
-
-* Delayed close, fast open, with an inhibit input. Each L 2u stage adds 0.7 to 1.6 ns (delay table).
-.subckt loop_switches_make IN INH ON VDDA VSSA
-xi0 IN A VDDA VSSA loop_switches_inv
-xd1 A D1 VDDA VSSA loop_switches_inv wn=0.15u wp=0.3u l=2u
-xd2 D1 D2 VDDA VSSA loop_switches_inv wn=0.15u wp=0.3u l=2u
-xna ON A VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xnb ON D2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xnc ON INH VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpa M1 A VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u
-xpb M2 D2 M1 VDDA sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u
-xpc ON INH M2 VDDA sg13_lv_pmos w=1.8u l=0.13u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+* Delayed close, fast open
+.subckt loop_switches_make IN ON VDDA VSSA lp=1u
+xi IN B VDDA VSSA loop_switches_inv
+xs B ON VDDA VSSA loop_switches_skew lp={lp}
 .ends loop_switches_make
 
-* Two non-overlapping outputs, each with a delayed close
-.subckt loop_switches_pair IN ON OFF VDDA VSSA
-xi0 IN A VDDA VSSA loop_switches_inv
-xi1 A B VDDA VSSA loop_switches_inv
-xd1 A D1 VDDA VSSA loop_switches_inv wn=0.15u wp=0.3u l=2u
-xd2 D1 D2 VDDA VSSA loop_switches_inv wn=0.15u wp=0.3u l=2u
-xon A D2 ON VDDA VSSA loop_switches_nor
-xoff B D1 OFF VDDA VSSA loop_switches_nor
+* Two non-overlapping outputs. ON opens as fast as the other lines' groups, so a virtual ground never
+* keeps its sampling cap past the end of its phase.
+.subckt loop_switches_pair IN OFF ON VDDA VSSA lp=1u
+xs1 IN OFF VDDA VSSA loop_switches_skew lp={lp}
+xi IN B VDDA VSSA loop_switches_inv
+xs2 B ON VDDA VSSA loop_switches_skew lp={lp}
 .ends loop_switches_pair

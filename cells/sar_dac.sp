@@ -1,29 +1,16 @@
 * Bowsar SAR DAC
 
-.subckt sar_dac_inv in out vdd vss wn=0.3u wp=0.6u l=0.13u
-xn out in vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
-xp out in vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+.subckt sar_dac_inv in out vdd vss wn=0.3u wp=0.6u nlen=0.13u plen=0.13u
+xn out in vss vss sg13_lv_nmos w={wn} l={nlen} as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xp out in vdd vdd sg13_lv_pmos w={wp} l={plen} as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
 .ends sar_dac_inv
 
-* Four series pmos make this gate slow on purpose. The extra rise time is part
-* of the margin that keeps the bottom plates still until the top switch is open.
-.subckt sar_dac_nor4 a b c d out vdd vss
-xn1 out a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xn2 out b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xn3 out c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xn4 out d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xp1 s1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xp2 s2 b s1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xp3 s3 c s2 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xp4 out d s3 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-.ends sar_dac_nor4
-
-.subckt sar_dac_nor2 a b out vdd vss
-xn1 out a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xn2 out b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xp1 s1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xp2 out b s1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-.ends sar_dac_nor2
+.subckt sar_dac_nand2 a b out vdd vss wn=0.3u wp=0.6u
+xn1 out a s1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xn2 s1 b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xp1 out a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+xp2 out b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+.ends sar_dac_nand2
 
 * Bottom-plate switches of one side and one bit. wt is the transmission gate,
 * wrp the pmos to VREFP and wrn the nmos to VREFN.
@@ -34,62 +21,82 @@ xrp bot refp_g vrefp vdd sg13_lv_pmos w={wrp} l=0.13u as={wrp*0.3u} ad={wrp*0.3u
 xrn bot refn_g vrefn vss sg13_lv_nmos w={wrn} l=0.13u as={wrn*0.3u} ad={wrn*0.3u} ps={2*(wrn+0.3u)} pd={2*(wrn+0.3u)}
 .ends sar_dac_switch
 
-* One bit: input buffer, break-before-make between the VREFP and VREFN groups,
-* and the switches of both sides. hi is asserted for B = 1 and not tracking,
-* lo for B = 0 and not tracking. Each gate waits for the other group's switch
-* gates and for the transmission gates' own gate line (tgn) before it turns on.
-.subckt sar_dac_bit b botp botn inp inn vrefp vrefn trk_early tgn tgp vdd vss wt=0.15u wrp=0.15u wrn=0.15u
-xbuf1 b b_n vdd vss sar_dac_inv
-xbuf2 b_n b_d vdd vss sar_dac_inv
+* One bit. The input inverter's output is split into x, the gate line of the
+* P side's VREFP pmos, and y, the gate line of its VREFN nmos, and the N side
+* takes their inverses. With en high a slow link joins x and y. A switch that
+* turns off is driven straight from the inverter, and a switch that turns on
+* waits for the link, so each bit breaks before it makes and no bottom plate
+* moves within 1 ns of the edge that changed B. With en low x is held high
+* and y low, which opens all four reference switches of the bit.
+.subckt sar_dac_bit b botp botn inp inn vrefp vrefn en en_n tgn tgp vdd vss wt=0.15u wrp=0.15u wrn=0.15u link=7u
+* INPUT INVERTER
+xpi x b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xni y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* BREAK BEFORE MAKE
-xhi b_n trk_early tgn lo_on hi vdd vss sar_dac_nor4
-xhi1 hi hi_off vdd vss sar_dac_inv
-xhi2 hi_off hi_on vdd vss sar_dac_inv
-xlo b_d trk_early tgn hi_on lo vdd vss sar_dac_nor4
-xlo1 lo lo_off vdd vss sar_dac_inv
-xlo2 lo_off lo_on vdd vss sar_dac_inv
+* LINK
+* The long channel is the delay: 1.2 ns at ff on the lightest line, 6.3 ns
+* at ss on the heaviest (char/dac_make.sp).
+xln x en y vss sg13_lv_nmos w=0.15u l={link} as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xlp x en_n y vdd sg13_lv_pmos w=0.15u l={link} as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* TRACKING STATE
+xpu x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xpd y en_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* N SIDE GATE LINES
+xh x h vdd vss sar_dac_inv
+xk y k vdd vss sar_dac_inv
 
 * SWITCHES
-xswp botp inp vrefp vrefn tgn tgp hi_off lo_on vdd vss sar_dac_switch wt={wt} wrp={wrp} wrn={wrn}
-xswn botn inn vrefp vrefn tgn tgp lo_off hi_on vdd vss sar_dac_switch wt={wt} wrp={wrp} wrn={wrn}
+xswp botp inp vrefp vrefn tgn tgp x y vdd vss sar_dac_switch wt={wt} wrp={wrp} wrn={wrn}
+xswn botn inn vrefp vrefn tgn tgp k h vdd vss sar_dac_switch wt={wt} wrp={wrp} wrn={wrn}
 .ends sar_dac_bit
 
 .subckt sar_dac VDDA VSSA VREFP VREFN VCM INP INN TOPP TOPN TRK RST B8 B7 B6 B5 B4 B3 B2 B1 B0
 
 * TOP PLATE RESET
+* The weak pmos delays the rising edge of rst_g, so the top switch closes
+* well after the edge that raised RST. Cs1 of the loop filter leaves the top
+* plates on that edge and must not see the reset. The falling edge is fast.
 xrst1 RST rst_n VDDA VSSA sar_dac_inv
-xrst2 rst_n rst_g VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
+xrst2 rst_n rst_g VDDA VSSA sar_dac_inv wn=0.6u wp=0.15u plen=0.5u  ; rst_g at 0.8 V 1.9 ns after RST at ff (char/dac_make.sp)
 xtopp TOPP rst_g VCM VSSA sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; 525 ohm at 0.5 V, 11 ns on the 21 pF top plate
 xtopn TOPN rst_g VCM VSSA sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * TRACK LINE
-xtrk1 TRK trk_n VDDA VSSA sar_dac_inv
-xtrk2 trk_n trk_early VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
-xtrk3 trk_early tgp VDDA VSSA sar_dac_inv wn=1u wp=2u  ; 33 um of transmission-gate pmos
+* The transmission gates follow TRK and rst_g together. They close after the
+* top switch and open after it, because TRK and RST move on the same edge.
+xtrk1 TRK en VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
+xtrk2 en en_n VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
+xtrk3 en_n rst_g tgp VDDA VSSA sar_dac_nand2 wn=2u wp=2u  ; 33 um of transmission-gate pmos
 xtrk4 tgp tgn VDDA VSSA sar_dac_inv wn=1u wp=2u
 cw_tgn tgn 0 20f  ; gate line along the bottom-plate switch row
 cw_tgp tgp 0 20f  ; gate line along the bottom-plate switch row
+cw_en en 0 20f  ; link and pull-up gate line along the bit drivers
+cw_en_n en_n 0 20f  ; link and pull-down gate line along the bit drivers
 
 * BITS
 * Switch widths scale with the bit so that every bit has the same RC (about
 * 6 ns at tt), down to the minimum width.
-xb8 B8 botp8 botn8 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=8u wrp=4u wrn=1u
-xb7 B7 botp7 botn7 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=4u wrp=2u wrn=0.5u
-xb6 B6 botp6 botn6 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=2u wrp=1u wrn=0.25u
-xb5 B5 botp5 botn5 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=1u wrp=0.5u wrn=0.15u
-xb4 B4 botp4 botn4 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=0.5u wrp=0.25u wrn=0.15u
-xb3 B3 botp3 botn3 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit wt=0.25u wrp=0.15u wrn=0.15u
-xb2 B2 botp2 botn2 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit
-xb1 B1 botp1 botn1 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit
-xb0 B0 botp0 botn0 INP INN VREFP VREFN trk_early tgn tgp VDDA VSSA sar_dac_bit
+xb8 B8 botp8 botn8 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=8u wrp=4u wrn=1u
+xb7 B7 botp7 botn7 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=4u wrp=2u wrn=0.5u
+xb6 B6 botp6 botn6 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=2u wrp=1u wrn=0.25u
+xb5 B5 botp5 botn5 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=1u wrp=0.5u wrn=0.15u
+xb4 B4 botp4 botn4 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=0.5u wrp=0.25u wrn=0.15u
+xb3 B3 botp3 botn3 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit wt=0.25u wrp=0.15u wrn=0.15u
+xb2 B2 botp2 botn2 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit
+xb1 B1 botp1 botn1 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit
+xb0 B0 botp0 botn0 INP INN VREFP VREFN en en_n tgn tgp VDDA VSSA sar_dac_bit
 
 * DUMMY
-xdum trk_early tgn dum VDDA VSSA sar_dac_nor2
-xdum1 dum dum_off VDDA VSSA sar_dac_inv
-xdum2 dum_off dum_on VDDA VSSA sar_dac_inv
-xswpd botpd INP VREFP VREFN tgn tgp VDDA dum_on VDDA VSSA sar_dac_switch
-xswnd botnd INN VREFP VREFN tgn tgp dum_off VSSA VDDA VSSA sar_dac_switch
+* The P dummy rests on VREFN and the N dummy on VREFP whenever the
+* transmission gates are open, so the gate lines themselves drive them.
+xdtnp botpd tgn INP VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xdtpp botpd tgp INP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xdrn botpd tgp VREFN VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xdtnn botnd tgn INN VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xdtpn botnd tgp INN VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xdrp botnd tgn VREFP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * WIRE LOADS
 cw_topp TOPP 0 200f  ; top-plate route across the array and to the comparator

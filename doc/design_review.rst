@@ -50,8 +50,8 @@ The plan was reviewed against the specification and the locked limits before any
    * - 8
      - moderate
      - With g = 2 the NTF gained a pole at 0.34 and lost 3.6 dB in band.
-     - g = 2.53, b2a = 0.445, b2b = 0.356.
-     - stability row; pending: the model's NTF check against the schematic's capacitor values.
+     - g = 2.53, b2a = 0.445, b2b = 0.356. As built, the filter's parasitics lower b2b to 0.347 and the hold node attenuates f by α = 0.80, so the second pair is 3.25 times the main pair (g·α = 2.60).
+     - stability row; the loop filter block bench prints p, b1, b2a, b2b and α; pending: the model's NTF check against the schematic's capacitor values.
    * - 9
      - moderate
      - Without common-mode feedback X2 landed at 0.27 to 0.36 V, leaving the tail no headroom.

@@ -1,13 +1,13 @@
 # Bowsar design notes
 
-Bowsar is a differential noise-shaping SAR ADC on sg13_lv devices at 1.2 V. A 9-bit binary SAR quantizer is wrapped in a second-order error-feedback loop, so the quantizer decides on y = x + g·f + q, where f is the filtered residue of the previous conversions and g = 2.53 is the weight of the comparator's second input pair. The filter is a switched-capacitor pair of integrators sharing one resistively loaded differential pair, which is powered only in the two cycles in which it integrates.
+Bowsar is a differential noise-shaping SAR ADC on sg13_lv devices at 1.2 V. A 9-bit binary SAR quantizer is wrapped in a second-order error-feedback loop, so the quantizer decides on y = x + g·f + q, where f is the filtered residue of the previous conversions and g is the weight of the comparator's second input pair. With ideal capacitors g would be 2.53. The built filter needs g·α = 2.60 referred to the top plates, where α = 0.80 is the attenuation of the hold node, so the second pair is 3.25 times the width of the main pair (13 fingers against 4). The filter is a switched-capacitor pair of integrators sharing one resistively loaded amplifier, which is powered only in the two cycles in which it integrates. Each integrator has its own PMOS input pair on the shared rppd loads, and the tail current is steered to the pair of the integrator in use, so that no gate capacitance carries charge from one integrator to the other.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | sar_dac | cells/sar_dac.sp | 9-bit binary cap_cmim array a side (512 units of 5 µm × 5 µm with the dummy), bottom-plate switches and their drivers, top-plate reset to VCM |
-| comparator | cells/comparator.sp | clock buffer, StrongARM latch with a main pair on the top plates and a second pair (g = 2.53) on f, output latch |
+| comparator | cells/comparator.sp | clock buffer, StrongARM latch with a main pair on the top plates and a second pair (3.25 times the main pair's width) on f, output latch |
 | loop_core | cells/loop_core.sp | loop amplifier with rppd loads, its power gate and trim mirror, filter, hold and target capacitors |
 | loop_switches | cells/loop_switches.sp | residue, integrator, hold, target and calibration switches with their drivers |
 | bowsar | cells/bowsar.sp | the macro: the four blocks and the sequencer, run through d_cosim |
@@ -21,7 +21,7 @@ The top plates hold the DAC level minus the sampled input, so TOPP − TOPN = β
 | Quantity | Definition |
 |---|---|
 | r | residue x − y after the last bit, positive when TOPN is above TOPP |
-| comparator out | 1 when (V(TOPN) − V(TOPP)) + g·(V(FP) − V(FN)) > 0, which keeps the bit under test |
+| comparator out | 1 when (V(TOPN) − V(TOPP)) + 3.25·(V(FP) − V(FN)) > 0, which keeps the bit under test |
 | amplifier output | OUTP − OUTN is negative for positive r in both integrator phases |
 | f | V(FP) − V(FN) = +u2 of the previous conversion, after the hold caps' amplifier-side plates are joined |
 
@@ -36,11 +36,11 @@ Cycle k runs from rising edge k to rising edge k + 1 of the buffered clock. Line
 | dac_bit[8:0] | sar_dac | 1 puts the bit's P units on VREFP and its N units on VREFN |
 | cmp_en | comparator | the comparator fires on the next rising clock edge |
 | amp_en | loop_core | amplifier tail on |
-| sel1 | loop_switches | amplifier inputs on X1. Ci1 on the amplifier outputs unless cal_open. Cs2a tracks the amplifier outputs. |
-| sel2 | loop_switches | amplifier inputs on X2. Ci2 on the amplifier outputs unless cal_open. |
+| sel1 | loop_switches | tail on the X1 pair. Cs2a tracks the amplifier outputs. |
+| sel2 | loop_switches | tail on the X2 pair |
 | dump1 | loop_switches | Cs1 off the top plates and dumped into X1. Otherwise Cs1 hangs on the top plates with its far plate on VCM. |
 | dump2 | loop_switches | Cs2a and Cs2b dumped into X2. Otherwise Cs2b hangs on the top plates. |
-| cal_open | loop_switches | Ci1 and Ci2 out of the feedback path |
+| cal_open | loop_switches | Ci1 and Ci2 off the amplifier outputs, which they otherwise never leave |
 | vg_rst | loop_switches | X1 and X2 on VCM |
 | hold_con | loop_switches | hold caps' amplifier-side plates on the amplifier outputs |
 | hold_trk | loop_switches | hold caps' comparator-side plates (FP, FN) on VCM |

@@ -1,0 +1,37 @@
+# Design failures and their fixes
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was made. Figures come from schematic simulations at tt unless an entry says otherwise.
+
+## DAC
+
+- The DAC's operating point failed (NaN, then a four-minute transient start) with RST low. The top plates float, with only capacitors and the kit's 55 mΩ series resistors on them. Block benches now start with RST high, and the AC weight bench adds 1 GΩ from each top plate to VCM, which scales every bit alike.
+- A settling test drove code 128 against a +0.99 V input, which pulls a top plate to −0.2 V and turns the reset switch on slightly (2.2 LSB drift). A SAR never tries that code, so the test now uses a −0.99 V input.
+
+## Comparator
+
+- With a weak tail or an extra integrating capacitor, the latch hung at its balance point (both outputs at 0.6 V) when the maximum time step was 2 to 5 ns. Gear integration damps the unstable mode once the step grows. The tail is now strong and the input units are wider for noise instead.
+- Near-balanced inputs (about 0.25 mV net) decide wrongly at ff with a 2 ns maximum step and rightly with 50 ps. In the converter such a decision costs less than an LSB and the remaining bits absorb it, so the benches keep a 20 ns maximum step.
+
+## Loop filter
+
+- An NMOS input pair has gm/gds near 25, so its gain spanned only 0.88 to 1.08 times over the trim codes. A PMOS pair with its body on its source (gm/gds near 100) gives 0.82 to 1.21 times at tt.
+- Switching one input pair between X1 and X2 moved about 120 fF of gate capacitance from one integrator to the other, which gave p = 0.874 and coupled the integrators. Each integrator now has its own pair on the shared loads, and the tail is steered between them.
+- With each Ci's output plate floating while its integrator rested, X followed the idle pair's collapsing source below VSSA (p1 = 0.845). Ci now stays on the outputs and leaves them only in calibration.
+- With the amplifier off, the outputs fell to VSSA, X fell to about 0.08 V and the off switches leaked at fast_hot (p1 = 0.18). The loads are now opened and the outputs held at VCM while the amplifier is off.
+- NMOS switches of 0.3 µm at the virtual grounds have 39 kΩ at 0.5 V at slow_cold, so settling took 439 ns. They are now 2 µm (67 ns).
+- A parasitic with no memory at each virtual ground (about 10 fF at X1 and 23 fF at X2) caps b below A(1 − p). Cs2a and Cs2b are set in the ratio 1/b1, so that one second-pair weight meets both NTF conditions. That weight comes out at g·α = 2.60 at the top plates, and with the hold-node attenuation α = 0.80 the comparator's second pair is 3.24 times its main pair rather than the 2.53 of the ideal coefficients.
+
+## Sequencer and co-simulation
+
+- vlnggen names its library after the first source that ends in .v, and with only .sv sources it wrote a hidden file. The build links the wrapper in as a .v file.
+- Verilator's options must follow `--` on the vlnggen command line, otherwise ngspice rejects them.
+- A 45-bit output port came back wrong above bit 31, because the d_cosim shim tests bits with an int shift. The wrapper now has two output ports of 13 and 32 bits, high part first.
+- d_cosim takes each vector MSB first, so the instance lists run from the top bit down.
+- If the library does not load, d_cosim prints a message and runs on with every output at 0. The smoke test fails on that message and on CAL_DONE.
+- Five lines (dac_trk, dac_rst, hold_trk, hold_con and dac_bit) rise on one clock edge and fall on the other, so each is the XOR of a rising-edge and a falling-edge register that never change in the same half cycle. The output cannot glitch, and synthesis finds no latch.
+
+## Whole converter
+
+- The operating point of the whole converter does not converge, because the top plates, the virtual grounds and the hold nodes float at DC. The converter benches start from `uic` with the reset held, and the sequencer's reset and clear cycle set every floating node before the first judged code.
+- The first whole-converter run cost about 165 CPU seconds a conversion with reltol = 1e-4 (9,000 accepted time points and 40,000 iterations for 22 µs), against a plan of 20 to 30. Transistor evaluation took 86% of it. reltol = 1e-3 with Gear integration cut it to about 105 seconds.
+- XSPICE A devices make ngspice reduce trtol to 1 for the whole circuit, which more than doubled the time points. The sign-off start-up file sets `xtrtol=7`, the analog default, and a conversion's CPU time fell by a further third with the same codes.
