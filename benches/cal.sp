@@ -10,6 +10,10 @@ Bowsar gain-trim search from reset, then the loop amplifier alone at the found a
 .param bypass=0 trim_word=0
 .include frame.inc
 
+* The +Delta compare resolves a fraction of a millivolt, which needs a tighter Newton tolerance
+* than the converter benches use.
+.option reltol=1e-4
+
 * The search must end within 120 cycles of reset release, so the run stops at 125
 .param t_stop={t_release+125*period}
 vinp inp_s 0 0.5
@@ -39,7 +43,7 @@ xamp vdda vssa aib aen at4 at3 at2 at1 at0 vcm as1 as2 aoutp aoutn ax1p ax1n aou
 
 .save v(clk) v(rst_n) v(cal_done) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
 + v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(aoutp) v(aoutn)
-.tran 10n {t_stop} 0 20n uic
+.tran 10n {t_stop} 0 50n uic
 
 .control
 set wr_singlescale
@@ -62,7 +66,7 @@ let found = found + 2*(trim_out1[last] gt 0.5) + (trim_out0[last] gt 0.5)
 * Gain at the found code, then at the nominal code 12. The converter stays in reset meanwhile.
 alterparam trim_code = $&found
 reset
-tran 10n 2u 0 20n uic
+tran 10n 2u 0 50n uic
 let amp_out = v(aoutp) - v(aoutn)
 meas tran out_high find amp_out at=0.9u
 meas tran out_low find amp_out at=1.9u
@@ -71,7 +75,7 @@ let gain_error_pct = 100*abs(amp_gain_found/8 - 1)
 print amp_gain_found gain_error_pct
 alterparam trim_code = 12
 reset
-tran 10n 2u 0 20n uic
+tran 10n 2u 0 50n uic
 let amp_out = v(aoutp) - v(aoutn)
 meas tran nominal_high find amp_out at=0.9u
 meas tran nominal_low find amp_out at=1.9u

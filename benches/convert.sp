@@ -11,16 +11,18 @@ Bowsar conversion of -1/4 and +1/4 of full scale from reset, trim loaded
 .include frame.inc
 
 * Eight conversions at -1/4 FS (two of them warm-up), then sixteen at +1/4 FS
-.param t_done={t_release+8*period}
-.param t_switch={t_done+8*13*period+6*period}
-.param t_stop={t_done+24*13*period+2*period}
+* CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
+* samples half a cycle later
+.param t_done={t_release+4*period}
+.param t_switch={t_done+98*period}
+.param t_stop={t_done+313*period}
 vinp inp_s 0 pwl(0 0.375 {t_switch} 0.375 {t_switch+20n} 0.625)
 vinn inn_s 0 pwl(0 0.625 {t_switch} 0.625 {t_switch+20n} 0.375)
 vdda vdda 0 {vdd}
 
 .save v(clk) v(rst_n) v(cal_done) v(dout_valid) v(inp) v(inn) v(xdut.dac_trk)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.tran 10n {t_stop} 0 20n uic
+.tran 10n {t_stop} 0 50n uic
 
 .control
 set wr_singlescale

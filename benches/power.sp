@@ -11,7 +11,9 @@ Bowsar analog supply and reference power at zero input, trim loaded
 .include frame.inc
 
 * Two warm-up conversions, then six measured
-.param t_done={t_release+8*period}
+* CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
+* samples half a cycle later
+.param t_done={t_release+4*period}
 .param t_from={t_done+2*13*period}
 .param t_to={t_done+8*13*period}
 .param t_stop={t_to+period}
@@ -21,7 +23,7 @@ vinn inn_s 0 0.5
 vdda vdda 0 {vdd}
 
 .save v(vdda) v(vrefp) v(vcm) v(ibias) i(vdda) i(vrefp_src) i(vcm_src)
-.tran 10n {t_stop} 0 20n uic
+.tran 10n {t_stop} 0 50n uic
 
 .control
 run
