@@ -10,10 +10,6 @@ Bowsar gain-trim search from reset, then the loop amplifier alone at the found a
 .param bypass=0 trim_word=0
 .include frame.inc
 
-* The +Delta compare resolves a fraction of a millivolt, which needs a tighter Newton tolerance
-* than the converter benches use.
-.option reltol=1e-4
-
 * The search must end within 120 cycles of reset release, so the run stops at 125
 .param t_stop={t_release+125*period}
 vinp inp_s 0 0.5

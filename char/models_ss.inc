@@ -1,5 +1,5 @@
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4 rshunt=1e13
 .param vdd=1.08 vddd=1.08

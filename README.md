@@ -16,7 +16,21 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from schematic simulations (transistors with junction areas and estimated wire loads, the sequencer in the loop through d_cosim), made by one `make signoff` run of this revision unless the row says otherwise. No figure comes from an extracted layout yet, and the behavioural model does not exist yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| convert_tt, convert: worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | RESULT_CONVERT_TT | RESULT_CONVERT_SS | RESULT_CONVERT_FF | RESULT_CONVERT_STATE |
+| cal_cycles: clock cycles from reset release to CAL_DONE | ≤ 120 | RESULT_CAL_CYCLES_TT | 84 | 83 | RESULT_CAL_CYCLES_STATE |
+| cal_gain: gain error after the search | ≤ 5% | RESULT_CAL_GAIN_TT | 4.5% (code 8) | 1.9% (code 31) | pending |
+| cal_gain_mismatch: the same over 5 draws at tt | ≤ 5% | 3.7 to 9.3% (codes 14 to 19) | | | pending |
+| cal_untrimmed: gain error at the nominal code 12 | printed | −0.02% | +1.0% | −10.4% | printed |
+| settle: amplifier settled to 1% after enable | ≤ 300 ns | 94 ns | 64 ns | 127 ns | met on the schematic |
+| stability: phase margin in each integrator, codes 0 and 31 | ≥ 60° | 115° | 148° | 108° | met on the schematic |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0 LSB | 0.375 LSB | RESULT_SUPPLY_FF | RESULT_SUPPLY_STATE |
+| power: analog supply and reference power | ≤ 60 µW | 9.0 µW | | | met on the schematic |
+
+The power at tt splits into 6.1 µW from VDDA, 2.6 µW from VREFP and 0.2 µW of bias current. The cal bench measures the gain on a second loop_core instance at the code that the search found, so with mismatch that instance draws its own offsets and gain. The search itself runs in the whole converter.
 
 ## Getting started
 
