@@ -16,21 +16,37 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-All figures below are from schematic simulations (transistors with junction areas and estimated wire loads, the sequencer in the loop through d_cosim), made by one `make signoff` run of this revision unless the row says otherwise. No figure comes from an extracted layout yet, and the behavioural model does not exist yet.
+All figures below are schematic simulations: transistors with junction areas and estimated wire loads, with the sequencer in the loop through d_cosim. They come from one `make signoff` run of this revision (244 CPU minutes, 42 minutes on 8 cores). No figure comes from an extracted layout yet, and the behavioural model does not exist yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| convert_tt, convert: worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | RESULT_CONVERT_TT | RESULT_CONVERT_SS | RESULT_CONVERT_FF | RESULT_CONVERT_STATE |
-| cal_cycles: clock cycles from reset release to CAL_DONE | ≤ 120 | RESULT_CAL_CYCLES_TT | 84 | 83 | RESULT_CAL_CYCLES_STATE |
-| cal_gain: gain error after the search | ≤ 5% | RESULT_CAL_GAIN_TT | 4.5% (code 8) | 1.9% (code 31) | pending |
+| convert_tt, convert: worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | run stopped at 78.9 µs | 4.84 LSB | 0 LSB | pending |
+| cal_cycles: clock cycles from reset release to CAL_DONE | ≤ 120 | 84 | 84 | 83 | met |
+| cal_gain: gain error after the search | ≤ 5% | 8.7% (code 19) | 4.5% (code 8) | 1.9% (code 31) | pending |
 | cal_gain_mismatch: the same over 5 draws at tt | ≤ 5% | 3.7 to 9.3% (codes 14 to 19) | | | pending |
 | cal_untrimmed: gain error at the nominal code 12 | printed | −0.02% | +1.0% | −10.4% | printed |
-| settle: amplifier settled to 1% after enable | ≤ 300 ns | 94 ns | 64 ns | 127 ns | met on the schematic |
-| stability: phase margin in each integrator, codes 0 and 31 | ≥ 60° | 115° | 148° | 108° | met on the schematic |
-| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0 LSB | 0.375 LSB | RESULT_SUPPLY_FF | RESULT_SUPPLY_STATE |
-| power: analog supply and reference power | ≤ 60 µW | 9.0 µW | | | met on the schematic |
+| settle: amplifier settled to 1% after enable | ≤ 300 ns | 94 ns | 65 ns | 127 ns | met |
+| stability: phase margin in each integrator, codes 0 and 31 | ≥ 60° | 104° | 103° | 108° | met |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0 LSB | met |
+| power: analog supply and reference power | ≤ 60 µW | 8.0 µW | | | met |
 
-The power at tt splits into 6.1 µW from VDDA, 2.6 µW from VREFP and 0.2 µW of bias current. The cal bench measures the gain on a second loop_core instance at the code that the search found, so with mismatch that instance draws its own offsets and gain. The search itself runs in the whole converter.
+The power at tt splits into 5.1 µW from VDDA, 2.7 µW from VREFP and 0.2 µW of bias current. The sequencer's power is not reported yet.
+
+The convert bench at tt stops with "timestep too small" at the start of a falling clock edge in a decision cycle. An earlier run of the same bench at reltol 1e-3 converted all 24 codes within 1.01 LSB (codes −63 to −65 and 63 to 65), but at that tolerance the comparator can decide wrongly at a few millivolts, so the sign-off benches run at 1e-4. At slow_cold the first code after the input steps from −1/4 to +1/4 FS is 59 instead of 64. doc/design_notes.md keeps both, with the other failures met on the way.
+
+The cal bench measures the gain on a second loop_core instance at the code that the search found, so with mismatch that instance draws its own offsets and gain. The search itself runs in the whole converter.
+
+## CPU time
+
+| Run | CPU time |
+|---|---|
+| one conversion of the whole converter at tt, first measurement (reltol 1e-4, trtol 1, before the DAC and switch drivers were thinned) | 165 s |
+| one conversion at tt, reltol 1e-3, as the convert bench's own figure (`cpu_seconds_per_conversion`) | 49 s |
+| one conversion at slow_cold and fast_hot in the sign-off run, reltol 1e-4, eight runs sharing the machine | 70 s |
+| the longest single run (convert, 24 conversions) | about 28 minutes |
+| the whole `signoff run` | 244 CPU minutes, 42 minutes on 8 cores |
+
+The plan allowed 20 to 30 CPU seconds a conversion, 12 minutes for the longest run and 150 CPU minutes for the whole run, and all three are exceeded. Transistor evaluation takes about 85% of the time.
 
 ## Getting started
 
@@ -83,4 +99,3 @@ bash .ci/setup && make test
 
 `make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), and `make hand-NAME` runs a block bench at tt. `make signoff` runs the whole sign-off.
 
-CPU_TABLE
