@@ -35,7 +35,7 @@ caib aib 0 1p
 vaxp ax1p vcm pwl(0 1m {amp_step} 1m {amp_step+1n} -1m)
 vaxn ax1n vcm 0
 xamp vdda vssa aib aen at4 at3 at2 at1 at0 vcm as1 as2 aoutp aoutn ax1p ax1n aoutn aoutp vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm aoutp aoutn vcm vcm vcm vcm loop_core
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm aoutp aoutn aoutn aoutp vcm vcm vcm vcm vcm vcm loop_core
 
 .save v(clk) v(rst_n) v(cal_done) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
 + v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(aoutp) v(aoutn)

@@ -64,21 +64,20 @@ vdump2 dump2_src 0 pwl(0 0 {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
 rdump2 dump2_src dump2 200
 vvg_rst vg_rst_src 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0)
 rvg_rst vg_rst_src vg_rst 200
-vhold_con hold_con_src 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
+vhold_con hold_con_src 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {4*tc} 0 {4*tc+tr} {vdd} {4.5*tc} {vdd} {4.5*tc+tr} 0)
 rhold_con hold_con_src hold_con 200
 vhold_trk hold_trk_src 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {4*tc} 0 {4*tc+tr} {vdd} {4.5*tc} {vdd} {4.5*tc+tr} 0)
 rhold_trk hold_trk_src hold_trk 200
-vhold_join hold_join_src 0 pwl(0 0 {5*tc} 0 {5*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0)
-rhold_join hold_join_src hold_join 200
+vcal_tie cal_tie 0 0
 vtop_rst top_rst_src 0 pwl(0 {vdd} {1.5*tc} {vdd} {1.5*tc+tr} 0)
 rtop_rst top_rst_src top_rst 200
 
 * LOOP FILTER
 xcore vdda 0 ibias amp_en t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
-+ cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn tp tn fp fn loop_core
++ cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn fp fn ccp ccn loop_core
 xswitches vdda 0 vcm vrefp vrefn topp topn fp fn sel1 sel2 dump1 dump2 cal_open vg_rst hold_con
-+ hold_trk hold_join tgt_step tgt_neg s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
-+ cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn tp tn loop_switches
++ hold_trk cal_tie tgt_step tgt_neg s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
++ cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn ccp ccn loop_switches
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ ibias 0 ibias 1u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 xcore VDDA 0 ibias VDDA T4 T3 T2 T1 T0 VCM VDDA 0 OUTP OUTN X1P X1N O1P O1N X2P X2N OUTN OUTP
-+ X1P X1N OUTP OUTN OUTN OUTP VCM VCM VCM VCM HP HN VCM VCM VCM VCM loop_core
++ X1P X1N OUTP OUTN OUTN OUTP VCM VCM VCM VCM HP HN VCM VCM VCM VCM VCM VCM VCM VCM loop_core
 rx1p X1P VCM 1T
 rx1n X1N VCM 1T
 rx2p X2P VCM 1T
@@ -29,7 +29,7 @@ ibias 0 ibias 1u
 ribias ibias 0 10meg
 cibias ibias 0 1p
 xcore VDDA 0 ibias VDDA T4 T3 T2 T1 T0 VCM 0 VDDA OUTP OUTN X1P X1N OUTN OUTP X2P X2N O2P O2N
-+ VCM VCM X2P X2N VCM VCM X2P X2N X2P X2N OUTP OUTN VCM VCM VCM VCM loop_core
++ VCM VCM X2P X2N VCM VCM X2P X2N X2P X2N OUTP OUTN OUTN OUTP VCM VCM VCM VCM VCM VCM loop_core
 rx1p X1P VCM 1T
 rx1n X1N VCM 1T
 rx2p X2P VCM 1T

@@ -8,7 +8,7 @@
 .subckt bowsar_logic VDDD VSSD CLK RST_N CMP TRIM_BYPASS TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + DAC_BIT8 DAC_BIT7 DAC_BIT6 DAC_BIT5 DAC_BIT4 DAC_BIT3 DAC_BIT2 DAC_BIT1 DAC_BIT0
 + DAC_TRK DAC_RST CMP_EN AMP_EN SEL1 SEL2 DUMP1 DUMP2 CAL_OPEN VG_RST
-+ HOLD_CON HOLD_TRK HOLD_JOIN TGT_STEP TGT_NEG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ HOLD_CON HOLD_TRK CAL_TIE TGT_STEP TGT_NEG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 + DOUT_VALID CAL_DONE TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0
 
@@ -27,7 +27,7 @@ ain_trim [%vd(TRIM_IN4 VSSD) %vd(TRIM_IN3 VSSD) %vd(TRIM_IN2 VSSD) %vd(TRIM_IN1 
 actrl [d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_bypass d_cmp d_rst_n d_clk]
 + [d_trim_out4 d_trim_out3 d_trim_out2 d_trim_out1 d_trim_out0 d_cal_done d_dout_valid
 +  d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+  d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_tgt_neg d_tgt_step d_hold_join d_hold_trk d_hold_con
++  d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_tgt_neg d_tgt_step d_cal_tie d_hold_trk d_hold_con
 +  d_vg_rst d_cal_open d_dump2 d_dump1 d_sel2 d_sel1 d_amp_en d_cmp_en d_dac_rst d_dac_trk
 +  d_dac_bit8 d_dac_bit7 d_dac_bit6 d_dac_bit5 d_dac_bit4 d_dac_bit3 d_dac_bit2 d_dac_bit1 d_dac_bit0]
 + bowsar_logic_ctrl
@@ -38,10 +38,10 @@ aout_dac [d_dac_bit8 d_dac_bit7 d_dac_bit6 d_dac_bit5 d_dac_bit4 d_dac_bit3 d_da
 + [%vd(DAC_BIT8 VSSD) %vd(DAC_BIT7 VSSD) %vd(DAC_BIT6 VSSD) %vd(DAC_BIT5 VSSD) %vd(DAC_BIT4 VSSD)
 +  %vd(DAC_BIT3 VSSD) %vd(DAC_BIT2 VSSD) %vd(DAC_BIT1 VSSD) %vd(DAC_BIT0 VSSD)] bowsar_logic_out
 aout_ctl [d_dac_trk d_dac_rst d_cmp_en d_amp_en d_sel1 d_sel2 d_dump1 d_dump2 d_cal_open d_vg_rst
-+  d_hold_con d_hold_trk d_hold_join d_tgt_step d_tgt_neg]
++  d_hold_con d_hold_trk d_cal_tie d_tgt_step d_tgt_neg]
 + [%vd(DAC_TRK VSSD) %vd(DAC_RST VSSD) %vd(CMP_EN VSSD) %vd(AMP_EN VSSD) %vd(SEL1 VSSD) %vd(SEL2 VSSD)
 +  %vd(DUMP1 VSSD) %vd(DUMP2 VSSD) %vd(CAL_OPEN VSSD) %vd(VG_RST VSSD) %vd(HOLD_CON VSSD)
-+  %vd(HOLD_TRK VSSD) %vd(HOLD_JOIN VSSD) %vd(TGT_STEP VSSD) %vd(TGT_NEG VSSD)] bowsar_logic_out
++  %vd(HOLD_TRK VSSD) %vd(CAL_TIE VSSD) %vd(TGT_STEP VSSD) %vd(TGT_NEG VSSD)] bowsar_logic_out
 aout_trim [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 + [%vd(TRIM4 VSSD) %vd(TRIM3 VSSD) %vd(TRIM2 VSSD) %vd(TRIM1 VSSD) %vd(TRIM0 VSSD)] bowsar_logic_out
 aout_dout [d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dout_valid d_cal_done]

@@ -1,9 +1,9 @@
 .subckt loop_core VDDA VSSA IBIAS AMP_EN T4 T3 T2 T1 T0 VCM S1ON S2ON OUTP OUTN
 + X1P X1N O1P O1N X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN
-+ CS2BP CS2BN HP HN TP TN FP FN
++ CS2BP CS2BN HP HN HQP HQN TP TN FP FN CCP CCN
 
 * Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge)
-.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 ctgt=17.7
+.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 ctgt=27.5 ccal=2000
 .func side(c) {(sqrt(0.0256 + 6*c) - 0.16)/3*1u}
 
 * INPUT PAIRS
@@ -138,6 +138,12 @@ xcs1n CS1N VCM cap_cmim w={side(cs1)} l={side(cs1)}
 xci1p X1P O1P cap_cmim w={side(ci1)} l={side(ci1)}
 xci1n X1N O1N cap_cmim w={side(ci1)} l={side(ci1)}
 
+* CALIBRATION CAPS
+* On X1 for the whole search, so that the step's share k is a MIM ratio and the kT/C frozen on X1 when
+* Cs1 leaves the top plates is about 40 uV
+xccp CCP VCM cap_cmim w={side(ccal)} l={side(ccal)}
+xccn CCN VCM cap_cmim w={side(ccal)} l={side(ccal)}
+
 * SECOND INTEGRATOR
 * Cs2a is split in two halves dumped with opposite plate orientation (CS2A straight, CS2T/CS2D flipped
 * and crossed at the switches), so the output common mode pushes X2 up and down equally.
@@ -152,9 +158,14 @@ xci2p X2P O2P cap_cmim w={side(ci2)} l={side(ci2)}
 xci2n X2N O2N cap_cmim w={side(ci2)} l={side(ci2)}
 
 * HOLD AND TARGET
-* The target step is 1 V on Ctgt against A*k*beta*delta on Chold, null at A = 8.05.
+* Straight caps FP-HP and flipped caps HQ-VCM, one of each a side. HQP tracks OUTN and is flipped onto FP,
+* which keeps the common mode of FP and FN at VCM. The target step is 1 V on Ctgt against
+* A*k*beta*delta on one straight cap, null at A = 8.19 (8 V/V, half a trim step and the compression at delta)
+* with k = 0.90 once Ccal is on X1.
 xchp FP HP cap_cmim w={side(chold)} l={side(chold)}
 xchn FN HN cap_cmim w={side(chold)} l={side(chold)}
+xcqp HQP VCM cap_cmim w={side(chold)} l={side(chold)}
+xcqn HQN VCM cap_cmim w={side(chold)} l={side(chold)}
 xctp FP TP cap_cmim w={side(ctgt)} l={side(ctgt)}
 xctn FN TN cap_cmim w={side(ctgt)} l={side(ctgt)}
 
@@ -171,6 +182,8 @@ cw_cs2tp CS2TP VSSA 3f  $ Cs2a half bottom plate, 2% of its capacitance
 cw_cs2tn CS2TN VSSA 3f  $ Cs2a half bottom plate, 2% of its capacitance
 cw_hp HP VSSA 5f  $ hold-cap bottom plate, 2% of its capacitance
 cw_hn HN VSSA 5f  $ hold-cap bottom plate, 2% of its capacitance
+cw_hqp HQP VSSA 5f  $ flipped hold cap, plate route
+cw_hqn HQN VSSA 5f  $ flipped hold cap, plate route
 cw_fp FP VSSA 15f  $ route to the comparator's second pair, 70 um
 cw_fn FN VSSA 15f  $ route to the comparator's second pair, 70 um
 .ends loop_core

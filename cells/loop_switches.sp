@@ -1,23 +1,26 @@
 .subckt loop_switches VDDA VSSA VCM VREFP VREFN TOPP TOPN FP FN SEL1 SEL2 DUMP1 DUMP2 CAL_OPEN
-+ VG_RST HOLD_CON HOLD_TRK HOLD_JOIN TGT_STEP TGT_NEG S1ON S2ON OUTP OUTN X1P X1N O1P O1N
-+ X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN CS2BP CS2BN HP HN TP TN
++ VG_RST HOLD_CON HOLD_TRK CAL_TIE TGT_STEP TGT_NEG S1ON S2ON OUTP OUTN X1P X1N O1P O1N
++ X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN CS2BP CS2BN HP HN HQP HQN TP TN CCP CCN
 
 * LINE DRIVERS
 * Every switch gate rises through a weak long-channel PMOS and falls through a strong NMOS, so a group
 * closes 0.5 to 1 ns after its line rises and opens within 0.15 ns of its fall. Groups that swap on one
 * clock edge then never overlap. The NMOS switches sit near VCM and stay off until their gate passes
-* about 0.9 V. D1OFF falls within 0.1 ns of DUMP1, ahead of the top-plate reset in calibration step C3.
-* The join closes last, about 2 ns after its line and after the tail is off. S1ON and S2ON also steer
-* the tail in loop_core.
+* about 0.9 V. S1ON and S2ON also steer the tail in loop_core.
 xsel1 SEL1 S1ON VDDA VSSA loop_switches_make lp=1u
 xsel2 SEL2 S2ON VDDA VSSA loop_switches_make lp=1u
-xdump1 DUMP1 D1OFF D1ON VDDA VSSA loop_switches_pair lp=1u
+xtie CAL_TIE TIEB VDDA VSSA loop_switches_inv
+xdump1 DUMP1 TIEB D1OFF D1ON VDDA VSSA loop_switches_tie lp=1u
 xdump2 DUMP2 D2OFF D2ON VDDA VSSA loop_switches_pair lp=0.5u
 xcal CAL_OPEN CALB VDDA VSSA loop_switches_inv
+xcal2 CALB CALON VDDA VSSA loop_switches_inv
 xrst VG_RST RSTON VDDA VSSA loop_switches_make lp=1u
 xtrk HOLD_TRK TRKON VDDA VSSA loop_switches_make lp=1u
 xcon HOLD_CON HCON VDDA VSSA loop_switches_make lp=1u
-xjoin HOLD_JOIN HJON VDDA VSSA loop_switches_make lp=4u
+
+* The flip closes about 2 ns after both HOLD_CON and HOLD_TRK are low, whichever falls last, and
+* opens within 0.1 ns of either rising, so it never overlaps the tracking groups.
+xflip HOLD_CON HOLD_TRK FLIP VDDA VSSA loop_switches_nor lp=1u
 xstep TGT_STEP STOFF VDDA VSSA loop_switches_inv
 xstep2 STOFF STON VDDA VSSA loop_switches_inv
 xneg TGT_NEG NEGB VDDA VSSA loop_switches_inv
@@ -60,6 +63,10 @@ xsdcn CS2DN D2OFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=
 xsdxp CS2DP D2ON X2P VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsdxn CS2DN D2ON X2N VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
+* CALIBRATION CAPS
+xccp CCP CALON X1P VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xccn CCN CALON X1N VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 * VIRTUAL-GROUND RESET
 xr1p X1P RSTON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xr1n X1N RSTON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -67,13 +74,18 @@ xr2p X2P RSTON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6
 xr2n X2N RSTON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * HOLD
-* W 1u settles 250 fF well inside half a cycle at slow_cold. HP follows OUTP, so after the join
-* FP - FN = -(OUTP - OUTN) as sampled, positive for positive r.
+* W 1u settles 250 fF well inside half a cycle at slow_cold. HP follows OUTP and HQP follows OUTN, so
+* after the flip FP - FN = -(OUTP - OUTN) as sampled, positive for positive r, at the VCM common mode.
 xhcp HP HCON OUTP VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhcn HN HCON OUTN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhj HP HJON HN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhqp HQP HCON OUTN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhqn HQN HCON OUTP VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhtp FP TRKON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhtn FN TRKON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfrp HP FLIP VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfrn HN FLIP VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfqp HQP FLIP FP VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfqn HQN FLIP FN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * TARGET STEP
 * Each target plate sits on VCM, or on the reference that a tri-state stage picks: VREFN on the
@@ -115,3 +127,25 @@ xs1 IN OFF VDDA VSSA loop_switches_skew lp={lp}
 xi IN B VDDA VSSA loop_switches_inv
 xs2 B ON VDDA VSSA loop_switches_skew lp={lp}
 .ends loop_switches_pair
+
+* The same pair with both outputs high while TIEB is low
+.subckt loop_switches_tie IN TIEB OFF ON VDDA VSSA lp=1u
+xs1 IN TIEB OFF VDDA VSSA loop_switches_nand lp={lp}
+xi IN B VDDA VSSA loop_switches_inv
+xs2 B TIEB ON VDDA VSSA loop_switches_nand lp={lp}
+.ends loop_switches_tie
+
+* Slow rise, fast fall, like loop_switches_skew with a second input
+.subckt loop_switches_nand A B Y VDDA VSSA lp=1u
+xn1 Y A S VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xn2 S B VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xp1 Y A VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp2 Y B VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends loop_switches_nand
+
+.subckt loop_switches_nor A B Y VDDA VSSA lp=1u
+xn1 Y A VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xn2 Y B VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xp1 S A VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp2 Y B S VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends loop_switches_nor

@@ -19,7 +19,7 @@ module bowsar_ctrl (
     output logic       vg_rst,
     output logic       hold_con,
     output logic       hold_trk,
-    output logic       hold_join,
+    output logic       cal_tie,
     output logic       tgt_step,
     output logic       tgt_neg,
     output logic [4:0] trim,
@@ -31,8 +31,8 @@ module bowsar_ctrl (
 
   typedef enum logic [2:0] {
     IDLE,
-    CAL_MINUS,   // -Delta measurement, 3 set-up cycles and 9 decisions
-    CAL_PLUS,    // +Delta measurement, 3 set-up cycles and 1 decision
+    CAL_MINUS,   // -Delta measurement, 4 set-up cycles and 9 decisions
+    CAL_PLUS,    // +Delta measurement, 4 set-up cycles and 1 decision
     CLEAR,
     CONVERT
   } phase_t;
@@ -67,12 +67,12 @@ module bowsar_ctrl (
         trim_index_next = 3'd4;
       end
       CAL_MINUS:
-        if (count == 4'd11) begin
+        if (count == 4'd12) begin
           phase_next = CAL_PLUS;
           count_next = 4'd0;
         end
       CAL_PLUS:
-        if (count == 4'd3) begin
+        if (count == 4'd4) begin
           count_next = 4'd0;
           if (trim_index == 3'd0) begin
             phase_next = CLEAR;
@@ -120,9 +120,9 @@ module bowsar_ctrl (
   logic [8:0] minus_code;   // D- of the last -Delta conversion
 
   assign sar_cycle = (now_convert && count >= 4'd1 && count <= 4'd9)
-                  || (now_minus && count >= 4'd3 && count <= 4'd11);
-  assign trim_cycle = now_plus && count == 4'd3;
-  assign decision_number = now_convert ? count : count - 4'd2;
+                  || (now_minus && count >= 4'd4 && count <= 4'd12);
+  assign trim_cycle = now_plus && count == 4'd4;
+  assign decision_number = now_convert ? count : count - 4'd3;
   assign test_mask = 9'h100 >> (decision_number - 4'd1);
   assign sar_code = (cmp ? dac_bit : dac_bit & ~test_mask) | (test_mask >> 1);
 
@@ -138,29 +138,29 @@ module bowsar_ctrl (
   always_comb begin
     bit_first = dac_bit;
     if (next_cal && count_next == 4'd0) bit_first = next_minus ? STEPCODE : MIDCODE;
-    else if (next_cal && count_next == 4'd2) bit_first = MIDCODE;
   end
 
   always_comb begin
     bit_second = dac_bit;
     if (now_convert && count == 4'd0)    bit_second = MIDCODE;
     else if (now_cal && count == 4'd1)   bit_second = now_minus ? MIDCODE : STEPCODE;
-    else if (now_plus && count == 4'd2)  bit_second = minus_code;
+    else if (now_cal && count == 4'd2)   bit_second = MIDCODE;
+    else if (now_plus && count == 4'd3)  bit_second = minus_code;
     else if (sar_cycle)                  bit_second = sar_code;
   end
 
   assign trk_first      = next_convert && count_next == 4'd0;
-  assign rst_first      = (next_convert && count_next == 4'd0)
-                       || (next_cal && (count_next == 4'd0 || count_next == 4'd2));
-  assign con_first      = (next_cal && count_next <= 4'd2) || next_clear
-                       || (next_convert && count_next == 4'd11);
+  assign rst_first      = (next_convert || next_cal) && count_next == 4'd0;
+  assign con_first      = next_cal || next_clear || (next_convert && count_next == 4'd11);
   assign trk_hold_first = (next_cal && count_next == 4'd0) || next_clear
                        || (next_convert && count_next == 4'd11);
 
-  assign rst_second      = now_cal && count == 4'd0;
-  assign con_second      = (now_cal && count <= 4'd1) || now_clear
-                        || (now_convert && count == 4'd11);
-  assign trk_hold_second = (now_cal && count == 4'd0) || now_clear;
+  // The hold is released on the falling edge of cycle 11 and of the clear
+  // cycle, half a cycle before the amplifier goes off. In calibration it
+  // stays on the powered amplifier through the decisions.
+  assign rst_second      = now_cal && (count == 4'd0 || count == 4'd2);
+  assign con_second      = now_cal;
+  assign trk_hold_second = now_cal && count == 4'd0;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -194,8 +194,8 @@ module bowsar_ctrl (
       cmp_en   <= 1'b0;
       decision <= 1'b0;
     end else begin
-      cmp_en <= (now_convert && count <= 4'd8) || (now_cal && count == 4'd2)
-             || (now_minus && count >= 4'd3 && count <= 4'd10);
+      cmp_en <= (now_convert && count <= 4'd8) || (now_cal && count == 4'd3)
+             || (now_minus && count >= 4'd4 && count <= 4'd11);
       if (trim_cycle) decision <= cmp;
     end
 
@@ -212,7 +212,7 @@ module bowsar_ctrl (
       dump2      <= 1'b0;
       cal_open   <= 1'b0;
       vg_rst     <= 1'b0;
-      hold_join  <= 1'b0;
+      cal_tie    <= 1'b0;
       tgt_step   <= 1'b0;
       tgt_neg    <= 1'b0;
       minus_code <= '0;
@@ -225,23 +225,21 @@ module bowsar_ctrl (
       count      <= count_next;
       trim_index <= trim_index_next;
 
-      amp_en   <= (next_cal && count_next <= 4'd2) || next_clear
+      // The amplifier stays on through a measurement's decisions, with X1 held
+      // on Cs1, so that the hold caps are driven while the comparator fires.
+      amp_en   <= next_cal || next_clear
                || (next_convert && (count_next == 4'd10 || count_next == 4'd11));
-      sel1     <= (next_cal && count_next <= 4'd2) || next_clear
-               || (next_convert && count_next == 4'd10);
+      sel1     <= next_cal || next_clear || (next_convert && count_next == 4'd10);
       sel2     <= next_clear || (next_convert && count_next == 4'd11);
-      dump1    <= (next_cal && count_next == 4'd2) || (next_convert && count_next == 4'd10);
+      dump1    <= (next_cal && count_next >= 4'd2) || (next_convert && count_next == 4'd10);
       dump2    <= next_convert && count_next == 4'd11;
-      cal_open <= next_cal && count_next <= 4'd2;
-      vg_rst   <= (next_cal && count_next <= 4'd1) || next_clear;
+      cal_open <= next_cal;
+      cal_tie  <= next_cal && count_next <= 4'd1;
+      vg_rst   <= (next_cal && count_next == 4'd0) || next_clear;
       tgt_step <= next_cal && count_next >= 4'd2;
       tgt_neg  <= next_minus;
 
-      // hold_join stays low until the first cycle 12
-      if (next_convert && count_next == 4'd12)       hold_join <= 1'b1;
-      else if (!next_convert || count_next == 4'd11) hold_join <= 1'b0;
-
-      if (phase == CAL_MINUS && count == 4'd11) minus_code <= dac_bit;
+      if (phase == CAL_MINUS && count == 4'd12) minus_code <= dac_bit;
 
       // trim search, MSB first: a 1 in the +Delta compare means gain high
       if (phase == IDLE)

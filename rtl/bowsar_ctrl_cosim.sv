@@ -34,7 +34,7 @@ module bowsar_ctrl_cosim (
       .vg_rst      (out[18]),
       .hold_con    (out[19]),
       .hold_trk    (out[20]),
-      .hold_join   (out[21]),
+      .cal_tie     (out[21]),
       .tgt_step    (out[22]),
       .tgt_neg     (out[23]),
       .trim        (out[28:24]),

@@ -64,7 +64,7 @@ def test_search_lands_on_nearest_code(bench, ideal, offset, expected):
     found, codes = simulate(bench, ideal=ideal, offset=offset)
     assert found["trim"] == expected
     assert found["done_cycles"] <= 120
-    assert found["done_cycles"] == 84
+    assert found["done_cycles"] == 94
     assert codes and all(code == math.floor(x) - 256 for x, code in codes)
 
 

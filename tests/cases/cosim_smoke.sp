@@ -28,7 +28,7 @@ rcmp cmp_source cmp 1k
 xlogic vddd 0 clk rst_n cmp bypass trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + dac_bit8 dac_bit7 dac_bit6 dac_bit5 dac_bit4 dac_bit3 dac_bit2 dac_bit1 dac_bit0
 + dac_trk dac_rst cmp_en amp_en sel1 sel2 dump1 dump2 cal_open vg_rst
-+ hold_con hold_trk hold_join tgt_step tgt_neg trim4 trim3 trim2 trim1 trim0
++ hold_con hold_trk cal_tie tgt_step tgt_neg trim4 trim3 trim2 trim1 trim0
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dout_valid cal_done trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 bowsar_logic
 

@@ -11,7 +11,7 @@ module ctrl_tb;
   logic [4:0] trim_in = '0;
   logic [8:0] dac_bit, dout;
   logic       dac_trk, dac_rst, cmp_en, amp_en, sel1, sel2, dump1, dump2, cal_open, vg_rst;
-  logic       hold_con, hold_trk, hold_join, tgt_step, tgt_neg, dout_valid, cal_done;
+  logic       hold_con, hold_trk, cal_tie, tgt_step, tgt_neg, dout_valid, cal_done;
   logic [4:0] trim, trim_out;
 
   bowsar_ctrl dut (.*);
@@ -41,7 +41,7 @@ module ctrl_tb;
   int  conversion = 0;
 
   function automatic real gain(input real code);
-    return 8.0 * (35.0 + code) / (35.0 + ideal);
+    return 8.0 * ((24.0 + code) / (24.0 + ideal)) ** 0.6;
   endfunction
 
   always @(posedge clk or negedge clk)
@@ -67,34 +67,34 @@ module ctrl_tb;
 
   // LINE TABLES
   // One bit a half cycle, first half then second half, read from the left.
-  logic [0:23] minus_lines [11] = '{
-    24'b111111000000000000000000,   // amp_en
-    24'b111111000000000000000000,   // sel1
-    24'b111111000000000000000000,   // cal_open
-    24'b111100000000000000000000,   // vg_rst
-    24'b111110000000000000000000,   // hold_con
-    24'b110000000000000000000000,   // hold_trk
-    24'b110010000000000000000000,   // dac_rst
-    24'b000011000000000000000000,   // dump1
-    24'b000011111111111111111111,   // tgt_step
-    24'b111111111111111111111111,   // tgt_neg
-    24'b000001111111111111111110};  // cmp_en
-  logic [0:7] plus_lines [11] = '{
-    8'b11111100, 8'b11111100, 8'b11111100, 8'b11110000, 8'b11111000, 8'b11000000,
-    8'b11001000, 8'b00001100, 8'b00001111, 8'b00000000, 8'b00000110};
-  logic [0:25] convert_lines [12] = '{
+  logic [0:25] minus_lines [12] = '{
+    26'b11111111111111111111111111,   // amp_en
+    26'b11111111111111111111111111,   // sel1
+    26'b11111111111111111111111111,   // cal_open
+    26'b11000000000000000000000000,   // vg_rst
+    26'b11111111111111111111111111,   // hold_con
+    26'b11000000000000000000000000,   // hold_trk
+    26'b11000100000000000000000000,   // dac_rst
+    26'b00001111111111111111111111,   // dump1
+    26'b00001111111111111111111111,   // tgt_step
+    26'b11111111111111111111111111,   // tgt_neg
+    26'b00000001111111111111111110,   // cmp_en
+    26'b11110000000000000000000000};  // cal_tie
+  logic [0:9] plus_lines [12] = '{
+    10'b1111111111, 10'b1111111111, 10'b1111111111, 10'b1100000000, 10'b1111111111, 10'b1100000000,
+    10'b1100010000, 10'b0000111111, 10'b0000111111, 10'b0000000000, 10'b0000000110, 10'b1111000000};
+  logic [0:25] convert_lines [11] = '{
     26'b00000000000000000000111100,   // amp_en
     26'b00000000000000000000110000,   // sel1
     26'b00000000000000000000001100,   // sel2
     26'b00000000000000000000110000,   // dump1
     26'b00000000000000000000001100,   // dump2
-    26'b00000000000000000000001100,   // hold_con
+    26'b00000000000000000000001000,   // hold_con
     26'b00000000000000000000001000,   // hold_trk
     26'b10000000000000000000000000,   // dac_rst
     26'b10000000000000000000000000,   // dac_trk
     26'b01111111111111111110000000,   // cmp_en
-    26'b00000000000000000000000011,   // dout_valid
-    26'b11111111111111111111110011};  // hold_join, from the second conversion
+    26'b00000000000000000000000011};  // dout_valid
 
   task automatic error(input string message);
     errors++;
@@ -109,53 +109,55 @@ module ctrl_tb;
   // CHECKS EACH HALF CYCLE
   int  edges = 0, done_edge = 0;
   logic [8:0] minus_code;
-  logic [10:0] cal_now;
-  logic [11:0] convert_now;
+  logic [11:0] cal_now;
+  logic [10:0] convert_now;
 
   always @(posedge clk)
     if (rst_n) edges++;
 
   task automatic check_half(input int half);
     int clear_edge, start, index;
-    clear_edge = trim_bypass ? 3 : 83;
-    cal_now = {amp_en, sel1, cal_open, vg_rst, hold_con, hold_trk, dac_rst, dump1, tgt_step, tgt_neg, cmp_en};
-    convert_now = {amp_en, sel1, sel2, dump1, dump2, hold_con, hold_trk, dac_rst, dac_trk, cmp_en, dout_valid, hold_join};
+    clear_edge = trim_bypass ? 3 : 93;
+    cal_now = {amp_en, sel1, cal_open, vg_rst, hold_con, hold_trk, dac_rst, dump1, tgt_step, tgt_neg, cmp_en, cal_tie};
+    convert_now = {amp_en, sel1, sel2, dump1, dump2, hold_con, hold_trk, dac_rst, dac_trk, cmp_en, dout_valid};
 
-    if ((^{dac_bit, cal_now, convert_now, sel2, dump2, hold_join, trim, dout, cal_done, trim_out}) === 1'bx)
+    if ((^{dac_bit, cal_now, convert_now, sel2, dump2, trim, dout, cal_done, trim_out}) === 1'bx)
       error("unknown output");
 
     // first trim bit, -Delta then +Delta
-    if (!trim_bypass && edges >= 3 && edges < 19) begin
-      start = edges < 15 ? 3 : 15;
+    if (!trim_bypass && edges >= 3 && edges < 21) begin
+      start = edges < 16 ? 3 : 16;
       index = 2 * (edges - start) + half;
-      for (int line = 0; line < 11; line++)
-        compare($sformatf("calibration line %0d", line), cal_now[10 - line],
-                edges < 15 ? minus_lines[line][index] : plus_lines[line][index], index);
-      if (dac_trk || sel2 || dump2 || hold_join) error("conversion line high in calibration");
+      for (int line = 0; line < 12; line++)
+        compare($sformatf("calibration line %0d", line), cal_now[11 - line],
+                edges < 16 ? minus_lines[line][index] : plus_lines[line][index], index);
+      if (dac_trk || sel2 || dump2) error("conversion line high in calibration");
       if (edges == 3 && dac_bit !== 9'd260) error("-Delta rest code");
       if (edges == 4 && dac_bit !== (half ? 9'd256 : 9'd260)) error("-Delta step code");
-      if (edges == 15 && dac_bit !== 9'd256) error("+Delta rest code");
-      if (edges == 16 && dac_bit !== (half ? 9'd260 : 9'd256)) error("+Delta step code");
-      if (edges == 14 && half) minus_code = dac_bit;
-      if (edges == 17 && dac_bit !== (half ? minus_code : 9'd256)) error("+Delta compare code");
+      if (edges == 5 && dac_bit !== 9'd256) error("-Delta reset code");
+      if (edges == 16 && dac_bit !== 9'd256) error("+Delta rest code");
+      if (edges == 17 && dac_bit !== (half ? 9'd260 : 9'd256)) error("+Delta step code");
+      if (edges == 18 && dac_bit !== (half ? 9'd256 : 9'd260)) error("+Delta reset code");
+      if (edges == 15 && half) minus_code = dac_bit;
+      if (edges == 19 && dac_bit !== (half ? minus_code : 9'd256)) error("+Delta compare code");
+      if (edges == 20 && dac_bit !== minus_code) error("+Delta compare code held");
     end
 
     // clear cycle
     if (edges == clear_edge) begin
-      if ({amp_en, sel1, sel2, vg_rst, hold_con, hold_trk} !== 6'b111111) error("clear cycle lines low");
-      if ({dac_trk, dac_rst, cmp_en, dump1, dump2, cal_open, tgt_step, tgt_neg, hold_join, cal_done} !== '0)
+      if ({amp_en, sel1, sel2, vg_rst} !== 4'b1111) error("clear cycle lines low");
+      if (!half && {hold_con, hold_trk} !== 2'b11) error("clear cycle hold lines low");
+      if ({dac_trk, dac_rst, cmp_en, dump1, dump2, cal_open, tgt_step, tgt_neg, cal_tie, cal_done} !== '0)
         error("clear cycle lines high");
+      if (half && {hold_con, hold_trk} !== '0) error("hold not released on the falling edge of the clear cycle");
     end
 
     // conversions
     if (edges > clear_edge && cal_done) begin
       index = 2 * ((edges - clear_edge - 1) % 13) + half;
       for (int line = 0; line < 11; line++)
-        compare($sformatf("conversion line %0d", line), convert_now[11 - line], convert_lines[line][index], index);
-      if (edges - clear_edge - 1 >= 12)
-        compare("hold_join", hold_join, convert_lines[11][index], index);
-      else if (hold_join) error("hold_join before the first cycle 12");
-      if ({cal_open, vg_rst, tgt_step, tgt_neg} !== '0) error("calibration line high in conversion");
+        compare($sformatf("conversion line %0d", line), convert_now[10 - line], convert_lines[line][index], index);
+      if ({cal_open, cal_tie, vg_rst, tgt_step, tgt_neg} !== '0) error("calibration line high in conversion");
     end
     if (cal_done !== (edges > clear_edge)) error("cal_done");
   endtask
@@ -186,7 +188,7 @@ module ctrl_tb;
     #(PERIOD / 3);
     rst_n = 1'b0;
     #1;
-    if ({dac_bit, dac_trk, dac_rst, cmp_en, amp_en, sel1, sel2, hold_con, hold_trk, hold_join, dout_valid,
+    if ({dac_bit, dac_trk, dac_rst, cmp_en, amp_en, sel1, sel2, hold_con, hold_trk, cal_tie, dout_valid,
          cal_done, trim} !== '0)
       error("outputs not cleared by an asynchronous reset");
     if (done_edge == 0) error("no cal_done");

@@ -41,12 +41,12 @@ Cycle k runs from rising edge k to rising edge k + 1 of the buffered clock. Line
 | dump1 | loop_switches | Cs1 off the top plates and on X1. Otherwise Cs1 hangs on the top plates with its far plate on VCM. |
 | dump2 | loop_switches | Cs2a and Cs2b dumped into X2. Otherwise Cs2b hangs on the top plates. |
 | cal_tie | loop_switches | both Cs1 switches closed, which joins X1 to the top plates |
-| cal_open | loop_switches | Ci1 and Ci2 off the amplifier outputs, which they otherwise never leave |
+| cal_open | loop_switches | Ci1 and Ci2 off the amplifier outputs, which they otherwise never leave. Ccal joins X1. |
 | vg_rst | loop_switches | X1 and X2 on VCM |
 | hold_con | loop_switches | hold caps' free plates on the amplifier outputs |
 | hold_trk | loop_switches | FP and FN on VCM |
-| tgt_step | loop_switches | target caps stepped, so FP − FN moves by the target response |
-| tgt_neg | loop_switches | reverses the target step |
+| tgt_step | loop_switches | target caps stepped: TP from VCM to VREFN and TN from VCM to VREFP, 1 V differential |
+| tgt_neg | loop_switches | reverses the target step (TP to VREFP, TN to VREFN) |
 | trim[4:0] | loop_core | tail = IBIAS·(24 + trim)/M |
 
 The hold flip has no line of its own. loop_switches closes it a few nanoseconds after hold_con and hold_trk are both low, and opens it as soon as either rises.
@@ -71,7 +71,7 @@ where C_FP is everything on FP. Both hold caps and the target cap have their far
 
 The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure.
 
-The amplifier goes off on the rising edge of cycle 12, half a cycle after the release, so the held value never depends on how fast the tail collapses.
+The amplifier goes off on the rising edge of cycle 12, half a cycle after the release, so the held value never depends on how fast the tail collapses. While it is off, its loads are opened and both outputs are clamped to VCM, so the open hold switches see almost no voltage across them while the flip holds f.
 
 ## Calibration
 
@@ -85,13 +85,13 @@ The search measures the open-loop gain A of the amplifier against a target set b
 | C4 | dac_rst falls and cmp_en rises on the falling edge. |
 | C5 on | For −Δ, a 9-decision conversion from 256 gives D−. For +Δ, one decision with dac_bit = D−. amp_en, sel1, cal_open, dump1 and hold_con stay high until the measurement's last decision, and tgt_step until the next C1. |
 
-In C1 and C2 X1 is joined to the top plates through both Cs1 switches, so the DAC step Δ = 4 LSB reaches the amplifier input as a voltage, k·β·Δ with
+In C1 and C2 X1 is joined to the top plates through both Cs1 switches, so the DAC step Δ = 4 LSB reaches the amplifier input as a voltage, k·β·Δ. A calibration cap Ccal of 2 pF a side (cap_cmim, far plate on VCM) sits on X1 whenever cal_open is high, so
 
-    k = C_top/(C_top + C_X1) ≈ 20.7 pF/(20.7 pF + 0.28 pF) ≈ 0.987.
+    k = C_top/(C_top + Ccal + C_X1) ≈ 20.7 pF/(20.7 + 2.0 + 0.28) pF ≈ 0.90,
 
-The amplifier's input capacitance C_X1 (gate, overlap and Miller) moves k by well under 0.2% over the corners and the trim codes. In the first cut the step reached X1 as charge from Cs1, so k = Cs1/(Cs1 + C_X1) ≈ 0.59 and moved about ±6% between slow_cold and fast_hot.
+a ratio of MIM capacitors that the target absorbs. The amplifier's input capacitance C_X1 (gate, overlap and Miller) moves k by under 0.1% over the corners and the trim codes. In the first cut the step reached X1 as charge from Cs1, so k = Cs1/(Cs1 + C_X1) ≈ 0.59 and moved about ±6% between slow_cold and fast_hot.
 
-During the decisions the amplifier stays on with its input held by Cs1 and X1's own capacitance, so HP is driven by the amplifier and FP is never left floating. The flipped caps stay on OUTN and take no part. FP moves by Cha·A·k·β·Δ/C_FP and the target step by Ctgt·1 V/C_FP, so C_FP drops out and the search nulls
+During the decisions the amplifier stays on with its input held by Cs1, Ccal and X1's own capacitance (about 2.7 pF), so HP is driven by the amplifier and FP is never left floating. The kT/C frozen on X1 when Cs1 leaves the top plates is then about 40 µV a side at 85 °C, against about 80 µV on Cs1 and the gate alone. The flipped caps stay on OUTN and take no part. FP moves by Cha·A·k·β·Δ/C_FP and the target step by Ctgt·1 V/C_FP, so C_FP drops out and the search nulls
 
     A·k·β·Δ·Cha = Ctgt·(VREFP − VREFN),
 
@@ -101,21 +101,22 @@ A bit takes 18 cycles (4 + 9 and 4 + 1), so CAL_DONE comes about 94 cycles after
 
 ## Trim
 
-The NMOS mirror gives a tail of IBIAS·(24 + code)/M, with A = 8 V/V designed at code 12 at tt. A follows the tail as about I^0.6 (moderate inversion, and the output common mode rises with the current), so codes 0 and 31 give about 0.78 and 1.29 times the nominal gain and no step exceeds 2.5% of gain. The first cut's K = 35 spanned only 0.84 to 1.23 times, and fast_hot, which needs about 1.12 times, ended on code 31.
+The NMOS mirror gives a tail of IBIAS·(24 + code)/M, with A = 8 V/V designed near code 12 at tt. A follows the tail as about I^0.6 to I^0.75 (moderate inversion, and the output common mode rises with the current), so codes 0 and 31 give about 0.76 and 1.35 times the gain at code 12 and no step exceeds 3% of gain. slow_cold needs about 0.86 times and fast_hot about 1.25 times, so the search lands near codes 5 and 25. M is chosen so that both land about equally far from the ends of the range. The first cut's K = 35 spanned only 0.84 to 1.23 times, and fast_hot ended on code 31.
 
-The mirror outputs are cascoded so that their drain voltage no longer follows VDDA, and the PMOS tail is long enough that a 60 mV supply step moves the gain by well under 1%. The power gate switches the PMOS mirror's gates.
+The pair's tail has little headroom at slow_cold. The input pair's sources sit at VCM + VSG, about 0.95 V, so the tail keeps only about 0.1 V of VSD at 1.08 V and is close to triode. A plain mirror would then lose or gain tens of percent of its current with a 60 mV supply step. The PMOS diode of the tail mirror is therefore replica-biased: its drain is held at VCM plus the VSG of a replica input device at the pair's current density, so the diode and the tail see the same VSD at every supply, in or out of saturation, and the ratio holds. The NMOS mirror outputs are cascoded so that their drain voltage no longer follows VDDA. A 60 mV supply step must move the gain by under 1% at every corner. The power gate switches the PMOS mirror's gates.
 
 ## Calibration error budget
 
 | Term | Bound |
 |---|---|
 | rounding to the nearest code, half the largest step near the found code | ±1.25% |
-| truncation of D−, one LSB against 2·g·α·A·k·β·Δ (about 117 LSB) | ±0.45% |
-| drift of k and of the compression at Δ over the corners | ±0.5% |
-| frozen noise of one search decision, 3σ (amplifier noise sampled on the hold, hold kT/C, comparator noise) | ±1.5% |
-| Total | ±3.7%, against 5% |
+| truncation of D−, one LSB against the +Δ/−Δ difference of about 140 LSB at the comparator | ±0.4% |
+| drift of k·β and of the pair's compression at Δ (about 1.8% at 0 °C and 1.1% at 85 °C) over the corners | ±0.7% |
+| gain read at the pair's offset point instead of at balance | 0.2% |
+| frozen noise of one search decision, 3σ (kT/C on X1 and on the hold, amplifier noise at the reference and at each decision, comparator noise) | ±1.5% |
+| Total | ±4.1%, against 5% |
 
-The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs. With the step applied as a voltage on the 20.7 pF top plates, the sampled kT/C at X1 is about 14 µV, against about 100 µV on Cs1 alone in the first cut.
+The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs.
 
 ## Noise shaping on transistors
 
