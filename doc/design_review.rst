@@ -69,3 +69,131 @@ The plan was reviewed against the specification and the locked limits before any
      - convert prints ``cpu_seconds_per_conversion``; the README records it and the CPU minutes of one whole sign-off run.
 
 Also corrected in the plan: the hold caps' amplifier-side plates are the ones joined in cycle 12, since joining the comparator-side plates would short f.
+
+Review of the first cut
+-----------------------
+
+The first cut (whole converter at tt, one sign-off run at each corner) was read as a design review, from its netlists, benches, logs and design notes. The figures come from hand estimates on the kit's model parameters and from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - serious
+     - The search measured A·k with k = Cs1/(Cs1 + C_X1) set by the amplifier's floating input (about 280 fF against 400 fF, k ≈ 0.59), which moved about ±6% between slow_cold and fast_hot and fell as A rose. The search landed 8.7% off at tt.
+     - The step is applied as a voltage: X1 is joined to the top plates through both Cs1 switches, with a 2 pF calibration cap on X1, so k is a MIM ratio (about 0.90).
+     - pending: cal prints the response the search saw against the static gain at the found code; cal_gain and cal_gain_mismatch.
+   * - 13
+     - serious
+     - Codes 0 to 31 spanned only about 0.84 to 1.23 times the nominal gain, so fast_hot ended on code 31.
+     - Tail of IBIAS·(24 + code)/M, about 0.76 to 1.35 times.
+     - pending: cal prints the gain at codes 0 and 31 and the found code at every corner and draw.
+   * - 14
+     - serious
+     - The mirror outputs followed VDDA, about 0.6% of gain per 10 mV.
+     - Cascoded NMOS mirror outputs and a replica-biased PMOS tail mirror.
+     - pending: supply prints the static gain change across its step at the trimmed code.
+   * - 15
+     - serious
+     - The hold network floated while the comparator fired, FP and FN were kicked by about 0.28 V of common mode, and the second pair's weight in the loop was well below the value measured on 1 pF.
+     - Flipped hold caps, so that every plate on FP has a driven far side while the comparator fires, and f keeps the VCM common mode. In calibration the hold stays on the powered amplifier through the decisions.
+     - pending: the second pair's weight measured on the real network; the shaping row on convert.
+   * - 16
+     - serious
+     - The cal bench read the gain from a second loop_core instance with its own mismatch.
+     - The converter's own amplifier is measured after the search, in a second analysis of the same run.
+     - pending: cal_gain_mismatch.
+   * - 17
+     - moderate
+     - DAC tracking settled a full-scale step to 5.4 LSB at slow_cold, so the first code after the input step was 59 for 64.
+     - Wider input switches.
+     - pending: convert at slow_cold.
+   * - 18
+     - moderate
+     - The hold was released with amp_en on the rising edge of cycle 12 and relied on a 1 ns weak-PMOS delay.
+     - The hold is released on the falling edge of cycle 11.
+     - The sequencer's line tables (``tests/test_ctrl.py``); the settle bench's hold print.
+   * - 19
+     - moderate
+     - A conversion cost 49 to 70 CPU seconds and the whole run 244 CPU minutes.
+     - Fewer transistor evaluations per conversion.
+     - pending: convert's ``cpu_seconds_per_conversion``; the README's record of one whole run.
+   * - 20
+     - serious
+     - ngspice stopped with "timestep too small" 0.3 ns into a falling clock edge of a decision cycle: the first Newton attempt diverged and the PSP models never recovered.
+     - A 10 ns maximum step, with the floating hold network removed as well.
+     - pending: every bench completes at every corner.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - serious
+     - No row showed that the transistor circuit shapes noise. With f = 0 the converter is a plain 9-bit SAR whose DC codes still pass convert and model_agree, and SNDR would fall to about 66 dB.
+     - The convert bench adds conversions off a code centre and fits the loop's coefficients to u1, u2, f and r.
+     - pending: a shaping row of the project's own configuration.
+   * - 22
+     - serious
+     - The calibration budget's terms added to 5.5%, and the frozen noise of the search's compares, which transient runs cannot show, could push some resets past 5%.
+     - The step is applied as a voltage with Ccal on X1, which cuts the frozen kT/C at X1 from about 100 µV to about 40 µV. The budget is recomputed to about 4.1%.
+     - pending: a noise estimate row of the project's own configuration.
+   * - 23
+     - moderate
+     - Ordered switch pairs (Cs1 leaving the top plates before joining X1, the top switch opening before the bottom switches) depended on skew between the sequencer's outputs, which no simulation contained.
+     - Each ordered pair is derived inside sar_dac or loop_switches, with break-before-make in transistors. The calibration's top-plate reset now starts half a cycle after Cs1 leaves the top plates.
+     - pending: convert run once with a few nanoseconds of skew between control lines.
+
+Review of the changed calibration, trim and hold
+-------------------------------------------------
+
+The changes above were reviewed against the specification alone, with hand arithmetic, small numpy models and single-device runs at the kit's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - serious
+     - The pair's sources sit near VCM + 0.45 V at slow_cold, so the PMOS tail keeps only about 0.1 V of VSD at 1.08 V. A plain mirror there loses or gains tens of percent of its current with a 60 mV supply step.
+     - The tail mirror's diode is replica-biased to the pair's source voltage, so diode and tail see the same VSD in or out of saturation.
+     - pending: supply's gain print at slow_cold; the tail's VSD at each corner.
+   * - 25
+     - moderate
+     - The first budget left out the kT/C frozen on X1 when Cs1 leaves the top plates (about 80 µV on Cs1 and the gate, 3σ of 1.75% of gain), the drift of the compression over temperature, and the offset point.
+     - Ccal of 2 pF a side on X1 in calibration, and the budget recomputed.
+     - pending: the noise estimate row.
+   * - 26
+     - minor
+     - After the flip, a flipped cap's hold switch to an amplifier output could leak FP's charge if that output fell to ground while the amplifier is off.
+     - None needed: the outputs are clamped to VCM while the amplifier is off, so that switch sees almost no voltage. The design notes now say so.
+     - pending: settle's print of f after the flip over the rest of the conversion.
+   * - 27
+     - minor
+     - The earlier estimate that fast_hot needs 1.12 times the gain was low. Single-device runs give A ∝ I^0.68 to 0.76 and about 1.25 times at fast_hot, 0.86 times at slow_cold.
+     - M is chosen so that both corners land about equally far from the ends of the trim range.
+     - pending: cal's found code at every corner and draw.
+   * - 28
+     - minor
+     - The target plates' levels were not stated. A plate stepped from VREFN to VREFP would put the null at 16 V/V.
+     - Each target plate steps by 0.5 V from VCM, as the control-line table now says.
+     - pending: cal_gain at tt.
