@@ -17,11 +17,11 @@ ccko cko 0 10f
 
 * INPUTS
 * Each step lands on a falling clock edge. The main difference d = TOPN - TOPP
-* runs +0.5, -0.5, 0, 0, -2.9, -3.6, +0.5 mV and the second-pair difference
+* runs +0.5, -0.5, 0, 0, -2.7, -3.3, +0.5 mV and the second-pair difference
 * e = FP - FN runs 0, 0, +0.5, -0.5, +1, +1, 0 mV, so the expected
 * decisions are 1 0 1 0 1 0 and then no firing with EN low.
-vtp tp_src 0 pwl(0 0.49975 484.6n 0.49975 485.6n 0.50025 1253.8n 0.50025 1254.8n 0.5 2792.3n 0.5 2793.3n 0.50145 3561.5n 0.50145 3562.5n 0.5018 4330.8n 0.5018 4331.8n 0.49975)
-vtn tn_src 0 pwl(0 0.50025 484.6n 0.50025 485.6n 0.49975 1253.8n 0.49975 1254.8n 0.5 2792.3n 0.5 2793.3n 0.49855 3561.5n 0.49855 3562.5n 0.4982 4330.8n 0.4982 4331.8n 0.50025)
+vtp tp_src 0 pwl(0 0.49975 484.6n 0.49975 485.6n 0.50025 1253.8n 0.50025 1254.8n 0.5 2792.3n 0.5 2793.3n 0.50135 3561.5n 0.50135 3562.5n 0.50165 4330.8n 0.50165 4331.8n 0.49975)
+vtn tn_src 0 pwl(0 0.50025 484.6n 0.50025 485.6n 0.49975 1253.8n 0.49975 1254.8n 0.5 2792.3n 0.5 2793.3n 0.49865 3561.5n 0.49865 3562.5n 0.49835 4330.8n 0.49835 4331.8n 0.50025)
 vfp fp_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.50025 2023.1n 0.50025 2024.1n 0.49975 2792.3n 0.49975 2793.3n 0.5005 4330.8n 0.5005 4331.8n 0.5)
 vfn fn_src 0 pwl(0 0.5 1253.8n 0.5 1254.8n 0.49975 2023.1n 0.49975 2024.1n 0.50025 2792.3n 0.50025 2793.3n 0.4995 4330.8n 0.4995 4331.8n 0.5)
 rtp tp_src topp 1k
@@ -106,8 +106,8 @@ echo "decision_main_plus = $&d0 (expect 1)"
 echo "decision_main_minus = $&d1 (expect 0)"
 echo "decision_second_plus = $&d2 (expect 1)"
 echo "decision_second_minus = $&d3 (expect 0)"
-echo "decision_sum_plus = $&d4 (expect 1, -2.9 mV + 3.24 x 1 mV)"
-echo "decision_sum_minus = $&d5 (expect 0, -3.6 mV + 3.24 x 1 mV)"
+echo "decision_sum_plus = $&d4 (expect 1, -2.7 mV + 3.0 x 1 mV)"
+echo "decision_sum_minus = $&d5 (expect 0, -3.3 mV + 3.0 x 1 mV)"
 echo "decision_disabled = $&d6 (expect 0, held with EN low)"
 let pass = d0*(1 - d1)*d2*(1 - d3)*d4*(1 - d5)*(1 - d6)
 echo "decisions_ok = $&pass"
@@ -140,6 +140,10 @@ let noise_rms_mV = 1e3*density/sqrt(2*t_int)
 echo "integration_time_ns = $&t_int_ns"
 echo "input_noise_density_nV = $&density_nV"
 echo "noise_rms_mV = $&noise_rms_mV (estimate from .noise, clocked circuit)"
+
+* In LSB of the converter's input, through the top-plate attenuation beta = 0.950 (dac_weights)
+let noise_rms_lsb = noise_rms_mV/(0.950*3.90625)
+echo "noise_rms_lsb = $&noise_rms_lsb (estimate from .noise, clocked circuit)"
 quit
 .endc
 .end

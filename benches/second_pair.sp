@@ -177,11 +177,15 @@ save out topp topn fp fn outp outn vcm
 * THRESHOLD SEARCH
 * Each run lays nine main-pair levels around the threshold of each frame. A bracketed threshold
 * narrows the next run's steps six times, and one that is not bracketed moves the levels by eight steps.
+* The last bracket of each frame is kept. The threshold moves by about 0.1 mV with the decisions that
+* went before it, so a finer search would not be more exact.
 set cpl = 0
 set cmi = 0
 set stpp = 6e-3
 set stpm = 6e-3
-repeat 4
+set found0 = 0
+set found1 = 0
+repeat 3
   alterparam cpl = $cpl
   alterparam cmi = $cmi
   alterparam stpp = $stpp
@@ -217,17 +221,14 @@ repeat 4
   let centre[1] = $cmi
   let step[0] = $stpp
   let step[1] = $stpm
-  let threshold = 0*vector(2)
-  let weight_f = 0*vector(2)
-  let flips = 0*vector(2)
-  let bracketed = 0*vector(2)
   let frame = 0
   while frame < 2
     let first = 9*frame
     let zeros = floor(9.5 - 9*mean(decision[first, first + 8]))
+    let flips = 0
     let k = first
     while k < first + 8
-      let flips[frame] = flips[frame] + abs(decision[k + 1] - decision[k])
+      let flips = flips + abs(decision[k + 1] - decision[k])
       let k = k + 1
     end
     if zeros eq 0
@@ -236,10 +237,24 @@ repeat 4
       if zeros eq 9
         let centre[frame] = centre[frame] + 8*step[frame]
       else
-        let bracketed[frame] = 1
         let low = first + zeros - 1
-        let threshold[frame] = (main[low] + main[low + 1])/2
-        let weight_f[frame] = (second[low] + second[low + 1])/2
+        let threshold = (main[low] + main[low + 1])/2
+        let weight_f = (second[low] + second[low + 1])/2
+        let monotone = flips eq 1
+        let width = abs(main[low + 1] - main[low])
+        if frame eq 0
+          set found0 = 1
+          set threshold0 = "$&threshold"
+          set weight_f0 = "$&weight_f"
+          set monotone0 = "$&monotone"
+          set width0 = "$&width"
+        else
+          set found1 = 1
+          set threshold1 = "$&threshold"
+          set weight_f1 = "$&weight_f"
+          set monotone1 = "$&monotone"
+          set width1 = "$&width"
+        end
         let centre[frame] = centre[frame] + (zeros - 4.5)*step[frame]
         let step[frame] = step[frame]/6
       end
@@ -258,9 +273,21 @@ end
 
 * WEIGHT
 * out is 1 when d + g*f exceeds the main pair's offset, so the two thresholds give g and the offset
+let search_ok = $found0*$found1
+if search_ok eq 0
+  echo "search_ok = 0"
+  quit 1
+end
+let threshold = vector(2)
+let weight_f = vector(2)
+let threshold[0] = $threshold0
+let threshold[1] = $threshold1
+let weight_f[0] = $weight_f0
+let weight_f[1] = $weight_f1
+let search_ok = $monotone0*$monotone1
 let g = -(threshold[0] - threshold[1])/(weight_f[0] - weight_f[1])
 let offset_mv = 1000*(threshold[0] + g*weight_f[0])
-let search_ok = bracketed[0]*bracketed[1]*(flips[0] eq 1)*(flips[1] eq 1)
+let resolution_uv = 1e6*max($width0, $width1)
 
 * HOLD ATTENUATION
 * u2 just before the release on the falling edge of cycle 11, f just before the first decision
@@ -299,7 +326,6 @@ let f_plus_mv = 1000*f_plus
 let f_minus_mv = 1000*f_minus
 let threshold_plus_mv = 1000*threshold[0]
 let threshold_minus_mv = 1000*threshold[1]
-let resolution_uv = 1e6*max(step[0], step[1])*6
 echo "search_ok = $&search_ok"
 echo "f_plus_mv = $&f_plus_mv"
 echo "f_minus_mv = $&f_minus_mv"

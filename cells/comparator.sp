@@ -19,21 +19,22 @@ xp1 s1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
 xp2 out b s1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
 .ends comparator_nor2
 
-* Tail and both input pairs. da collects the current of the TOPP and FN
-* gates, so the side with the lower gate voltages rises first. Each pair side
-* is one instance of 2 um fingers, four in the main pair and thirteen in the
-* second. The kit draws an instance's mismatch from its whole area, so the
-* fingers match like separate units. Width sets the noise (gm/ID and the drain
-* capacitance that the pair integrates on). L is twice the minimum for matching.
+* Each input pair has its own tail, and the tails' ratio sets the second pair's weight g. The latch's
+* kickback lifts the common mode of FP and FN by 60 to 140 mV while it integrates, so a pair that shared
+* its tail with the main pair would be starved by its own gates. The tails are long and weak: a strong
+* tail sits in triode with a few tens of mV across it at slow_cold, where the kick then cuts the second
+* tail's current too. da collects the current of the TOPP and FN gates, so the side with the lower
+* gate voltages rises first. Each pair side is one instance of 2 um fingers, four in the main pair and
+* twelve in the second, and each tail one instance of 0.25 um fingers in the same ratio. The kit draws
+* an instance's mismatch from its whole area, so the fingers match like separate units. The pairs' L is
+* twice the minimum for matching.
 .subckt comparator_front da db evb TOPP TOPN FP FN vdd
-* The tail is kept strong so that regeneration starts within 0.5 ns of the
-* clock edge. A slower latch hangs at its balance point in transient runs
-* with a coarse time step, because gear integration damps the unstable mode.
-xtail src evb vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmp da TOPP src vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmn db TOPN src vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xfn da FN src vdd sg13_lv_pmos w=26u l=0.26u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u  ; 13/4 = 3.25 for g = 3.24, which is 2.60 at the top plates over the hold-node alpha of 0.80
-xfp db FP src vdd sg13_lv_pmos w=26u l=0.26u ng=13 as=5.24p ad=5.24p ps=33.24u pd=33.24u
+xtm srcm evb vdd vdd sg13_lv_pmos w=1u l=4.16u ng=4 as=0.3p ad=0.3p ps=3.2u pd=3.2u
+xts srcs evb vdd vdd sg13_lv_pmos w=3u l=4.16u ng=12 as=0.9p ad=0.9p ps=8.8u pd=8.8u
+xmp da TOPP srcm vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmn db TOPN srcm vdd sg13_lv_pmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xfn da FN srcs vdd sg13_lv_pmos w=24u l=0.26u ng=12 as=4.84p ad=4.84p ps=30.6u pd=30.6u  ; g*alpha = 2.60 at tt on the hold network (second_pair bench)
+xfp db FP srcs vdd sg13_lv_pmos w=24u l=0.26u ng=12 as=4.84p ad=4.84p ps=30.6u pd=30.6u
 .ends comparator_front
 
 .subckt comparator VDDA VSSA CLK CKO EN TOPP TOPN FP FN OUT
