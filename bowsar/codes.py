@@ -92,3 +92,33 @@ def worst_code_error(codes, expected):
     error = codes - expected
     offset = np.mean([error[expected == level].mean() for level in np.unique(expected)])
     return float(np.max(np.abs(error - offset)))
+
+
+SETTLED = 20e-9  # seconds before a switching edge at which a state is read
+
+
+def loop_states(waves, valid_times, high):
+    """r, u1, u2 and f of each conversion, one value for each DOUT_VALID pulse.
+
+    r is TOPN - TOPP just before SEL1 rises (Cs1 takes it), u1 and u2 are OUTN - OUTP just before SEL1
+    falls and just before HOLD_CON falls (the hold's release), and f is FP - FN in the middle of the
+    DOUT_VALID pulse, after the flip, as the next conversion uses it.
+    """
+    time = waves.time
+    sel_rises = crossings(time, waves["sel1"], high / 2, rising=True)
+    sel_falls = crossings(time, waves["sel1"], high / 2, rising=False)
+    releases = crossings(time, waves["hold_con"], high / 2, rising=False)
+    instants = []
+    for when in np.atleast_1d(valid_times):
+        last = [edges[edges < when] for edges in (sel_rises, sel_falls, releases)]
+        if not all(len(edges) for edges in last):
+            raise WaveError(f"the conversion valid at {when * 1e6:.3f} us has no integration before it")
+        rise, fall, release = (edges[-1] for edges in last)
+        if not (when - 4 * CLOCK_PERIOD < rise < fall < release < when):
+            raise WaveError(f"the conversion valid at {when * 1e6:.3f} us has its SEL1 and HOLD_CON edges out of order")
+        instants.append((rise, fall, release))
+    rise, fall, release = (np.array(column) - SETTLED for column in zip(*instants))
+    residue = sample(time, waves["topn"] - waves["topp"], rise)
+    output = waves["outn"] - waves["outp"]
+    held = sample(time, waves["fp"] - waves["fn"], valid_times)
+    return residue, sample(time, output, fall), sample(time, output, release), held

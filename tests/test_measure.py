@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from bowsar import codes, convert, cputime, supply, waves
+from bowsar import codes, convert, cputime, shaping, supply, waves
 from bowsar.waves import WaveError
 
+import loopmodel
 import synth
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -75,10 +76,96 @@ def test_convert_judges_every_code_after_cal_done(tmp_path):
     values = [-64, -64, -61, -64, 64, 64, 64, 64]
     inputs = [-0.25] * 4 + [0.25] * 4
     table = waves.read(synth.write(tmp_path / "c.dat", synth.frames(values, inputs)))
-    found, got, expected = convert.figures(table, synth.HIGH)
+    found, _, got, expected = convert.figures(table, synth.HIGH)
     assert found["conversions"] == 8
     assert list(expected) == [-64] * 4 + [64] * 4
     assert found["code_error_lsb"] == pytest.approx(2.625)
+
+
+def test_convert_leaves_off_centre_codes_to_the_shaping_figures(tmp_path):
+    off = 0.25 + 0.37 * codes.LSB
+    values = [-64, -63, 64, 64, 66, 63, 62, 66]
+    inputs = [-0.25] * 2 + [0.25] * 2 + [off] * 4
+    table = waves.read(synth.write(tmp_path / "c.dat", synth.frames(values, inputs)))
+    found, *_ = convert.figures(table, synth.HIGH)
+    assert found["code_error_lsb"] == pytest.approx(0.75)
+    assert found["off_centre_conversions"] == 4
+    assert found["conversions"] == 8
+
+
+def test_convert_needs_a_code_centre(tmp_path):
+    off = 0.25 + 0.37 * codes.LSB
+    table = waves.read(synth.write(tmp_path / "c.dat", synth.frames([64, 65], [off, off])))
+    with pytest.raises(ValueError):
+        convert.figures(table, synth.HIGH)
+
+
+# LOOP STATES
+def _shaped(tmp_path, weight=2.98, alpha=0.87, name="c.dat"):
+    inputs = loopmodel.bench_inputs()
+    states, values = loopmodel.run(inputs, g=weight, alpha=alpha)
+    volts = [level * codes.LSB for level in inputs]
+    path = synth.write(tmp_path / name, synth.frames(list(values), volts, step=1e-8, states=states))
+    return waves.read(path), states
+
+
+def test_loop_states_are_read_at_their_edges(tmp_path):
+    table, states = _shaped(tmp_path)
+    times, _ = codes.valid_codes(table, synth.HIGH)
+    got = codes.loop_states(table, times, synth.HIGH)
+    for read, written in zip(got, states):
+        assert np.allclose(read, written, rtol=0, atol=1e-9)
+
+
+def test_loop_states_need_their_lines(tmp_path):
+    table, _ = _shaped(tmp_path)
+    times, _ = codes.valid_codes(table, synth.HIGH)
+    table.table[:, table.names.index("hold_con")] = 0
+    with pytest.raises(WaveError):
+        codes.loop_states(table, times, synth.HIGH)
+
+
+def test_loop_states_need_ordered_edges(tmp_path):
+    table, _ = _shaped(tmp_path)
+    times, _ = codes.valid_codes(table, synth.HIGH)
+    column = table.names.index("sel1")
+    table.table[:, column] = np.roll(table.table[:, column], int(0.8 * synth.PERIOD / 5e-9))
+    with pytest.raises(WaveError):
+        codes.loop_states(table, times, synth.HIGH)
+
+
+def test_convert_shaping_known_answer(tmp_path):
+    table, _ = _shaped(tmp_path)
+    times, _, _ = codes.calibrated_codes(table, synth.HIGH)
+    found, _ = convert.shaping_figures(table, synth.HIGH, times, 2.98)
+    assert found["shaping_alpha"] == pytest.approx(0.87, rel=1e-4)
+    assert found["shaping_g_alpha"] == pytest.approx(2.98 * 0.87, rel=1e-4)
+    assert found["shaping_ntf_db"] == pytest.approx(shaping.inband_db(loopmodel.DESIGN, 2.98 * 0.87), abs=0.01)
+    assert found["shaping_fit_residual_pct"] < 0.01
+
+
+def test_convert_shaping_sees_a_missing_hold(tmp_path):
+    table, _ = _shaped(tmp_path, alpha=0.0)
+    times, _, _ = codes.calibrated_codes(table, synth.HIGH)
+    with pytest.raises(ValueError):
+        convert.shaping_figures(table, synth.HIGH, times, 2.98)
+
+
+def test_convert_measure_reports_codes_without_the_loop(tmp_path, monkeypatch, capsys):
+    from bowsar import report
+    table, _ = _shaped(tmp_path, name="convert.dat")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    report.run("convert", convert.measure)
+    out = capsys.readouterr()
+    assert "code_error_lsb = " in out.out
+    assert "shaping_ntf_db" not in out.out
+    assert "nocorner" in out.err
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    report.run("convert", convert.measure)
+    assert "shaping_ntf_db = " in capsys.readouterr().out
 
 
 def test_convert_without_cal_done_fails(tmp_path):
