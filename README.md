@@ -97,5 +97,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), and `make hand-NAME` runs a block bench at tt. `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), `make hand-NAME` runs a block bench at tt, and `make corner-NAME CORNER=slow_cold` runs it at another corner. `make convert-skew` runs the convert bench at tt with three of the sequencer's lines 3 ns late. `make signoff` runs the whole sign-off.
 

@@ -1,13 +1,13 @@
 # Bowsar design notes
 
-Bowsar is a differential noise-shaping SAR ADC on sg13_lv devices at 1.2 V. A 9-bit binary SAR quantizer is wrapped in a second-order error-feedback loop, so the quantizer decides on y = x + g·f + q, where f is the filtered residue of the previous conversions and g is the weight of the comparator's second input pair. With ideal capacitors g would be 2.53. The built filter needs g·α = 2.60 referred to the top plates, where α is the attenuation of the hold network, and the second pair is sized from its weight measured on the real network (comparator, hold and target caps). The filter is a switched-capacitor pair of integrators sharing one resistively loaded amplifier, which is powered only in the two cycles in which it integrates. Each integrator has its own PMOS input pair on the shared rppd loads, and the tail current is steered to the pair of the integrator in use, so that no gate capacitance carries charge from one integrator to the other.
+Bowsar is a differential noise-shaping SAR ADC on sg13_lv devices at 1.2 V. A 9-bit binary SAR quantizer is wrapped in a second-order error-feedback loop, so the quantizer decides on y = x + g·f + q, where f is the filtered residue of the previous conversions and g is the weight of the comparator's second input pair. With ideal capacitors g would be 2.53. The built filter needs g·α = p/b2b = 2.59 referred to the top plates at tt, where α is the attenuation of the hold network, and the second pair is sized from its weight measured on the real network (comparator, hold and target caps) while the latch fires. The filter is a switched-capacitor pair of integrators sharing one resistively loaded amplifier, which is powered only in the two cycles in which it integrates. Each integrator has its own PMOS input pair on the shared rppd loads, and the tail current is steered to the pair of the integrator in use, so that no gate capacitance carries charge from one integrator to the other.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | sar_dac | cells/sar_dac.sp | 9-bit binary cap_cmim array a side (512 units of 5 µm × 5 µm with the dummy), bottom-plate switches and their drivers, top-plate reset to VCM |
-| comparator | cells/comparator.sp | clock buffer, StrongARM latch with a main pair on the top plates and a second pair on f, output latch |
+| comparator | cells/comparator.sp | clock buffer, StrongARM latch with a main pair on the top plates and a second pair on f, each on its own tail, output latch |
 | loop_core | cells/loop_core.sp | loop amplifier with rppd loads, its power gate and trim mirror, filter, hold and target capacitors |
 | loop_switches | cells/loop_switches.sp | residue, integrator, hold, target and calibration switches with their drivers |
 | bowsar | cells/bowsar.sp | the macro: the four blocks and the sequencer, run through d_cosim |
@@ -67,11 +67,33 @@ Each side has two hold caps of equal size. The straight cap Cha sits between FP 
 
     f = FP − FN = −(Cha + Chb)/C_FP · (OUTP − OUTN),   and the common mode of FP and FN stays at VCM,
 
-where C_FP is everything on FP. Both hold caps and the target cap have their far plates on driven nodes (VCM, or the target reference) while the comparator fires, so the latch's kickback is shared with about 0.55 pF a side and no plate of the network floats. The N side is the mirror image with OUTP and OUTN exchanged. With Cha = Chb = 250 fF, a 30 fF target cap, about 15 fF of route and about 60 fF of second-pair gate, α = (Cha + Chb)/C_FP ≈ 0.83.
+where C_FP is everything on FP. Both hold caps and the target cap have their far plates on driven nodes (VCM, or the target reference) while the comparator fires, so the latch's kickback is shared with about 0.55 pF a side and no plate of the network floats. The N side is the mirror image with OUTP and OUTN exchanged. With Cha = Chb = 250 fF, a 30 fF target cap, about 15 fF of route and the second pair's gate, α = (Cha + Chb)/C_FP is 0.877 at tt (second_pair bench, schematic).
 
-The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure.
+The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure (see Comparator).
 
 The amplifier goes off on the rising edge of cycle 12, half a cycle after the release, so the held value never depends on how fast the tail collapses. While it is off, its loads are opened and both outputs are clamped to VCM, so the open hold switches see almost no voltage across them while the flip holds f.
+
+## Comparator
+
+The comparator is a StrongARM latch on PMOS input pairs, with a clock buffer in front and an output latch behind. The main pair sits on the top plates and the second pair on FP and FN, and both pull on the same drains. Each pair has its own tail, and both tails are long and weak (L 4.16 µm). The second pair and its tail have 12 fingers against the main pair's 4, so with equal gate levels the second pair weighs 3.0. Every finger of a pair is 2 µm by 0.26 µm, and every tail finger 0.25 µm by 4.16 µm.
+
+The latch's kickback lifts the common mode of FP and FN by 120 to 170 mV while it integrates, because FP carries only about 0.6 pF and the top plates 20 pF. The second pair then has less gate drive than the main pair. A tail shared by both pairs hands the current to the main pair (g = 1.86 for 13 fingers against 4 at tt), and a strong tail of its own sits in triode with 30 to 90 mV across it at slow_cold, where the same kick cuts its current (g = 1.68). A long tail keeps more voltage across itself, and the weight in operation stays within 10% of the ratio at every corner. doc/design_notes.md keeps the steps that led here.
+
+The second_pair bench measures g on the real network. It drives a residue of ±8 mV through the filter, tracks, releases and flips the hold as in cycles 10 to 12, and then fires the comparator nine times as in cycles 1 to 9, with the main-pair input stepped between decisions. Three runs narrow the main-pair level that balances f for each sign, and g is the ratio of the two thresholds' difference to f's. The threshold moves by about 0.1 mV with the decisions that went before it, which sets the search's resolution of 0.16 mV.
+
+| Figure (schematic) | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| second pair's weight g, latch firing on the hold network | 2.93 | 3.21 | 2.91 | second_pair |
+| hold attenuation α | 0.877 | 0.883 | 0.869 | second_pair |
+| g·α at the top plates (the filter needs 2.59 at tt) | 2.57 | 2.83 | 2.53 | second_pair |
+| largest common-mode excursion of FP and FN while the latch fires | 125 mV | 173 mV | 123 mV | second_pair |
+| offset without mismatch | −0.01 mV | −0.02 mV | 0.06 mV | second_pair |
+| noise at the top plates, estimate from .noise | 0.62 mV | 0.58 mV | 0.71 mV | comparator |
+| the same in LSB of the input (β = 0.950), limit 0.3 | 0.17 | 0.16 | 0.19 | comparator |
+| clock to output for a 0.5 mV input | 5.6 ns | 9.0 ns | 4.4 ns | comparator |
+| charge from VDDA per decision | 0.39 pC | 0.29 pC | 0.52 pC | comparator |
+
+The noise is an estimate for a clocked circuit: the white input-referred density of the front end with its drains held at 0.2 V, over a noise bandwidth of 1/(2·t_int), where t_int is the integration time of the transient. The offset from mismatch is a hand estimate from the kit's threshold matching (2.2 mV·µm/√(WL) for sg13_lv_pmos): 2.2 mV σ from the main pair and 1.2 mV from the second pair, which counts 3.6 mV at the top plates through g, so about 4.2 mV σ (1.1 LSB) in all. A static offset shifts every code alike, and the calibration cancels it between its two halves. The tails' ratio moves g by about 0.8% σ. The dac_comparator bench converts its input to code 333 at all three corners.
 
 ## Calibration
 
@@ -120,4 +142,33 @@ The frozen noise is an estimate from .noise and kT/C, since devices are silent i
 
 ## Noise shaping on transistors
 
-The convert bench adds conversions at an input a fraction of an LSB off a code centre. Its post-processing reads u1, u2, f and r of every conversion, fits the loop's coefficients to them, and prints the in-band NTF that those coefficients give with the second pair's measured weight. A converter whose filter is missing or at half weight fails that row.
+The convert bench runs 32 conversions from reset release with the trim loaded: eight at −1/4 FS, sixteen at +1/4 FS and then eight at 0.37 LSB above +1/4 FS. At a code centre the loop's states barely move, and off it the codes alternate between 64 and 65, so the states of those conversions carry the loop's dynamics. The code error is judged only on the conversions within 0.1 LSB of a code centre.
+
+For every valid code the post script reads the loop's states.
+
+| State | Read as | When |
+|---|---|---|
+| r | V(TOPN) − V(TOPP) | 20 ns before SEL1 rises (Cs1 takes the residue) |
+| u1 | V(OUTN) − V(OUTP) | 20 ns before SEL1 falls |
+| u2 | V(OUTN) − V(OUTP) | 20 ns before HOLD_CON falls (the hold's release) |
+| f | V(FP) − V(FN) | in the middle of the DOUT_VALID pulse, after the flip |
+
+It fits u1[n] = p1·u1[n−1] + b1·r[n], u2[n] = p2·u2[n−1] + b2a·u1[n] + b2b·r[n] and f[n] = α·u2[n] by least squares, each with a constant for offsets, and prints the worst residual of the three in % of the spread of what each one fits. The in-band NTF is
+
+    NTF(z) = (1 − p1·z⁻¹)(1 − p2·z⁻¹) / [1 + (G·(b1·b2a + b2b) − p1 − p2)·z⁻¹ + (p1·p2 − G·b2b·p1)·z⁻²],   G = g·α,
+
+and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes from the fit and g from the second_pair bench at the same corner (a table in bowsar/convert.py). One run's residues pin g only loosely, because the residue after the last decision lies anywhere in a window one LSB wide and f spans less than one LSB. In a loop model of the same 32 conversions, a fit of that window put g from 11% below to 42% above its true value. A fitted loop with a pole on or outside the unit circle, states that do not move, or a missing node leaves the shaping figures out, and the code figures are still printed.
+
+| Figure (schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| shaping_ntf_db, in-band NTF | −32.3 dB | | |
+| shaping_fit_residual_pct, worst recursion residual | 0.04% | | |
+| fitted p1, b1 | 0.900, 0.797 | | |
+| fitted p2, b2a, b2b | 0.901, 0.436, 0.347 | | |
+| fitted α, and g·α | 0.877, 2.57 | | |
+| code_error_lsb at the code centres | 0 LSB | | |
+| CPU seconds a conversion, with the machine shared | 107 | | |
+
+The tt column comes from `signoff sim signoff/bowsar.toml convert --corner tt` on this revision. The fitted coefficients agree with the loop_filter bench (p1 = 0.8996, b1 = 0.7967, p2 = 0.9010, b2a = 0.4363, b2b = 0.3470) to 0.1%, and α with the second_pair bench's 0.877.
+
+The proposed row is `shaping: convert.shaping_ntf_db ≤ −29 dB` at every corner, with `shaping_fit: convert.shaping_fit_residual_pct ≤ 5%` beside it. With the loop filter's coefficients at each corner (loop_filter bench) and the measured g·α, the designed loop gives −31.8 to −33.6 dB over a 5% gain error after trim, and −31.0 dB untrimmed at fast_hot, where code 12 leaves the gain 13% low. A missing filter (f = 0) gives 0 dB, the second pair at half weight −25.0 to −27.6 dB, and the filter's weights halved −20.7 to −22.5 dB. tests/test_shaping.py does this arithmetic, with a gain model in which 1 − p = 1/(A·Ci/Cs + k) and an integrator's input weights add up to A·(1 − p).

@@ -42,6 +42,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 - With reltol = 1e-3 the comparator decided wrongly at an effective input of about 5 mV (1.4 LSB), in the first conversion at +1/4 FS of the convert bench at tt, so that code came out 5 LSB low and the row failed. The comparator's internal differences are then below the Newton tolerance of its 1.2 V nodes. Every converter bench now runs at reltol = 1e-4, which costs about 1.7 times the CPU time.
 - At reltol = 1e-4 without a shunt, the cal bench stopped with "timestep too small" at tt, and at 1e-3 the convert bench did too, at tt and fast_hot, each at a different instant. 10 TΩ from every node to ground (rshunt, above) removed the failure in every run tried.
 - Trapezoidal integration ran the convert bench at tt without a failure and at 26 CPU seconds a conversion, but one code came out 4 LSB off, so Gear integration is kept. maxord = 1 stopped at the first time step.
-- The convert bench at tt stops with "timestep too small" (step 6.3e-20 s, no node named) at the start of a falling clock edge in a decision cycle. Every failure seen, in the convert, supply and cal benches, fell exactly on a falling edge of cycles 4 to 8 of a conversion or of the search. Changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved the failing edge, and trapezoidal integration ran through but decided wrongly. The d_cosim model truncates the analog step with temporary breakpoints when the co-simulated logic answers, which is the first suspect. Not fixed yet.
+- The convert bench at tt stops with "timestep too small" (step 6.3e-20 s, no node named) at the start of a falling clock edge in a decision cycle. Every failure seen, in the convert, supply and cal benches, fell exactly on a falling edge of cycles 4 to 8 of a conversion or of the search. Changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved the failing edge, and trapezoidal integration ran through but decided wrongly. The d_cosim model truncates the analog step with temporary breakpoints when the co-simulated logic answers, which is the first suspect. Not fixed yet. With the flipped hold network and a tail for each comparator pair, the convert bench at tt ran its 32 conversions through at reltol 1e-4 and a 50 ns maximum step. The cause of the earlier stops was not found, so they may come back.
 - At slow_cold the first code after the input steps from −1/4 to +1/4 FS came out 59 for 64, while every later code was within 1 LSB. The DAC's input switches settle a 1 V step to 5.4 LSB in the 385 ns of tracking at ss (DAC settling bench), so they need more width at slow_cold. Not fixed yet.
 - The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. Not fixed yet.
