@@ -177,8 +177,8 @@ save out topp topn fp fn outp outn vcm
 * THRESHOLD SEARCH
 * Each run lays nine main-pair levels around the threshold of each frame. A bracketed threshold
 * narrows the next run's steps six times, and one that is not bracketed moves the levels by eight steps.
-* The last bracket of each frame is kept. The threshold moves by about 0.1 mV with the decisions that
-* went before it, so a finer search would not be more exact.
+* The last bracket of each frame is kept. The threshold moves by up to about 0.2 mV with the decisions
+* that went before it, so a finer search would not be more exact.
 set cpl = 0
 set cmi = 0
 set stpp = 6e-3
@@ -314,7 +314,9 @@ let from = 21*tc - 2e-9
 let to = 30*tc - 2e-9
 meas tran cm_high_minus max cm from=$&from to=$&to
 meas tran cm_low_minus min cm from=$&from to=$&to
-let cm_excursion_mv = max(max(abs(cm_high_plus), abs(cm_low_plus)), max(abs(cm_high_minus), abs(cm_low_minus)))
+let cm_rise_mv = max(cm_high_plus, cm_high_minus)
+let cm_fall_mv = min(cm_low_plus, cm_low_minus)
+let cm_excursion_mv = max(cm_rise_mv, -cm_fall_mv)
 meas tran cm_before find cm at=$&from
 
 * DRIFT OF F OVER THE DECISIONS
@@ -336,6 +338,8 @@ echo "g = $&g"
 echo "offset_mv = $&offset_mv"
 echo "alpha = $&alpha"
 echo "g_alpha = $&g_alpha"
+echo "cm_rise_mv = $&cm_rise_mv"
+echo "cm_fall_mv = $&cm_fall_mv"
 echo "cm_excursion_mv = $&cm_excursion_mv"
 echo "cm_before_mv = $&cm_before"
 echo "f_drift_pct = $&f_drift_pct"

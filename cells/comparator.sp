@@ -20,7 +20,7 @@ xp2 out b s1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
 .ends comparator_nor2
 
 * Each input pair has its own tail, and the tails' ratio sets the second pair's weight g. The latch's
-* kickback lifts the common mode of FP and FN by 60 to 140 mV while it integrates, so a pair that shared
+* kickback lifts the common mode of FP and FN by 100 to 160 mV while it integrates, so a pair that shared
 * its tail with the main pair would be starved by its own gates. The tails are long and weak: a strong
 * tail sits in triode with a few tens of mV across it at slow_cold, where the kick then cuts the second
 * tail's current too. da collects the current of the TOPP and FN gates, so the side with the lower

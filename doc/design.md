@@ -77,16 +77,16 @@ The amplifier goes off on the rising edge of cycle 12, half a cycle after the re
 
 The comparator is a StrongARM latch on PMOS input pairs, with a clock buffer in front and an output latch behind. The main pair sits on the top plates and the second pair on FP and FN, and both pull on the same drains. Each pair has its own tail, and both tails are long and weak (L 4.16 µm). The second pair and its tail have 12 fingers against the main pair's 4, so with equal gate levels the second pair weighs 3.0. Every finger of a pair is 2 µm by 0.26 µm, and every tail finger 0.25 µm by 4.16 µm.
 
-The latch's kickback lifts the common mode of FP and FN by 120 to 170 mV while it integrates, because FP carries only about 0.6 pF and the top plates 20 pF. The second pair then has less gate drive than the main pair. A tail shared by both pairs hands the current to the main pair (g = 1.86 for 13 fingers against 4 at tt), and a strong tail of its own sits in triode with 30 to 90 mV across it at slow_cold, where the same kick cuts its current (g = 1.68). A long tail keeps more voltage across itself, and the weight in operation stays within 10% of the ratio at every corner. doc/design_notes.md keeps the steps that led here.
+The latch's kickback lifts the common mode of FP and FN by 106 to 160 mV while it fires, and pulls it 78 to 172 mV below VCM as it resets, because FP carries only about 0.6 pF and the top plates 20 pF. The second pair then has less gate drive than the main pair. A tail shared by both pairs hands the current to the main pair (g = 1.86 for 13 fingers against 4 at tt), and a strong tail of its own sits in triode with 30 to 90 mV across it at slow_cold, where the same kick cuts its current (g = 1.68). A long tail keeps more voltage across itself, and the weight in operation stays within 10% of the ratio at every corner. doc/design_notes.md keeps the steps that led here.
 
-The second_pair bench measures g on the real network. It drives a residue of ±8 mV through the filter, tracks, releases and flips the hold as in cycles 10 to 12, and then fires the comparator nine times as in cycles 1 to 9, with the main-pair input stepped between decisions. Three runs narrow the main-pair level that balances f for each sign, and g is the ratio of the two thresholds' difference to f's. The threshold moves by about 0.1 mV with the decisions that went before it, which sets the search's resolution of 0.16 mV.
+The second_pair bench measures g on the real network. It drives a residue of ±8 mV through the filter, tracks, releases and flips the hold as in cycles 10 to 12, and then fires the comparator nine times as in cycles 1 to 9, with the main-pair input stepped between decisions. Three runs narrow the main-pair level that balances f for each sign, and g is the ratio of the two thresholds' difference to f's. The threshold moves by up to about 0.2 mV with the decisions that went before it, which sets the search's resolution of 0.16 mV.
 
 | Figure (schematic) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
 | second pair's weight g, latch firing on the hold network | 2.93 | 3.21 | 2.91 | second_pair |
 | hold attenuation α | 0.877 | 0.883 | 0.869 | second_pair |
 | g·α at the top plates (the filter needs 2.59 at tt) | 2.57 | 2.83 | 2.53 | second_pair |
-| largest common-mode excursion of FP and FN while the latch fires | 125 mV | 173 mV | 123 mV | second_pair |
+| common mode of FP and FN against VCM while the latch fires, highest and lowest | +106, −125 mV | +160, −172 mV | +123, −78 mV | second_pair |
 | offset without mismatch | −0.01 mV | −0.02 mV | 0.06 mV | second_pair |
 | noise at the top plates, estimate from .noise | 0.62 mV | 0.58 mV | 0.71 mV | comparator |
 | the same in LSB of the input (β = 0.950), limit 0.3 | 0.17 | 0.16 | 0.19 | comparator |

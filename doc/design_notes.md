@@ -11,7 +11,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - With a weak tail or an extra integrating capacitor, the latch hung at its balance point (both outputs at 0.6 V) when the maximum time step was 2 to 5 ns. Gear integration damps the unstable mode once the step grows. The tail is now strong and the input units are wider for noise instead.
 - Near-balanced inputs (about 0.25 mV net) decide wrongly at ff with a 2 ns maximum step and rightly with 50 ps. In the converter such a decision costs less than an LSB and the remaining bits absorb it, so the benches keep a 20 ns maximum step.
-- On the real hold network with the latch firing, the second pair of 13 fingers against 4 weighed g = 1.86 instead of 3.25 (second_pair bench, schematic, tt), so g·α was 1.63 where the filter needs 2.59. The latch lifts the common mode of FP and FN by 66 mV as its tail turns on and by up to 135 mV while it integrates, because the second pair's source jumps by about 0.3 V and its drains rise under the gate overlap, against about 0.6 pF on FP. With one tail for both pairs the raised gates starve the second pair, and 21 fingers gave only g = 2.40, since the kick grows with the width. Each pair now has its own tail, and the ratio of the tails sets g.
+- On the real hold network with the latch firing, the second pair of 13 fingers against 4 weighed g = 1.86 instead of 3.25 (second_pair bench, schematic, tt), so g·α was 1.63 where the filter needs 2.59. The latch lifts the common mode of FP and FN by 66 mV while it fires, because the second pair's source jumps by about 0.3 V as the tail turns on and its drains rise under the gate overlap, against about 0.6 pF on FP. With one tail for both pairs the raised gates starve the second pair, and 21 fingers gave only g = 2.40, since the kick grows with the width. Each pair now has its own tail, and the ratio of the tails sets g.
 - With separate tails of L 0.52 µm, g was 2.90 at tt but 1.68 at slow_cold. At 1.08 V and 0 °C the tails sit in triode with 30 to 90 mV across them, so the kick on FP still cuts the second tail's current. A longer, weaker tail leaves more voltage across itself: L 1.04 µm gave 2.99 and 2.13, L 2.08 µm gave 3.20 and 2.77 (ratio 3.25), and L 4.16 µm with a ratio of 3.0 gives 2.93 and 3.21. The slower latch decides a 0.5 mV input in 5.6 ns at tt and 9.0 ns at slow_cold, far inside the half cycle before the sequencer samples it, and its noise fell from 1.15 to 0.62 mV at tt with the longer integration.
 
 ## Loop filter
