@@ -256,3 +256,16 @@ def test_report_fails_on_a_missing_run(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         report.run("convert", convert.measure)
     assert stop.value.code != 0
+
+
+def test_convert_measure_without_loop_nodes_leaves_the_shaping_figures_out(tmp_path, monkeypatch, capsys):
+    from bowsar import report
+    synth.write(tmp_path / "convert.dat", synth.frames([-64, 64], [-0.25, 0.25]))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    report.run("convert", convert.measure)
+    out = capsys.readouterr()
+    assert "code_error_lsb = 0" in out.out
+    assert "shaping_" not in out.out
+    assert "sel1" in out.err
