@@ -49,5 +49,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Switch skew
 
-- `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew (0 LSB at the code centres, and the same 64/65 pattern off centre), but the loop no longer followed its recursion: the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The likely cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11 with no order built in between them. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair and the outputs start to follow the second integrator, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it returns to the top plates. The other two delayed lines were not run one at a time. Not fixed: the order must be built into loop_switches, for example by holding SEL2's tail and S1ON's release until D1ON is low.
+- `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew (0 LSB at the code centres, and the same 64/65 pattern off centre), but the loop no longer followed its recursion: the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11 with no order built in between them. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair and the outputs start to follow the second integrator, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it returns to the top plates. The loop_filter bench with DUMP1 alone 3 ns late (a copy of the bench, tt) gives p1 = 0.621 against 0.900, with the other coefficients unchanged. DAC_TRK and HOLD_TRK were not run alone in the converter. Not fixed: the order must be built into loop_switches, for example by holding SEL2's tail and S1ON's release until D1ON is low.
 
