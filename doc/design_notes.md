@@ -45,7 +45,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The convert bench at tt stops with "timestep too small" (step 6.3e-20 s, no node named) at the start of a falling clock edge in a decision cycle. Every failure seen, in the convert, supply and cal benches, fell exactly on a falling edge of cycles 4 to 8 of a conversion or of the search. Changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved the failing edge, and trapezoidal integration ran through but decided wrongly. The d_cosim model truncates the analog step with temporary breakpoints when the co-simulated logic answers, which is the first suspect. Not fixed yet. With the flipped hold network and a tail for each comparator pair, the convert bench at tt ran its 32 conversions through at reltol 1e-4 and a 50 ns maximum step. The cause of the earlier stops was not found, so they may come back.
 - At slow_cold the first code after the input steps from −1/4 to +1/4 FS came out 59 for 64, while every later code was within 1 LSB. The DAC's input switches settle a 1 V step to 5.4 LSB in the 385 ns of tracking at ss (DAC settling bench), so they need more width at slow_cold. Not fixed yet.
 - The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. Not fixed yet.
-- With separate comparator tails, the convert bench at slow_cold stopped with "timestep too small" (6.25e-20 s, no node named) at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. The stop falls inside the latch's regeneration, which the long tails stretch to about 9 ns at slow_cold, while the first cut's strong tail ran through slow_cold. Not fixed yet.
+- With separate comparator tails, the convert bench at slow_cold stopped with "timestep too small" (6.25e-20 s, no node named) at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. The stop falls inside the latch's regeneration, which the long tails stretch to about 9 ns at slow_cold, while the first cut's strong tail ran through slow_cold. A copy of the same run with a 10 ns maximum step ran through to 100 µs (nine codes in 1,146 CPU seconds). Its codes at −1/4 FS were −63 to −65, and the first code after the step to +1/4 FS was 58 for 64, the DAC tracking miss seen before at slow_cold. The bench keeps its 50 ns maximum step, so the stop is not fixed.
 
 ## Switch skew
 
