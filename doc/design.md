@@ -69,7 +69,7 @@ Each side has two hold caps of equal size. The straight cap Cha sits between FP 
 
 where C_FP is everything on FP. Both hold caps and the target cap have their far plates on driven nodes (VCM, or the target reference) while the comparator fires, so the latch's kickback is shared with about 0.55 pF a side and no plate of the network floats. The N side is the mirror image with OUTP and OUTN exchanged. With Cha = Chb = 250 fF, a 30 fF target cap, about 15 fF of route and the second pair's gate, α = (Cha + Chb)/C_FP is 0.877 at tt (second_pair bench, schematic).
 
-The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure (see Comparator).
+The common mode matters because the second pair's gate drive is set against the main pair's, whose gates sit on the top plates at VCM. A second pair whose gates sit higher loses current and weight (see Comparator). A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure (see Comparator).
 
 The amplifier goes off on the rising edge of cycle 12, half a cycle after the release, so the held value never depends on how fast the tail collapses. While it is off, its loads are opened and both outputs are clamped to VCM, so the open hold switches see almost no voltage across them while the flip holds f.
 
@@ -169,7 +169,7 @@ and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes f
 | code_error_lsb at the code centres | 0 LSB | stopped | 0 LSB |
 | CPU seconds a conversion, with the machine shared | 107 | | 103 |
 
-Each column comes from `signoff sim` of the convert bench at that corner on this revision. At fast_hot the loaded code 12 leaves the amplifier's gain 13% low, so its NTF is 1.3 dB above tt's, as the loop model predicts (−31.0 dB). At slow_cold ngspice stopped with "timestep too small" at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. A copy with a 10 ns maximum step passed that instant but was stopped at 100 µs for time (doc/design_notes.md). The fitted coefficients agree with the loop_filter bench (p1 = 0.8996, b1 = 0.7967, p2 = 0.9010, b2a = 0.4363, b2b = 0.3470) to 0.1%, and α with the second_pair bench's 0.877.
+Each column comes from `signoff sim` of the convert bench at that corner on this revision. At fast_hot the loaded code 12 leaves the amplifier's gain 13% low, so its NTF is 1.3 dB above tt's, as the loop model predicts (−31.0 dB). At slow_cold ngspice stopped with "timestep too small" at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. A copy with a 10 ns maximum step, run to 100 µs only, passed that instant (doc/design_notes.md). The fitted coefficients agree with the loop_filter bench (p1 = 0.8996, b1 = 0.7967, p2 = 0.9010, b2a = 0.4363, b2b = 0.3470) to 0.1%, and α with the second_pair bench's 0.877.
 
 The proposed row is `shaping: convert.shaping_ntf_db ≤ −29 dB` at every corner, with `shaping_fit: convert.shaping_fit_residual_pct ≤ 5%` beside it. With the loop filter's coefficients at each corner (loop_filter bench) and the measured g·α, the designed loop gives −31.8 to −33.6 dB over a 5% gain error after trim, and −31.0 dB untrimmed at fast_hot, where code 12 leaves the gain 13% low. A missing filter (f = 0) gives 0 dB, the second pair at half weight −25.0 to −27.6 dB, and the filter's weights halved −20.7 to −22.5 dB. tests/test_shaping.py does this arithmetic, with a gain model in which 1 − p = 1/(A·Ci/Cs + k) and an integrator's input weights add up to A·(1 − p).
 
