@@ -7,7 +7,7 @@ Bowsar conversion of -1/4 and +1/4 of full scale and of an input off a code cent
 .include ../cells/bowsar.sp
 
 .param vdd=1.2 vddd=1.2
-.param bypass=1 trim_word=12
+.param bypass=1 trim_word=12 weight_run=0 drive=0
 .include frame.inc
 
 * Eight conversions at -1/4 FS (two of them warm-up), sixteen at +1/4 FS, then eight at 0.37 LSB above
@@ -23,6 +23,19 @@ vinp inp_s 0 pwl(0 0.375 {t_switch} 0.375 {t_switch+20n} 0.625 {t_shape} 0.625 {
 vinn inn_s 0 pwl(0 0.625 {t_switch} 0.625 {t_switch+20n} 0.375 {t_shape} 0.375 {t_shape+20n} {0.375-shift/2})
 vdda vdda 0 {vdd}
 
+.if (weight_run == 1)
+* SECOND PAIR'S WEIGHT
+* A later analysis drives the amplifier outputs from here through 1 kOhm, so that the hold takes -drive
+* in the clear cycle and +drive in the first conversion's cycle 11. The two conversions that follow then
+* balance f of opposite signs on their top plates.
+.param t_turn={t_done+6*period}
+vdrp drive_p vcm pwl(0 {drive/2} {t_turn} {drive/2} {t_turn+1n} {-drive/2})
+vdrn drive_n vcm pwl(0 {-drive/2} {t_turn} {-drive/2} {t_turn+1n} {drive/2})
+rdrp xdut.outp drive_p 1k
+rdrn xdut.outn drive_n 1k
+.endif
+.csparam t_weight={t_done+28*period}
+
 .save v(clk) v(rst_n) v(cal_done) v(dout_valid) v(inp) v(inn) v(xdut.dac_trk)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xdut.topp) v(xdut.topn) v(xdut.outp) v(xdut.outn) v(xdut.fp) v(xdut.fn) v(xdut.sel1) v(xdut.hold_con)
@@ -32,7 +45,6 @@ vdda vdda 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 run
-rusage
 linearize
 let dac_trk = v(xdut.dac_trk)
 let topp = v(xdut.topp)
@@ -44,6 +56,24 @@ let fn = v(xdut.fn)
 let sel1 = v(xdut.sel1)
 let hold_con = v(xdut.hold_con)
 wrdata convert.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ topp topn outp outn fp fn sel1 hold_con
+
+alterparam weight_run=1
+alterparam drive=0.04
+reset
+tran 10n $&t_weight 0 10n uic
+rusage
+linearize
+let dac_trk = v(xdut.dac_trk)
+let topp = v(xdut.topp)
+let topn = v(xdut.topn)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let fp = v(xdut.fp)
+let fn = v(xdut.fn)
+let sel1 = v(xdut.sel1)
+let hold_con = v(xdut.hold_con)
+wrdata weight.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + topp topn outp outn fp fn sel1 hold_con
 .endc
 .end

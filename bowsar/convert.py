@@ -11,10 +11,7 @@ from . import codes, cputime, report, shaping
 from .waves import WaveError, run_file
 
 CENTRE = 0.1  # LSB; inputs closer than this to a code centre are judged by their code error
-
-# Second pair's weight g on the hold network with the comparator firing, from the second_pair bench
-# (schematic, make corner-second_pair CORNER=...)
-SECOND_PAIR_WEIGHT = {"tt": 2.928, "slow_cold": 3.208, "fast_hot": 2.912}
+LEAST_HELD_STEP = 10e-3  # volts of f between the two signs of the weight run
 
 
 def figures(waves, high):
@@ -44,10 +41,23 @@ def shaping_figures(waves, high, times, weight):
     return found, states
 
 
-def second_pair_weight(corner):
-    if corner not in SECOND_PAIR_WEIGHT:
-        raise ValueError(f"no second-pair weight is known for corner {corner!r}")
-    return SECOND_PAIR_WEIGHT[corner]
+def second_pair_weight(waves, high):
+    """g of the run in which the amplifier outputs were driven, so that the hold carried f of both signs.
+
+    Each conversion ends with its top-plate residue r balancing g*f within one decision, so
+    g = -(mean r at f > 0 - mean r at f < 0)/(mean f at f > 0 - mean f at f < 0).
+    """
+    times, _, _ = codes.calibrated_codes(waves, high)
+    residue = codes.loop_states(waves, times, high)[0]
+    instants, _ = codes.sampled_inputs(waves, times, high)
+    held = codes.sample(waves.time, waves["fp"] - waves["fn"], instants)
+    high_side, low_side = held > 0, held < 0
+    if not high_side.any() or not low_side.any():
+        raise ValueError("the weight run holds f of one sign only")
+    step = held[high_side].mean() - held[low_side].mean()
+    if step < LEAST_HELD_STEP:
+        raise ValueError(f"the weight run moved f by {1e3 * step:.1f} mV only")
+    return float(-(residue[high_side].mean() - residue[low_side].mean()) / step)
 
 
 def measure():
@@ -56,11 +66,16 @@ def measure():
     found, times, values, expected = figures(waves, high)
     print("codes: " + " ".join(str(int(value)) for value in values))
     print("expected: " + " ".join(str(int(value)) for value in expected))
-    found["cpu_seconds_per_conversion"] = cputime.per_conversion(Path(os.environ["SIGNOFF_DIR"]) / "run.log", found["conversions"])
+
+    # The analysis time covers the weight run too, so its conversions are counted.
+    weighed = run_file("weight.dat")
+    _, extra, _ = codes.calibrated_codes(weighed, high)
+    found["cpu_seconds_per_conversion"] = cputime.per_conversion(Path(os.environ["SIGNOFF_DIR"]) / "run.log",
+                                                                  found["conversions"] + len(extra))
 
     # A run whose loop cannot be read still reports its codes, and the shaping figures are missing.
     try:
-        weight = second_pair_weight(os.environ.get("SIGNOFF_CORNER", ""))
+        weight = second_pair_weight(weighed, high)
         shaped, states = shaping_figures(waves, high, times, weight)
     except (WaveError, ValueError) as error:
         print(f"shaping: {error}", file=sys.stderr)

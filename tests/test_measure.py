@@ -151,21 +151,61 @@ def test_convert_shaping_sees_a_missing_hold(tmp_path):
         convert.shaping_figures(table, synth.HIGH, times, 2.98)
 
 
-def test_convert_measure_reports_codes_without_the_loop(tmp_path, monkeypatch, capsys):
+def _weighed(tmp_path, held, weight=2.9, quantum=(0.0, 0.0, 0.0), name="weight.dat"):
+    """A weight run of three conversions: the first sees f = 0, the next two see held[0] and held[1]."""
+    f = np.array([held[0], held[1], 0.0])
+    seen = np.array([0.0, held[0], held[1]])
+    r = -weight * seen + np.asarray(quantum)
+    states = (r, np.array([1e-3, 2e-3, 3e-3]), np.array([4e-3, 5e-3, 6e-3]), f)
+    return synth.write(tmp_path / name, synth.frames([0, 0, 0], [0, 0, 0], step=1e-8, states=states))
+
+
+@pytest.mark.parametrize("held", [(-0.035, 0.035), (0.035, -0.035)])
+def test_second_pair_weight_known_answer_in_both_orders(tmp_path, held):
+    table = waves.read(_weighed(tmp_path, held))
+    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9, rel=1e-4)
+
+
+def test_second_pair_weight_sees_the_sign(tmp_path):
+    table = waves.read(_weighed(tmp_path, (-0.035, 0.035), weight=-1.45))
+    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(-1.45, rel=1e-4)
+
+
+def test_second_pair_weight_within_one_decision(tmp_path):
+    table = waves.read(_weighed(tmp_path, (-0.035, 0.035), quantum=(0.0, 3.7e-3, 0.0)))
+    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9 + 3.7e-3 / 0.07, rel=1e-4)
+
+
+@pytest.mark.parametrize("held", [(0.035, 0.02), (-0.004, 0.004)])
+def test_second_pair_weight_needs_both_signs_and_a_step(tmp_path, held):
+    table = waves.read(_weighed(tmp_path, held))
+    with pytest.raises(ValueError):
+        convert.second_pair_weight(table, synth.HIGH)
+
+
+def test_convert_measure_prints_codes_and_shaping(tmp_path, monkeypatch, capsys):
     from bowsar import report
-    table, _ = _shaped(tmp_path, name="convert.dat")
+    _shaped(tmp_path, name="convert.dat")
+    _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     report.run("convert", convert.measure)
-    out = capsys.readouterr()
-    assert "code_error_lsb = " in out.out
-    assert "shaping_ntf_db" not in out.out
-    assert "nocorner" in out.err
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    report.run("convert", convert.measure)
-    assert "shaping_ntf_db = " in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "code_error_lsb = " in out
+    assert "shaping_g = 2.98" in out
+    conversions = len(loopmodel.bench_inputs())
+    assert f"cpu_seconds_per_conversion = {320 / (conversions + 3):.6g}" in out
+
+
+def test_convert_measure_fails_without_the_weight_run(tmp_path, monkeypatch):
+    from bowsar import report
+    _shaped(tmp_path, name="convert.dat")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        report.run("convert", convert.measure)
+    assert stop.value.code != 0
 
 
 def test_convert_without_cal_done_fails(tmp_path):
@@ -261,6 +301,7 @@ def test_report_fails_on_a_missing_run(tmp_path, monkeypatch):
 def test_convert_measure_without_loop_nodes_leaves_the_shaping_figures_out(tmp_path, monkeypatch, capsys):
     from bowsar import report
     synth.write(tmp_path / "convert.dat", synth.frames([-64, 64], [-0.25, 0.25]))
+    synth.write(tmp_path / "weight.dat", synth.frames([0, 0], [0, 0]))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
