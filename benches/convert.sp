@@ -25,16 +25,16 @@ vdda vdda 0 {vdd}
 
 .if (weight_run == 1)
 * SECOND PAIR'S WEIGHT
-* A later analysis drives the amplifier outputs from here through 1 kOhm, so that the hold takes -drive
-* in the clear cycle and +drive in the first conversion's cycle 11. The two conversions that follow then
-* balance f of opposite signs on their top plates.
-.param t_turn={t_done+6*period}
-vdrp drive_p vcm pwl(0 {drive/2} {t_turn} {drive/2} {t_turn+1n} {-drive/2})
-vdrn drive_n vcm pwl(0 {-drive/2} {t_turn} {-drive/2} {t_turn+1n} {drive/2})
+* A later analysis drives the amplifier outputs from here through 1 kOhm and turns the drive over in
+* every conversion, so that the hold takes f of alternating sign, about 0.87 times the drive. Four
+* conversions then balance f on their top plates. The drive keeps g*f near 30 mV, because the main pair
+* compresses well before 100 mV and a larger step reads g high.
+vdrp drive_p vcm pulse({drive/2} {-drive/2} {t_done+6*period} 1n 1n {13*period-1n} {26*period})
+vdrn drive_n vcm pulse({-drive/2} {drive/2} {t_done+6*period} 1n 1n {13*period-1n} {26*period})
 rdrp xdut.outp drive_p 1k
 rdrn xdut.outn drive_n 1k
 .endif
-.csparam t_weight={t_done+28*period}
+.csparam t_weight={t_done+53*period}
 
 .save v(clk) v(rst_n) v(cal_done) v(dout_valid) v(inp) v(inn) v(xdut.dac_trk)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -59,7 +59,7 @@ wrdata convert.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 d
 + topp topn outp outn fp fn sel1 hold_con
 
 alterparam weight_run=1
-alterparam drive=0.04
+alterparam drive=0.012
 reset
 tran 10n $&t_weight 0 10n uic
 rusage

@@ -157,7 +157,7 @@ It fits u1[n] = p1·u1[n−1] + b1·r[n], u2[n] = p2·u2[n−1] + b2a·u1[n] + b
 
     NTF(z) = (1 − p1·z⁻¹)(1 − p2·z⁻¹) / [1 + (G·(b1·b2a + b2b) − p1 − p2)·z⁻¹ + (p1·p2 − G·b2b·p1)·z⁻²],   G = g·α,
 
-and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes from the fit. g is measured in a second analysis of the same run: the amplifier outputs are driven from the bench through 1 kΩ to ±20 mV about VCM, so that the hold carries f of about ±35 mV, and two conversions balance those on their top plates. Then g = −Δr/Δf, and the one-LSB window of each residue leaves g within about 2%. The conversions' own residues pin g only loosely, because f spans less than one LSB there. In a loop model of the same 32 conversions, a fit of that window put g from 11% below to 42% above its true value. A fitted loop with a pole on or outside the unit circle, states that do not move, or a missing node leaves the shaping figures out, and the code figures are still printed.
+and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes from the fit. g is measured in a second analysis of the same run: the amplifier outputs are driven from the bench through 1 kΩ to ±6 mV about VCM, turned over in every conversion, so that the hold carries f of about ±10 mV, and four conversions balance those on their top plates. Then g = −Δr/Δf, and the one-LSB window of each residue leaves g within about 6%. A larger drive reads g high: with f at ±35 mV the main pair balanced 160 mV and g read 4.8 at tt, because the main pair compresses long before the second pair does. In normal operation f stays within about ±1.5 mV (convert at tt). The conversions' own residues pin g only loosely, because f spans less than one LSB there. In a loop model of the same 32 conversions, a fit of that window put g from 11% below to 42% above its true value. A fitted loop with a pole on or outside the unit circle, states that do not move, or a missing node leaves the shaping figures out, and the code figures are still printed.
 
 | Figure (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
