@@ -21,14 +21,23 @@ signoff: cosim
 test: cosim
 	$(PYTHON) -m pytest -q
 
-# BLOCK BENCHES AT TT
-# ngspice reads the kit's start-up file from the run folder.
+# BLOCK BENCHES
+# ngspice reads the kit's start-up file from the run folder. The bench is copied there with its
+# model include switched to the corner's, so relative paths become absolute.
+HAND_MODELS_tt := tt
+HAND_MODELS_slow_cold := ss
+HAND_MODELS_fast_hot := ff
+HAND_RUN = $(HAND_DIR)/$*/$(CORNER)
+
 hand-%:
-	rm -rf $(HAND_DIR)/$*
-	mkdir -p $(HAND_DIR)/$*
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(HAND_DIR)/$*/.spiceinit
-	echo "set num_threads=1" >> $(HAND_DIR)/$*/.spiceinit
-	cd $(HAND_DIR)/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/$*.sp | tee run.log
+	@test -n "$(HAND_MODELS_$(CORNER))" || { echo "hand-$*: unknown corner $(CORNER)"; exit 1; }
+	rm -rf $(HAND_RUN)
+	mkdir -p $(HAND_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(HAND_RUN)/.spiceinit
+	echo "set num_threads=1" >> $(HAND_RUN)/.spiceinit
+	sed -e 's#\.\./char/models_tt\.inc#../char/models_$(HAND_MODELS_$(CORNER)).inc#' \
+		-e 's#\.\./#$(CURDIR)/#g' benches/$*.sp > $(HAND_RUN)/bench.sp
+	cd $(HAND_RUN) && PDK=ihp-sg13g2 ngspice -b bench.sp | tee run.log
 
 clean:
 	rm -rf build

@@ -3,3 +3,4 @@
 .lib cornerCAP.lib cap_bcs
 .option method=gear reltol=1e-4 rshunt=1e13
 .param vdd=1.32 vddd=1.32
+.temp 85

@@ -3,3 +3,4 @@
 .lib cornerCAP.lib cap_wcs
 .option method=gear reltol=1e-4 rshunt=1e13
 .param vdd=1.08 vddd=1.08
+.temp 0
