@@ -55,6 +55,12 @@ meas tran track_err find track at=484n
 let track_lsb = abs(track_err)*0.950/lsb
 echo "track_error_lsb = $&track_lsb"
 
+* The top plates must be back on VCM as well. A full-scale step kicks one of
+* them well above VCM, where the top switch is weakest.
+meas tran track_top find top at=484n
+let track_top_lsb = abs(track_top)/lsb
+echo "track_top_error_lsb = $&track_top_lsb"
+
 * ORDERING
 * The top switch must be off before the transmission gates open and before
 * any reference switch closes. The reference switches count as closing when

@@ -59,17 +59,28 @@ xswn botn inn vrefp vrefn tgn tgp k h vdd vss sar_dac_switch wt={wt} wrp={wrp} w
 * well after the edge that raised RST. Cs1 of the loop filter leaves the top
 * plates on that edge and must not see the reset. The falling edge is fast.
 xrst1 RST rst_n VDDA VSSA sar_dac_inv
-xrst2 rst_n rst_g VDDA VSSA sar_dac_inv wn=0.6u wp=0.15u plen=0.5u  ; rst_g at 0.8 V 1.9 ns after RST at ff (char/dac_make.sp)
-xtopp TOPP rst_g VCM VSSA sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u  ; 525 ohm at 0.5 V, 11 ns on the 21 pF top plate
-xtopn TOPN rst_g VCM VSSA sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrst2 rst_n rst_g VDDA VSSA sar_dac_inv wn=1.2u wp=0.15u plen=0.5u  ; closes the top switch 3.2 ns (fast_hot) to 5.9 ns (slow_cold) after RST
+* 16 um because a full-scale step at tracking start kicks a top plate well
+* above VCM, where the switch sees only VDDA - VCM of gate drive. At
+* slow_cold 8 um left a top plate 33 LSB off VCM at the end of tracking.
+xtopp TOPP rst_g VCM VSSA sg13_lv_nmos w=16u l=0.13u as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xtopn TOPN rst_g VCM VSSA sg13_lv_nmos w=16u l=0.13u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 
 * TRACK LINE
-* The transmission gates follow TRK and rst_g together. They close after the
-* top switch and open after it, because TRK and RST move on the same edge.
-xtrk1 TRK en VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
-xtrk2 en en_n VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
-xtrk3 en_n rst_g tgp VDDA VSSA sar_dac_nand2 wn=2u wp=2u  ; 33 um of transmission-gate pmos
+* The transmission gates close with rst_g and trk_d both high and open as
+* soon as either falls. trk_d is TRK delayed by 5 to 10 ns on the way up and
+* about 12 ns on the way down (weak devices into a unit cap), so the gates
+* close only after every bit has let go of its references, and a TRK that
+* falls up to about 12 ns ahead of RST still leaves the gates to rst_g, which
+* releases the top plates first. The bits stay off (en low) while TRK is
+* high or the gates are closed.
+xtrk1 TRK trk_n VDDA VSSA sar_dac_inv
+xtrk2 trk_n trk_d VDDA VSSA sar_dac_inv wn=0.15u wp=0.15u nlen=8u plen=1u
+xtrkc trk_d VSSA cap_cmim w=5u l=5u
+xtrk3 rst_g trk_d tgp VDDA VSSA sar_dac_nand2 wn=1u wp=3u  ; 33 um of transmission-gate pmos
 xtrk4 tgp tgn VDDA VSSA sar_dac_inv wn=1u wp=2u
+xtrk5 trk_n tgp en_n VDDA VSSA sar_dac_nand2 wn=0.6u wp=0.6u
+xtrk6 en_n en VDDA VSSA sar_dac_inv wn=0.6u wp=1.2u
 cw_tgn tgn 0 20f  ; gate line along the bottom-plate switch row
 cw_tgp tgp 0 20f  ; gate line along the bottom-plate switch row
 cw_en en 0 20f  ; link and pull-up gate line along the bit drivers
