@@ -42,11 +42,13 @@ xfp db FP src vdd sg13_lv_pmos w=26u l=0.26u ng=13 as=5.24p ad=5.24p ps=33.24u p
 xck1 CLK clk_n VDDA VSSA comparator_inv wn=0.5u wp=1u
 xck2 clk_n CKO VDDA VSSA comparator_inv wn=1u wp=2u
 cw_cko CKO 0 20f  ; route to the sequencer bridge
-xck3 CKO ck_local_n VDDA VSSA comparator_inv
 
 * ENABLE
+* The latch takes its clock from clk_n, ahead of the CKO route. It fires a
+* stage earlier and resets a stage earlier than CKO moves, and the output
+* latch holds the decision across the sequencer's falling edge.
 xen EN en_n VDDA VSSA comparator_inv
-xeval ck_local_n en_n eval VDDA VSSA comparator_nor2
+xeval clk_n en_n eval VDDA VSSA comparator_nor2
 xevb eval evb VDDA VSSA comparator_inv wn=0.6u wp=1.2u
 
 * STRONGARM LATCH
@@ -61,9 +63,11 @@ xroa outa evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 xrob outb evb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * OUTPUT LATCH
+* The inverters keep the latch's own swing off outa and outb, where a direct
+* NOR latch kicked the StrongARM into wrong 0.5 mV decisions. OUT is the
+* set side of the latch itself.
 xsa outa set_n VDDA VSSA comparator_inv
 xsb outb reset_n VDDA VSSA comparator_inv
-xq set_n q_n q VDDA VSSA comparator_nand2
-xqn reset_n q q_n VDDA VSSA comparator_nand2
-xout q_n OUT VDDA VSSA comparator_inv wn=0.6u wp=1.2u
+xq set_n q_n OUT VDDA VSSA comparator_nand2
+xqn reset_n OUT q_n VDDA VSSA comparator_nand2
 .ends comparator
