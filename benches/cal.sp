@@ -39,7 +39,9 @@ xamp vdda vssa aib aen at4 at3 at2 at1 at0 vcm as1 as2 aoutp aoutn ax1p ax1n aou
 
 .save v(clk) v(rst_n) v(cal_done) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
 + v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(aoutp) v(aoutn)
-.tran 10n {t_stop} 0 50n uic
+* 10 ns maximum step. With 50 ns ngspice stopped with 'timestep too small'
+* on a falling clock edge.
+.tran 10n {t_stop} 0 10n uic
 
 .control
 set wr_singlescale

@@ -23,7 +23,9 @@ vinn inn_s 0 0.5
 vdda vdda 0 {vdd}
 
 .save v(vdda) v(vrefp) v(vcm) v(ibias) i(vdda) i(vrefp_src) i(vcm_src)
-.tran 10n {t_stop} 0 50n uic
+* 10 ns maximum step. With 50 ns ngspice stopped with 'timestep too small'
+* on a falling clock edge.
+.tran 10n {t_stop} 0 10n uic
 
 .control
 run

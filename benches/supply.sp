@@ -24,7 +24,9 @@ vdda vdda 0 pwl(0 {vdd} {t_step} {vdd} {t_step+100n} {vdd+vstep})
 
 .save v(clk) v(rst_n) v(cal_done) v(dout_valid) v(inp) v(inn) v(vdda) v(xdut.dac_trk)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.tran 10n {t_stop} 0 50n uic
+* 10 ns maximum step. With 50 ns ngspice stopped with 'timestep too small'
+* on a falling clock edge.
+.tran 10n {t_stop} 0 10n uic
 
 .control
 set wr_singlescale
