@@ -97,5 +97,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), and `make hand-NAME` runs a block bench at tt. `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), and `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold or fast_hot. `make signoff` runs the whole sign-off.
 

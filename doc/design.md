@@ -31,7 +31,7 @@ Cycle k runs from rising edge k to rising edge k + 1 of the buffered clock. Line
 
 | Line | Block | Asserted |
 |---|---|---|
-| dac_trk | sar_dac | bottom plates on INP and INN. The bottom switches open only after the top switch has opened, whichever line falls first. |
+| dac_trk | sar_dac | bottom plates on INP and INN. The bottom switches open only after the top switch has opened, whichever line falls first, for up to about 12 ns of skew, and they close only after every bit has let go of its references. |
 | dac_rst | sar_dac | top plates on VCM |
 | dac_bit[8:0] | sar_dac | 1 puts the bit's P units on VREFP and its N units on VREFN |
 | cmp_en | comparator | the comparator fires on the next rising clock edge |

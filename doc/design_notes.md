@@ -6,11 +6,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - The DAC's operating point failed (NaN, then a four-minute transient start) with RST low. The top plates float, with only capacitors and the kit's 55 mΩ series resistors on them. Block benches now start with RST high, and the AC weight bench adds 1 GΩ from each top plate to VCM, which scales every bit alike.
 - A settling test drove code 128 against a +0.99 V input, which pulls a top plate to −0.2 V and turns the reset switch on slightly (2.2 LSB drift). A SAR never tries that code, so the test now uses a −0.99 V input.
+- At slow_cold the first code after the input stepped from −1/4 to +1/4 FS came out 59 for 64. The input switches were not the cause: widening every transmission gate four times left the tracking error of the DAC settling bench near 6 LSB. The input step kicks one top plate up to about 1.1 V, where the 8 µm reset switch has only VDDA − VCM = 0.58 V of gate drive and sinks 20 to 40 µA, so that plate was still 33 LSB off VCM after the 385 ns of tracking and kept current flowing through the input switches. The reset switches are now 16 µm, and the settling bench tracks the full-scale step to 0.17 LSB on the bottom plates and 0.10 LSB on the top plates at slow_cold. The convert bench at slow_cold now gives 63 as the first code after the step, and no code is more than 0.94 LSB off. The wider switch leaks more at fast_hot, where a top plate held 0.47 V below VCM drifts 0.24 LSB in 1.1 µs (0.09 LSB at 8 µm). Only inputs near full scale hold a plate there, and only during the first decisions.
+- The transmission gates followed TRK and rst_g together, which held only while the two lines fell on the same edge. In the skew bench at tt, a TRK falling 3 ns ahead of RST let the gates start to open 2.3 ns before the top switch, and an RST rising 3 ns ahead of TRK closed the gates 0.1 ns before the bits had let go of their references. The gates now close when rst_g and trk_d are both high and open when either falls. trk_d follows TRK 5 to 10 ns late on the way up and about 12 ns late on the way down (weak devices into a unit cap), and the bits are held off while TRK is high or the gates are closed. The skew bench passes at tt, slow_cold and fast_hot with 3 ns of skew either way.
 
 ## Comparator
 
 - With a weak tail or an extra integrating capacitor, the latch hung at its balance point (both outputs at 0.6 V) when the maximum time step was 2 to 5 ns. Gear integration damps the unstable mode once the step grows. The tail is now strong and the input units are wider for noise instead.
 - Near-balanced inputs (about 0.25 mV net) decide wrongly at ff with a 2 ns maximum step and rightly with 50 ps. In the converter such a decision costs less than an LSB and the remaining bits absorb it, so the benches keep a 20 ns maximum step.
+- A NOR latch fed straight from outa and outb, tried in place of the two inverters and two NAND gates of the output latch, decided +0.5 mV wrongly at every corner. The NOR gates' output swing couples back into the StrongARM outputs while they regenerate, and the latch powered up at its balance point. The inverters stay. Only the output inverter and the latch's own clock inverter were removed.
+- The comparator bench decides −2.9 mV on the main pair against +1 mV on the second pair as 0 at slow_cold, with the cells before and after that change, so the second pair's weight at slow_cold is below 2.9 there. Not fixed yet.
 
 ## Loop filter
 
@@ -40,6 +44,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - With reltol = 1e-3 the comparator decided wrongly at an effective input of about 5 mV (1.4 LSB), in the first conversion at +1/4 FS of the convert bench at tt, so that code came out 5 LSB low and the row failed. The comparator's internal differences are then below the Newton tolerance of its 1.2 V nodes. Every converter bench now runs at reltol = 1e-4, which costs about 1.7 times the CPU time.
 - At reltol = 1e-4 without a shunt, the cal bench stopped with "timestep too small" at tt, and at 1e-3 the convert bench did too, at tt and fast_hot, each at a different instant. 10 TΩ from every node to ground (rshunt, above) removed the failure in every run tried.
 - Trapezoidal integration ran the convert bench at tt without a failure and at 26 CPU seconds a conversion, but one code came out 4 LSB off, so Gear integration is kept. maxord = 1 stopped at the first time step.
-- The convert bench at tt stops with "timestep too small" (step 6.3e-20 s, no node named) at the start of a falling clock edge in a decision cycle. Every failure seen, in the convert, supply and cal benches, fell exactly on a falling edge of cycles 4 to 8 of a conversion or of the search. Changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved the failing edge, and trapezoidal integration ran through but decided wrongly. The d_cosim model truncates the analog step with temporary breakpoints when the co-simulated logic answers, which is the first suspect. Not fixed yet.
-- At slow_cold the first code after the input steps from −1/4 to +1/4 FS came out 59 for 64, while every later code was within 1 LSB. The DAC's input switches settle a 1 V step to 5.4 LSB in the 385 ns of tracking at ss (DAC settling bench), so they need more width at slow_cold. Not fixed yet.
+- The convert bench at tt stopped with "timestep too small" at 78.9 µs with a 50 ns maximum step, on a falling clock edge in a decision cycle. Every stop seen then fell on a falling edge of cycles 4 to 8, and changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved it. A 10 ns maximum step ran that bench through once. With the DAC and comparator of this revision, the same bench at 10 ns stopped at 150.871 µs, 1.77 ns after a rising clock edge (step 1.25e-20 s, delmin/8). A copy of the run stops at the same accepted point (49,205 rows), also with itl4 = 50.
+- The last accepted points of that stop show the comparator regenerating after a −15 mV decision (outa and outb at 0.20 and 0.37 V) while the step grew through 28, 42, 46, 58, 69, 77 and 95 ps. The latch nodes hold a few femtocoulombs, below the default chgtol of 10 fC, so their truncation error hardly limits the step, and the next step spanned several regeneration time constants. Newton diverged there, and every shorter retry started from the diverged iterate (with ngdebug every node is NaN, and vrefp is only the first one named). Three breakpoints at 1.27, 1.47 and 1.67 ns after that edge, added to a copy of the run, carried it past the stop. The fix is chgtol = 1e-15, in the sign-off options and in the block benches' model includes. Through regeneration the steps then fall from 30 to 100 ps to 9 to 15 ps, at a cost of 39% more Newton iterations (one-conversion deck at tt, 29,291 against 21,053). The converter benches keep the 10 ns maximum step.
+- A conversion costs far more than the plan's 20 to 30 CPU seconds. In a one-conversion deck at tt (21 clock cycles from reset, 10 ns maximum step, 22,566 Newton iterations), PSP evaluation took about 72% of the CPU time and the sparse factor and solve 7% (perf). A decision cycle takes about 260 accepted time points: 77 from the maximum step, about 40 at each clock edge even with the circuit idle (15 from the clock source's own breakpoints and 12 from the comparator's first clock inverter following the 1 ns ramp), about 40 for the comparator's decision, about 40 for the DAC's bit update and about 25 for the sequencer's outputs. Holding one activity at a time saved 19% of the iterations for the comparator, 11% for the DAC bits and 6% for the loop filter. Of the simulator settings, 200 ps clock edges saved 7%, a 20 ns maximum step 6% and a 100 ps d_cosim delay 3%, while 300 ps bridge edges, maxord and itl4 changed nothing. The DAC and comparator of this revision need 6.7% fewer iterations with two more transistors (418), and chgtol = 1e-15 then adds 39%. The convert bench at tt now reports 133 CPU seconds a conversion with two converter runs sharing the machine, against 96 seconds for the run at 10 ns before this revision. Not fixed: most of the cost lies in the clock edges, the maximum step and the 418 transistors evaluated at every iteration, 191 of them in loop_core and loop_switches.
 - The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. Not fixed yet.
