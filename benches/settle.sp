@@ -1,4 +1,4 @@
-Loop amplifier settling from enable in both integrator phases, tail headroom and hold release
+Loop amplifier settling from enable in both integrator phases, tail headroom and the flipped hold
 .include ../char/models_tt.inc
 .include ../cells/loop_core.sp
 .include ../cells/loop_switches.sp
@@ -44,11 +44,12 @@ rbotp botp_src botp 50
 rbotn botn_src botn 50
 
 * COMPARATOR SECOND PAIR
-cgfp fp 0 30f
-cgfn fn 0 30f
+cgfp fp 0 60f
+cgfn fn 0 60f
 
 * CONTROL LINES
-* Clear cycle 0, residue in cycle 2, integrator 1 in cycle 3, integrator 2 in cycle 4, join from cycle 5
+* Clear cycle 0, residue in cycle 2, integrator 1 in cycle 3, integrator 2 in cycle 4 with the hold released
+* on its falling edge, amplifier off and the hold flipped from cycle 5
 vcal cal_open 0 0
 vstep tgt_step 0 0
 vneg tgt_neg 0 0
@@ -87,14 +88,15 @@ let tc = 769.23e-9
 let out = v(outp) - v(outn)
 
 * SETTLING
-* Each phase settles to 1% of the differential output at the end of its cycle.
+* Integrator 1 settles to 1% of its value at the end of its cycle, integrator 2 to 1% of its value when
+* the hold is released half a cycle after enable.
 let at = 3.95*tc
 meas tran final1 find out at=$&at
 let band1 = abs(out - final1) - 0.01*abs(final1)
 let t0 = 3*tc
 meas tran last1 when band1=0 cross=last from=$&t0 to=$&at
 let settle1 = 1e9*(last1 - t0)
-let at = 4.95*tc
+let at = 4.5*tc - 1n
 meas tran final2 find out at=$&at
 let band2 = abs(out - final2) - 0.01*abs(final2)
 let t0 = 4*tc
@@ -105,27 +107,40 @@ let settle2 = 1e9*(last2 - t0)
 let headroom = 1000*(v(vdda) - v(xcore.tail))
 let at = 3.9*tc
 meas tran headroom1 find headroom at=$&at
-let at = 4.9*tc
+let at = 4.45*tc
 meas tran headroom2 find headroom at=$&at
 
-* HOLD RELEASE
-* The held difference 1 ns after the release, before the join closes, against the settled output
-let held = v(hp) - v(hn)
-let at = 5*tc + 1n
-meas tran held1 find held at=$&at
-let droop = 100*(1 - held1/final2)
+* FLIPPED HOLD
+* u2 = -(OUTP - OUTN) at the release, f once flipped with the amplifier still on, and f after the
+* amplifier has gone off and until the next cycle 11
+let at = 4.5*tc
+meas tran out_release find out at=$&at
+let u2_release = -out_release
 let f = v(fp) - v(fn)
+let fcm = (v(fp) + v(fn))/2
+let at = 4.9*tc
+meas tran f_flip find f at=$&at
 let at = 5.5*tc
-meas tran f_early find f at=$&at
+meas tran f_off find f at=$&at
+meas tran fcm_off find fcm at=$&at
 let at = 7.9*tc
 meas tran f_late find f at=$&at
-let leak = 100*(f_early - f_late)/f_early
+let hold_alpha = f_off/u2_release
+let u2_release_mv = 1000*u2_release
+let f_off_mv = 1000*f_off
+let droop = 100*(f_flip - f_off)/f_flip
+let leak = 100*(f_off - f_late)/f_off
+let cm_mv = 1000*(fcm_off - 0.5)
 
 echo "settle_ns = $&settle1"
 echo "settle_ns = $&settle2"
 echo "tail_headroom_mv = $&headroom1"
 echo "tail_headroom_mv = $&headroom2"
+echo "u2_release_mv = $&u2_release_mv"
+echo "f_hold_mv = $&f_off_mv"
+echo "hold_alpha = $&hold_alpha"
 echo "hold_droop_pct = $&droop"
 echo "hold_leak_pct = $&leak"
+echo "hold_cm_mv = $&cm_mv"
 .endc
 .end

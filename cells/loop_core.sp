@@ -3,7 +3,7 @@
 + CS2BP CS2BN HP HN HQP HQN TP TN FP FN CCP CCN
 
 * Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge)
-.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 ctgt=27.5 ccal=2000
+.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 ctgt=27.2 ccal=2000
 .func side(c) {(sqrt(0.0256 + 6*c) - 0.16)/3*1u}
 
 * INPUT PAIRS
@@ -11,112 +11,79 @@
 * capacitance then stays on its own virtual ground and keeps its charge between phases.
 * PMOS in its own well with the body on its source: gm/gds near 100 keeps A = gm*R nearly proportional
 * to the tail current, which an NMOS pair (gm/gds near 25) could not.
-* gm/ID 22 at 8 uA a side (0.22 uA/um at L 0.5u)
-xm1a OUTN X1P SRC1 SRC1 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm1b OUTN X1P SRC1 SRC1 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm1c OUTP X1N SRC1 SRC1 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm1d OUTP X1N SRC1 SRC1 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm2a OUTN X2P SRC2 SRC2 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm2b OUTN X2P SRC2 SRC2 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm2c OUTP X2N SRC2 SRC2 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xm2d OUTP X2N SRC2 SRC2 sg13_lv_pmos w=18u l=0.5u as=5.4p ad=5.4p ps=36.6u pd=36.6u
+* gm/ID 22 at 9 uA a side. Fingers stay within the kit's 10 um model range: a single 18 um finger
+* carries about a quarter less current than two of 9 um.
+xm1p OUTN X1P SRC1 SRC1 sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+xm1n OUTP X1N SRC1 SRC1 sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+xm2p OUTN X2P SRC2 SRC2 sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+xm2n OUTP X2N SRC2 SRC2 sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 
 * TAIL STEERING
 xs1b S1ON S1OFF VDDA VSSA loop_core_inv
 xs2b S2ON S2OFF VDDA VSSA loop_core_inv
-xst1 SRC1 S1OFF TAIL VDDA sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xst2 SRC2 S2OFF TAIL VDDA sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xst1 SRC1 S1OFF TAIL VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xst2 SRC2 S2OFF TAIL VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LOADS
-* 45 kOhm gives gm*R = 8 at code 12. While the tail is off the loads are opened and the outputs held
+* 45 kOhm gives gm*R = 8 near code 13. While the tail is off the loads are opened and the outputs held
 * at VCM, so the virtual grounds stay near VCM. Outputs pulled to VSSA instead would drag them to 0.1 V,
 * where the off switches leak away the filter state at fast_hot.
 xrp OUTP LOADP VSSA rppd w=0.5u l=21.55u b=3
 xrn OUTN LOADN VSSA rppd w=0.5u l=21.55u b=3
-xlp LOADP TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 300 Ohm, under 1% of the load
-xln LOADN TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 300 Ohm, under 1% of the load
-xcp OUTP TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xcn OUTN TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlp LOADP TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 300 Ohm, under 1% of the load
+xln LOADN TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 300 Ohm, under 1% of the load
+xcp OUTP TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcn OUTN TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_outp OUTP VSSA 8f  $ drain, load and switch route, 40 um of metal2
 cw_outn OUTN VSSA 8f  $ drain, load and switch route, 40 um of metal2
 
+* Each output sinks a fixed 2 uA beside its load. The gain is still gm*R, but the output common mode
+* drops by about 90 mV, which keeps the pair's drains clear of its sources at the top codes. Without it
+* the gain at fast_hot peaked at code 28 and fell towards code 31. The sinks return to VSSA rather than
+* to the switched load ends, whose 0.5 V swing at enable coupled into the mirror gates, so they draw
+* their 4 uA from VCM through the output clamps while the amplifier is off.
+xbp OUTP NG VSSA VSSA sg13_lv_nmos w=16u l=2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+xbn OUTN NG VSSA VSSA sg13_lv_nmos w=16u l=2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+
 * TAIL
-* Four units of 4 uA from a two-unit diode, gm/ID 20 at L 0.5u
-xtl0 TAIL PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
-xtl1 TAIL PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
-xtl2 TAIL PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
-xtl3 TAIL PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
-xpd0 PB PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
-xpd1 PB PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u as=4.05p ad=4.05p ps=27.6u pd=27.6u
+* The diode's drain sits at VCM plus the source-gate voltage of a replica input device at the pair's
+* current density, behind a replica of the steering switch, so diode and tail share their drain voltage
+* at every supply. At slow_cold the tail keeps only about 0.13 V and is close to triode, where a plain
+* diode would let a 60 mV supply step move the tail current by tens of percent.
+xtail TAIL PB VDDA VDDA sg13_lv_pmos w=54u l=0.5u ng=8 as=12.285p ad=10.26p ps=71.14u pd=57.04u
+xdiode REP PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
+xrsw REP VSSA REPS VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrep PB VCM REPS REPS sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 cw_tail TAIL VSSA 5f  $ route from the tail to the steering switches
 
 * POWER GATE
 * The tail turns off about 1 ns after AMP_EN falls, so the hold and integrator switches open first.
 * ENB rises slowly through a weak PMOS into the high threshold of the next stage (char/skew.sp).
-* Turn-on is not delayed.
+* Turn-on is not delayed. While off, the PMOS mirror gates are tied to VDDA and the NMOS mirror keeps
+* running into VDDA through an NMOS, which holds its drain near the level it has when on. A mirror cut
+* off instead kicked its gates at every enable and took 300 ns to recover.
 xen1 AMP_EN ENB VDDA VSSA loop_core_inv wn=1u wp=0.3u lp=2u
 xen2 ENB TAILON VDDA VSSA loop_core_inv wn=0.3u wp=1.2u
-xsw PB TAILON MIRROR VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xoff PB TAILON VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ holds the tail off
 xen5 TAILON TAILOFF VDDA VSSA loop_core_inv
+xsw PB TAILON CASD VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdump VDDA TAILOFF CASD VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoff PB TAILON VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TRIM MIRROR
-* Unit W 1u L 2u carries IBIAS/7 at gm/ID 24. With the 1:2 PMOS mirror the tail is IBIAS*(35 + code)/3.5,
-* plus about 25% from the output units' higher drain voltage.
-* Reference and trim units are separate instances.
-xref0 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref1 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref2 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref3 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref4 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref5 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xref6 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Cascoded NMOS mirror from IBIAS: 8 units in the reference, 24 fixed and 1, 2, 4, 8 and 16 switched at
+* the outputs, with the 1:4 PMOS mirror above. Tail = IBIAS*(24 + code)/2. Every unit is a 1 um finger,
+* and each group is one instance, so it draws mismatch from its whole area. The output cascode is sized
+* for the reference's density at code 12, which holds SUM within 15 mV of the reference's drain.
+xnref NG NG VSSA VSSA sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xcref IBIAS IBIAS NG VSSA sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 cw_ibias IBIAS VSSA 20f  $ bias route from the macro pin
-
-* Fixed 35 units as seven groups of five, each group one mismatch draw
-xfix0 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix1 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix2 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix3 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix4 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix5 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xfix6 MIRROR IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u m=5 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-xb0u0 D0 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-xb1u0 D1 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb1u1 D1 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-xb2u0 D2 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb2u1 D2 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb2u2 D2 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb2u3 D2 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-xb3u0 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u1 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u2 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u3 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u4 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u5 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u6 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb3u7 D3 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-xb4u0 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u1 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u2 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u3 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u4 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u5 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u6 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u7 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u8 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u9 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u10 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u11 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u12 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u13 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u14 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xb4u15 D4 IBIAS VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnfix SUM NG VSSA VSSA sg13_lv_nmos w=24u l=2u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
+xn0 D0 NG VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1 D1 NG VSSA VSSA sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xn2 D2 NG VSSA VSSA sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xn3 D3 NG VSSA VSSA sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xn4 D4 NG VSSA VSSA sg13_lv_nmos w=16u l=2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+xcas CASD IBIAS SUM VSSA sg13_lv_nmos w=36u l=0.5u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
 * Trim switches
 xt0 T0 G0 VDDA VSSA loop_core_buf
@@ -124,11 +91,11 @@ xt1 T1 G1 VDDA VSSA loop_core_buf
 xt2 T2 G2 VDDA VSSA loop_core_buf
 xt3 T3 G3 VDDA VSSA loop_core_buf
 xt4 T4 G4 VDDA VSSA loop_core_buf
-xs0 MIRROR G0 D0 VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs1 MIRROR G1 D1 VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs2 MIRROR G2 D2 VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs3 MIRROR G3 D3 VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs4 MIRROR G4 D4 VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs0 SUM G0 D0 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1 SUM G1 D1 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 SUM G2 D2 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 SUM G3 D3 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 SUM G4 D4 VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FIRST INTEGRATOR
 * Cs1 is 400 fF for its kT/C share. Each Ci gives p = 0.9 at A = 8 with the parasitics of the virtual

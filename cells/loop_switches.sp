@@ -36,12 +36,13 @@ xo2p O2P CALB OUTN VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6
 xo2n O2N CALB OUTP VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * RESIDUE SAMPLING CAPS
-* Plain NMOS switches at the 0.5 V nodes, where a PMOS gives no help at 1.08 V. W 2u keeps Ron near
-* 20 kOhm at slow_cold, so a 400 fF plate settles in a few ns.
-xs1tp CS1P D1OFF TOPP VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xs1tn CS1N D1OFF TOPN VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xs1xp CS1P D1ON X1P VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xs1xn CS1N D1ON X1N VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Plain NMOS switches at the 0.5 V nodes, where a PMOS gives no help at 1.08 V. In calibration both Cs1
+* switches and the Ccal switch join X1 and its 2.7 pF to the top plates, and at slow_cold 2 um and 1 um
+* switches left that step 5% short half a cycle later. W 4u settles it to 0.01% in 230 ns.
+xs1tp CS1P D1OFF TOPP VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs1tn CS1N D1OFF TOPN VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs1xp CS1P D1ON X1P VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs1xn CS1N D1ON X1N VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsbtp CS2BP D2OFF TOPP VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsbtn CS2BN D2OFF TOPN VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsbxp CS2BP D2ON X2P VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -64,8 +65,8 @@ xsdxp CS2DP D2ON X2P VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4
 xsdxn CS2DN D2ON X2N VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * CALIBRATION CAPS
-xccp CCP CALON X1P VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xccn CCN CALON X1N VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xccp CCP CALON X1P VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xccn CCN CALON X1N VSSA sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * VIRTUAL-GROUND RESET
 xr1p X1P RSTON VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
