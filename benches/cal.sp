@@ -1,4 +1,4 @@
-Bowsar gain-trim search from reset, then the loop amplifier alone at the found and nominal codes
+Bowsar gain-trim search from reset, then the converter's own loop amplifier at the found and fixed codes
 .include ../char/models_tt.inc
 .include ../cells/sar_dac.sp
 .include ../cells/comparator.sp
@@ -7,7 +7,7 @@ Bowsar gain-trim search from reset, then the loop amplifier alone at the found a
 .include ../cells/bowsar.sp
 
 .param vdd=1.2 vddd=1.2
-.param bypass=0 trim_word=0
+.param bypass=0 trim_word=0 measure=0
 .include frame.inc
 
 * The search must end within 120 cycles of reset release, so the run stops at 125
@@ -16,29 +16,23 @@ vinp inp_s 0 0.5
 vinn inn_s 0 0.5
 vdda vdda 0 {vdd}
 
-* AMPLIFIER ALONE
-* A second loop_core with Ci1 and the hold caps on its outputs, as in the second half of a
-* conversion. Its trim code is set after the search, and its input steps from +1 mV to -1 mV.
-.param trim_code=12 amp_step=1u
-.func bit(k) {floor(trim_code/2**k) - 2*floor(trim_code/2**(k+1))}
-vat4 at4 0 {vdd*bit(4)}
-vat3 at3 0 {vdd*bit(3)}
-vat2 at2 0 {vdd*bit(2)}
-vat1 at1 0 {vdd*bit(1)}
-vat0 at0 0 {vdd*bit(0)}
-vaen aen 0 {vdd}
-vas1 as1 0 {vdd}
-vas2 as2 0 0
-iaib 0 aib 1u
-raib aib 0 10meg
-caib aib 0 1p
-vaxp ax1p vcm pwl(0 1m {amp_step} 1m {amp_step+1n} -1m)
-vaxn ax1n vcm 0
-xamp vdda vssa aib aen at4 at3 at2 at1 at0 vcm as1 as2 aoutp aoutn ax1p ax1n aoutn aoutp vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm aoutp aoutn aoutn aoutp vcm vcm vcm vcm vcm vcm loop_core
+.if (measure == 1)
+* OPEN-LOOP GAIN
+* In the later analyses the trim word is loaded through the bypass path and the clock stops after the
+* falling edge of cycle 10 of the first conversion, which leaves the amplifier on with integrator 1
+* selected and X1 on Cs1 alone. X1 is then driven from here, 1 mV and then -1 mV differential, from
+* t_drive, which the control section sets.
+.param t_drive=10u
+vxp x1p_drive vcm pwl(0 0 {t_drive} 0 {t_drive+1n} 0.5m {t_drive+1u} 0.5m {t_drive+1u+1n} -0.5m)
+vxn x1n_drive vcm pwl(0 0 {t_drive} 0 {t_drive+1n} -0.5m {t_drive+1u} -0.5m {t_drive+1u+1n} 0.5m)
+rxp xdut.x1p x1p_drive 1k
+rxn xdut.x1n x1n_drive 1k
+.endif
 
 .save v(clk) v(rst_n) v(cal_done) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
-+ v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(aoutp) v(aoutn)
++ v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(xdut.outp) v(xdut.outn)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.hold_trk) v(xdut.tgt_neg) v(xdut.amp_en) v(xdut.sel1) v(xdut.sel2)
++ v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 .tran 10n {t_stop} 0 50n uic
 
 .control
@@ -46,37 +40,86 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage
+
+* Clock of the first analysis, for the later ones, which stop it after cycle 10 of the first conversion:
+* the pulses before reset release and 14 more
+let high = vecmax(v(clk))/2
+meas tran edge1 when v(clk)=high rise=1
+meas tran edge2 when v(clk)=high rise=2
+meas tran release when v(rst_n)=high rise=1
+let clock_period = edge2 - edge1
+let clock_delay = edge1 - 0.5e-9
+let pulses = floor((release - clock_delay)/clock_period) + 15
+let drive_start = clock_delay + pulses*clock_period
+let clock_end = drive_start + 2.5e-6
+let clock_width = clock_period/2 - 1e-9
+let clock_high = 2*high
+set clock = ( "$&clock_high" "$&clock_delay" "$&clock_width" "$&clock_period" "$&pulses" "$&drive_start" "$&clock_end" )
 linearize
+let high = vecmax(v(clk))/2
 let cmp_en = v(xdut.cmp_en)
 let fp = v(xdut.fp)
 let fn = v(xdut.fn)
 let topp = v(xdut.topp)
 let topn = v(xdut.topn)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let hold_trk = v(xdut.hold_trk)
+let tgt_neg = v(xdut.tgt_neg)
+let trim4 = v(xdut.trim4)
+let trim3 = v(xdut.trim3)
+let trim2 = v(xdut.trim2)
+let trim1 = v(xdut.trim1)
+let trim0 = v(xdut.trim0)
 wrdata cal.dat clk rst_n cal_done cmp_en fp fn topp topn trim_out4 trim_out3 trim_out2 trim_out1 trim_out0
++ outp outn x1p x1n hold_trk tgt_neg trim4 trim3 trim2 trim1 trim0
 
-* Code in use at the end of the run
+* Code in use at the end of the search, and the code of its last trial, which has its lowest bit set
 let last = length(trim_out0) - 1
-let found = 16*(trim_out4[last] gt 0.5) + 8*(trim_out3[last] gt 0.5) + 4*(trim_out2[last] gt 0.5)
-let found = found + 2*(trim_out1[last] gt 0.5) + (trim_out0[last] gt 0.5)
+let found = 16*(trim_out4[last] gt high) + 8*(trim_out3[last] gt high) + 4*(trim_out2[last] gt high)
+let found = found + 2*(trim_out1[last] gt high) + (trim_out0[last] gt high)
+let trial = 2*floor(found/2) + 1
 
-* Gain at the found code, then at the nominal code 12. The converter stays in reset meanwhile.
-alterparam trim_code = $&found
-reset
-tran 10n 2u 0 50n uic
-let amp_out = v(aoutp) - v(aoutn)
-meas tran out_high find amp_out at=0.9u
-meas tran out_low find amp_out at=1.9u
-let amp_gain_found = (out_high - out_low)/2m
-let gain_error_pct = 100*abs(amp_gain_found/8 - 1)
-print amp_gain_found gain_error_pct
-alterparam trim_code = 12
-reset
-tran 10n 2u 0 50n uic
-let amp_out = v(aoutp) - v(aoutn)
-meas tran nominal_high find amp_out at=0.9u
-meas tran nominal_low find amp_out at=1.9u
-let amp_gain_nominal = (nominal_high - nominal_low)/2m
-let untrimmed_error_pct = 100*(amp_gain_nominal/8 - 1)
-print amp_gain_nominal untrimmed_error_pct
+* The converter's own amplifier, with the mismatch of the search, at the found code, the last trial,
+* the nominal code 12 and both ends
+set codes = ( "$&found" )
+if trial ne found
+  set codes = ( $codes "$&trial" )
+end
+if (found ne 12) and (trial ne 12)
+  set codes = ( $codes 12 )
+end
+if found ne 0
+  set codes = ( $codes 0 )
+end
+if (found ne 31) and (trial ne 31)
+  set codes = ( $codes 31 )
+end
+alterparam measure=1
+alterparam bypass=1
+foreach code $codes
+  alterparam trim_word=$code
+  alterparam t_drive=$clock[6]
+  reset
+  alter @vclk[pulse] = [ 0 $clock[1] $clock[2] 1e-9 1e-9 $clock[3] $clock[4] $clock[5] ]
+  tran 10n $clock[7] 0 10n uic
+  linearize
+  let outp = v(xdut.outp)
+  let outn = v(xdut.outn)
+  let x1p = v(xdut.x1p)
+  let x1n = v(xdut.x1n)
+  let amp_en = v(xdut.amp_en)
+  let sel1 = v(xdut.sel1)
+  let sel2 = v(xdut.sel2)
+  let trim4 = v(xdut.trim4)
+  let trim3 = v(xdut.trim3)
+  let trim2 = v(xdut.trim2)
+  let trim1 = v(xdut.trim1)
+  let trim0 = v(xdut.trim0)
+  wrdata gain_{$code}.dat clk outp outn x1p x1n amp_en sel1 sel2 trim4 trim3 trim2 trim1 trim0
+end
+rusage
 .endc
 .end

@@ -2,8 +2,9 @@ Loop filter with its switches: static gain, the calibration search, filter coeff
 .include ../char/models_tt.inc
 .include ../cells/loop_core.sp
 .include ../cells/loop_switches.sp
+.include ../cells/comparator.sp
 
-.param vdd=1.2 code=12 part=1 tgt_on=1 dv=0
+.param vdd=1.2 code=12 part=1 tgt_on=1 dv=0 s0m=-2m s0p=-2m ds=0.5m
 .param tc=769.23n tr=100p
 .param dlsb=3.90625m delta={4*dlsb}
 .param r1=8m r3=-12m
@@ -32,9 +33,11 @@ vt2 t2 0 {vdd*bit(2)}
 vt1 t1 0 {vdd*bit(1)}
 vt0 t0 0 {vdd*bit(0)}
 
+.if (part < 4)
 * COMPARATOR SECOND PAIR
 cgfp fp 0 60f
 cgfn fn 0 60f
+.endif
 
 .if (part == 1)
 * STATIC GAIN
@@ -62,8 +65,8 @@ vtgt_neg tgt_neg 0 0
 * 19.6 pF a side from the top plates to bottom nodes that step by the residue or the calibration step
 xdacp topp botp cap_cmim w=114.3u l=114.3u
 xdacn topn botn cap_cmim w=114.3u l=114.3u
-cw_topp topp 0 100f  $ main comparator pair and top-plate routing
-cw_topn topn 0 100f  $ main comparator pair and top-plate routing
+cw_topp topp 0 250f  $ main comparator pair, routing and the array's own parasitics
+cw_topn topn 0 250f  $ main comparator pair, routing and the array's own parasitics
 xrstp topp top_rst vcm 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrstn topn top_rst vcm 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 rbotp botp_src botp 50
@@ -96,6 +99,74 @@ vtgt_neg tgt_neg 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
 vtop_rst top_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {3.5*tc} 0 {3.5*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
 + {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0 {16.5*tc} 0 {16.5*tc+tr} {vdd} {17*tc} {vdd}
 + {17*tc+tr} 0)
+.endif
+
+.if (part == 4)
+* COMPARATOR ON THE HOLD NETWORK
+* The same two measurements with the comparator's second pair on FP and FN, firing nine times in each.
+* From the reset after the step the bottom nodes step the top plates by s0m, s0m + ds, ... s0m + 8 ds
+* before the decisions (s0m in -delta, s0p in +delta), which shows where each measurement balances.
+vbotp botp_src 0 pwl(0 {0.5+delta/2} {2.5*tc} {0.5+delta/2} {2.5*tc+tr} 0.5
++ {4.5*tc} 0.5 {4.5*tc+tr} {0.5+s0m/2}
++ {5.5*tc} {0.5+(s0m+0*ds)/2} {5.5*tc+tr} {0.5+(s0m+1*ds)/2}
++ {6.5*tc} {0.5+(s0m+1*ds)/2} {6.5*tc+tr} {0.5+(s0m+2*ds)/2}
++ {7.5*tc} {0.5+(s0m+2*ds)/2} {7.5*tc+tr} {0.5+(s0m+3*ds)/2}
++ {8.5*tc} {0.5+(s0m+3*ds)/2} {8.5*tc+tr} {0.5+(s0m+4*ds)/2}
++ {9.5*tc} {0.5+(s0m+4*ds)/2} {9.5*tc+tr} {0.5+(s0m+5*ds)/2}
++ {10.5*tc} {0.5+(s0m+5*ds)/2} {10.5*tc+tr} {0.5+(s0m+6*ds)/2}
++ {11.5*tc} {0.5+(s0m+6*ds)/2} {11.5*tc+tr} {0.5+(s0m+7*ds)/2}
++ {12.5*tc} {0.5+(s0m+7*ds)/2} {12.5*tc+tr} {0.5+(s0m+8*ds)/2}
++ {13.9*tc} {0.5+(s0m+8*ds)/2} {13.9*tc+tr} 0.5 {15.5*tc} 0.5 {15.5*tc+tr} {0.5+delta/2} {16.5*tc} {0.5+delta/2} {16.5*tc+tr} 0.5
++ {17.5*tc} 0.5 {17.5*tc+tr} {0.5+s0p/2}
++ {18.5*tc} {0.5+(s0p+0*ds)/2} {18.5*tc+tr} {0.5+(s0p+1*ds)/2}
++ {19.5*tc} {0.5+(s0p+1*ds)/2} {19.5*tc+tr} {0.5+(s0p+2*ds)/2}
++ {20.5*tc} {0.5+(s0p+2*ds)/2} {20.5*tc+tr} {0.5+(s0p+3*ds)/2}
++ {21.5*tc} {0.5+(s0p+3*ds)/2} {21.5*tc+tr} {0.5+(s0p+4*ds)/2}
++ {22.5*tc} {0.5+(s0p+4*ds)/2} {22.5*tc+tr} {0.5+(s0p+5*ds)/2}
++ {23.5*tc} {0.5+(s0p+5*ds)/2} {23.5*tc+tr} {0.5+(s0p+6*ds)/2}
++ {24.5*tc} {0.5+(s0p+6*ds)/2} {24.5*tc+tr} {0.5+(s0p+7*ds)/2}
++ {25.5*tc} {0.5+(s0p+7*ds)/2} {25.5*tc+tr} {0.5+(s0p+8*ds)/2})
+vbotn botn_src 0 pwl(0 {0.5-delta/2} {2.5*tc} {0.5-delta/2} {2.5*tc+tr} 0.5
++ {4.5*tc} 0.5 {4.5*tc+tr} {0.5-s0m/2}
++ {5.5*tc} {0.5-(s0m+0*ds)/2} {5.5*tc+tr} {0.5-(s0m+1*ds)/2}
++ {6.5*tc} {0.5-(s0m+1*ds)/2} {6.5*tc+tr} {0.5-(s0m+2*ds)/2}
++ {7.5*tc} {0.5-(s0m+2*ds)/2} {7.5*tc+tr} {0.5-(s0m+3*ds)/2}
++ {8.5*tc} {0.5-(s0m+3*ds)/2} {8.5*tc+tr} {0.5-(s0m+4*ds)/2}
++ {9.5*tc} {0.5-(s0m+4*ds)/2} {9.5*tc+tr} {0.5-(s0m+5*ds)/2}
++ {10.5*tc} {0.5-(s0m+5*ds)/2} {10.5*tc+tr} {0.5-(s0m+6*ds)/2}
++ {11.5*tc} {0.5-(s0m+6*ds)/2} {11.5*tc+tr} {0.5-(s0m+7*ds)/2}
++ {12.5*tc} {0.5-(s0m+7*ds)/2} {12.5*tc+tr} {0.5-(s0m+8*ds)/2}
++ {13.9*tc} {0.5-(s0m+8*ds)/2} {13.9*tc+tr} 0.5 {15.5*tc} 0.5 {15.5*tc+tr} {0.5-delta/2} {16.5*tc} {0.5-delta/2} {16.5*tc+tr} 0.5
++ {17.5*tc} 0.5 {17.5*tc+tr} {0.5-s0p/2}
++ {18.5*tc} {0.5-(s0p+0*ds)/2} {18.5*tc+tr} {0.5-(s0p+1*ds)/2}
++ {19.5*tc} {0.5-(s0p+1*ds)/2} {19.5*tc+tr} {0.5-(s0p+2*ds)/2}
++ {20.5*tc} {0.5-(s0p+2*ds)/2} {20.5*tc+tr} {0.5-(s0p+3*ds)/2}
++ {21.5*tc} {0.5-(s0p+3*ds)/2} {21.5*tc+tr} {0.5-(s0p+4*ds)/2}
++ {22.5*tc} {0.5-(s0p+4*ds)/2} {22.5*tc+tr} {0.5-(s0p+5*ds)/2}
++ {23.5*tc} {0.5-(s0p+5*ds)/2} {23.5*tc+tr} {0.5-(s0p+6*ds)/2}
++ {24.5*tc} {0.5-(s0p+6*ds)/2} {24.5*tc+tr} {0.5-(s0p+7*ds)/2}
++ {25.5*tc} {0.5-(s0p+7*ds)/2} {25.5*tc+tr} {0.5-(s0p+8*ds)/2})
+vamp_en amp_en 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd})
+vsel1 sel1 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd})
+vsel2 sel2 0 0
+vcal_open cal_open 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd})
+vhold_con hold_con 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd})
+vdump2 dump2 0 0
+vvg_rst vg_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+vhold_trk hold_trk 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0)
+vcal_tie cal_tie 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0
++ {14*tc} 0 {14*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
+vdump1 dump1 0 pwl(0 0 {3*tc} 0 {3*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0 {16*tc} 0 {16*tc+tr} {vdd})
+vtgt_step tgt_step 0 pwl(0 0 {3*tc} 0 {3*tc+tr} {vdd*tgt_on} {14*tc} {vdd*tgt_on} {14*tc+tr} 0
++ {16*tc} 0 {16*tc+tr} {vdd*tgt_on})
+vtgt_neg tgt_neg 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr} 0)
+vtop_rst top_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {3.5*tc} 0 {3.5*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
++ {14*tc} 0 {14*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr} 0 {16.5*tc} 0 {16.5*tc+tr} {vdd} {17*tc} {vdd}
++ {17*tc+tr} 0)
+vclk clk 0 pulse(0 {vdd} 0 100p 100p {tc/2-100p} {tc})
+ven en 0 pwl(0 0 {4.5*tc} 0 {4.5*tc+tr} {vdd} {13.5*tc} {vdd} {13.5*tc+tr} 0 {17.5*tc} 0 {17.5*tc+tr} {vdd}
++ {26.5*tc} {vdd} {26.5*tc+tr} 0)
+xcmp vdda 0 clk cko en topp topn fp fn cout comparator
 .endif
 
 .if (part == 3)
@@ -238,6 +309,10 @@ foreach target 1 0
   let seen_gain = swing/input
   let f_swing = f_plus - f_minus
   let drift = 1e6*(f_minus_late - f_minus)
+  let centre_minus = 3.25*f_minus - 4*0.5e-3
+  let centre_plus = 3.25*f_plus - 4*0.5e-3
+  set centre_minus_$target = "$&centre_minus"
+  set centre_plus_$target = "$&centre_plus"
   set f_swing_$target = "$&f_swing"
   set seen_gain_$target = "$&seen_gain"
   set input_$target = "$&input"
@@ -274,8 +349,57 @@ echo "supply_step_v = $step"
 echo "supply_gain_pct = $&supply_gain_pct"
 echo "tail_vsd_stepped_mv = $&headroom"
 
-* FILTER COEFFICIENTS
+* COMPARATOR BALANCE AT THE FOUND CODE
+* Each measurement balances where the top plates equal g*f plus the comparator's offset. The offset
+* must be the same in both, so that it cancels. The steps of 0.5 mV are centred on g*f with the
+* comparator's nominal g of 3.25. The operating point with the comparator failed at slow_cold, so the
+* run starts from zero with every floating node reset in cycle 0.
 alterparam dv=0
+alterparam tgt_on=1
+alterparam part=4
+alterparam s0m=$centre_minus_1
+alterparam s0p=$centre_plus_1
+reset
+save fp fn topp topn cout
+tran 1n 20.769u 0 5n uic
+let f = v(fp) - v(fn)
+let top = v(topp) - v(topn)
+let at = 4.98*$tc
+meas tran f_minus find f at=$&at
+let at = 17.98*$tc
+meas tran f_plus find f at=$&at
+set balances = ( )
+foreach start 5 18
+  let low = -1
+  let high = 1
+  foreach step 0 1 2 3 4 5 6 7 8
+    let at = ($start + $step - 0.02)*$tc
+    meas tran top_now find top at=$&at
+    let at = ($start + $step + 0.45)*$tc
+    meas tran decided find v(cout) at=$&at
+    if decided gt 0.6
+      let low = top_now
+    else
+      if high eq 1
+        let high = top_now
+      end
+    end
+  end
+  let balance = 500*(low + high)
+  set balances = ( $balances "$&balance" )
+end
+let f_minus_mv = 1000*f_minus
+let f_plus_mv = 1000*f_plus
+echo "f_minus_mv = $&f_minus_mv"
+echo "f_plus_mv = $&f_plus_mv"
+let weight = ($balances[2] - $balances[1])/(f_plus_mv - f_minus_mv)
+let offset_mv = ($balances[2] + $balances[1])/2
+echo "balance_minus_mv = $balances[1]"
+echo "balance_plus_mv = $balances[2]"
+echo "second_pair_weight = $&weight"
+echo "balance_offset_mv = $&offset_mv"
+
+* FILTER COEFFICIENTS
 alterparam part=3
 reset
 save topp topn outp outn fp fn x1p x1n x2p x2n o1p o1n o2p o2n hp hn hqp hqn cs2tp cs2tn cs2dp cs2dn cs2ap cs2an

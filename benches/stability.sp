@@ -6,7 +6,8 @@ Loop amplifier loop gain in each integrator at trim codes 0 and 31
 
 * The loop is broken at the bottom plate of the active Ci, which is driven by the test source, and the
 * output it leaves carries a replica of the load that Ci in series with its virtual ground presents.
-* Virtual grounds are biased through 1 TOhm, far below the band of interest.
+* Virtual grounds are biased through 1 GOhm, whose corner lies far below the band of interest. Through
+* 1 TOhm the junction leakage lifted them to 0.72 V and nearly cut the pair off.
 
 .subckt stability_int1 VDDA VCM T4 T3 T2 T1 T0 OUTP OUTN O1P O1N
 ibias 0 ibias 1u
@@ -14,12 +15,12 @@ ribias ibias 0 10meg
 cibias ibias 0 1p
 xcore VDDA 0 ibias VDDA T4 T3 T2 T1 T0 VCM VDDA 0 OUTP OUTN X1P X1N O1P O1N X2P X2N OUTN OUTP
 + X1P X1N OUTP OUTN OUTN OUTP VCM VCM VCM VCM HP HN VCM VCM VCM VCM VCM VCM VCM VCM loop_core
-rx1p X1P VCM 1T
-rx1n X1N VCM 1T
-rx2p X2P VCM 1T
-rx2n X2N VCM 1T
-rhp HP VCM 1T
-rhn HN VCM 1T
+rx1p X1P VCM 1G
+rx1n X1N VCM 1G
+rx2p X2P VCM 1G
+rx2n X2N VCM 1G
+rhp HP VCM 1G
+rhn HN VCM 1G
 crp OUTP 0 225f  $ Ci1 in series with Cs1 and the pair's gate
 crn OUTN 0 225f  $ Ci1 in series with Cs1 and the pair's gate
 .ends stability_int1
@@ -30,10 +31,10 @@ ribias ibias 0 10meg
 cibias ibias 0 1p
 xcore VDDA 0 ibias VDDA T4 T3 T2 T1 T0 VCM 0 VDDA OUTP OUTN X1P X1N OUTN OUTP X2P X2N O2P O2N
 + VCM VCM X2P X2N VCM VCM X2P X2N X2P X2N OUTP OUTN OUTN OUTP VCM VCM VCM VCM VCM VCM loop_core
-rx1p X1P VCM 1T
-rx1n X1N VCM 1T
-rx2p X2P VCM 1T
-rx2n X2N VCM 1T
+rx1p X1P VCM 1G
+rx1n X1N VCM 1G
+rx2p X2P VCM 1G
+rx2n X2N VCM 1G
 crp OUTP 0 300f  $ Ci2 in series with Cs2a, Cs2b and the pair's gate
 crn OUTN 0 300f  $ Ci2 in series with Cs2a, Cs2b and the pair's gate
 .ends stability_int2

@@ -3,7 +3,7 @@
 + CS2BP CS2BN HP HN HQP HQN TP TN FP FN CCP CCN
 
 * Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge)
-.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 ctgt=27.2 ccal=2000
+.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 cload=500 ctgt=27.0 ccal=2000
 .func side(c) {(sqrt(0.0256 + 6*c) - 0.16)/3*1u}
 
 * INPUT PAIRS
@@ -135,6 +135,12 @@ xcqp HQP VCM cap_cmim w={side(chold)} l={side(chold)}
 xcqn HQN VCM cap_cmim w={side(chold)} l={side(chold)}
 xctp FP TP cap_cmim w={side(ctgt)} l={side(ctgt)}
 xctn FN TN cap_cmim w={side(ctgt)} l={side(ctgt)}
+
+* A calibration decision sees the hold switch's noise at HP as kT over Cha in series with the rest of
+* FP, about 70 fF, which alone came to 0.5% of gain at 3 sigma. 500 fF on each HP cuts that by 60%.
+* HP goes to VCM at the flip, so these caps take no part in f.
+xclp HP VSSA cap_cmim w={side(cload)} l={side(cload)}
+xcln HN VSSA cap_cmim w={side(cload)} l={side(cload)}
 
 * PLATE AND ROUTE LOADS
 cw_x1p X1P VSSA 4f  $ virtual-ground route inside the core, 20 um

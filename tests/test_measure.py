@@ -121,7 +121,9 @@ def test_cpu_time_fails_without_report(tmp_path):
 
 
 # CALIBRATION
-def _search(tmp_path, done_after, fp_mv):
+def _search(tmp_path, done_after, fp_mv, found=13, trial=13, seen=7.9):
+    """A search with a -delta measurement (reference at cycle 9, decisions 11 to 19) and a +delta one
+    (reference at cycle 28, decision 31), whose amplifier turns an X1 step of 12 mV into seen times it."""
     time = np.arange(0, 130 * synth.PERIOD, 10e-9)
     cycle = time / synth.PERIOD
     release = 3.3 * synth.PERIOD
@@ -134,18 +136,78 @@ def _search(tmp_path, done_after, fp_mv):
     columns["fn"] = 0.5 - np.where(cycle > 30, fp_mv, -fp_mv / 2) * 1e-3 / 2
     columns["topp"] = np.full_like(time, 0.5)
     columns["topn"] = np.full_like(time, 0.5)
+    columns["hold_trk"] = np.where((cycle > 8) & (cycle < 9) | (cycle > 27) & (cycle < 28), synth.HIGH, 0.0)
+    columns["tgt_neg"] = np.where((cycle > 8) & (cycle < 21), synth.HIGH, 0.0)
+    x1 = np.where((cycle > 9.5) & (cycle < 21), -12e-3, 0.0) + np.where((cycle > 28.5) & (cycle < 40), 12e-3, 0.0)
+    columns["x1p"] = 0.5 + x1 / 2
+    columns["x1n"] = 0.5 - x1 / 2 + 3e-3
+    columns["outp"] = 0.3 + seen * x1 / 2
+    columns["outn"] = 0.32 - seen * x1 / 2
     for bit in range(5):
-        columns[f"trim_out{bit}"] = np.full_like(time, synth.HIGH if (13 >> bit) & 1 else 0.0)
+        columns[f"trim_out{bit}"] = np.full_like(time, synth.HIGH if (found >> bit) & 1 else 0.0)
+        columns[f"trim{bit}"] = np.full_like(time, synth.HIGH if (trial >> bit) & 1 else 0.0)
     return waves.read(synth.write(tmp_path / "cal.dat", columns))
+
+
+def _gain_table(path, gain, code, amp_en=True, offset=0.02):
+    """A gain analysis: X1 at +1 mV from 14 us and at -1 mV from 15 us, the output gain times X1."""
+    time = np.arange(0, 16e-6, 10e-9)
+    drive = np.where(time > 14e-6, 1e-3, 0.0) - np.where(time > 15e-6, 2e-3, 0.0)
+    columns = {"time": time, "clk": np.zeros_like(time)}
+    columns["x1p"] = 0.5 + drive / 2
+    columns["x1n"] = 0.5 - drive / 2
+    columns["outp"] = 0.3 + offset + gain * drive / 2
+    columns["outn"] = 0.3 - gain * drive / 2
+    columns["amp_en"] = np.full_like(time, synth.HIGH if amp_en else 0.0)
+    columns["sel1"] = np.full_like(time, synth.HIGH)
+    columns["sel2"] = np.zeros_like(time)
+    for bit in range(5):
+        columns[f"trim{bit}"] = np.full_like(time, synth.HIGH if (code >> bit) & 1 else 0.0)
+    return waves.read(synth.write(path, columns))
+
+
+def _gains(tmp_path, values, **changes):
+    tables = {code: _gain_table(tmp_path / f"gain_{code}.dat", gain, code, **changes) for code, gain in values.items()}
+    return lambda code: tables[code]
+
+
+GAINS = {0: 5.9, 12: 7.84, 13: 7.6, 31: 10.1}
 
 
 def test_cal_counts_cycles_and_reads_the_code(tmp_path):
     from bowsar import cal
-    found = cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH)
+    found = cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH, _gains(tmp_path, GAINS))
     assert found["done_cycles"] == 95
     assert found["trim_code"] == 13
     assert found["second_pair_max_mv"] == pytest.approx(8.0, rel=1e-3)
     assert found["main_pair_reset_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cal_gains_known_answer(tmp_path):
+    from bowsar import cal
+    found = cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH, _gains(tmp_path, GAINS))
+    assert found["found_gain"] == pytest.approx(7.6, rel=1e-4)
+    assert found["gain_error_pct"] == pytest.approx(5.0, abs=1e-3)
+    assert found["untrimmed_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+    assert found["gain_code_0"] == pytest.approx(5.9, rel=1e-4)
+    assert found["gain_code_31"] == pytest.approx(10.1, rel=1e-4)
+
+
+def test_cal_gain_error_is_a_magnitude(tmp_path):
+    from bowsar import cal
+    found = cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH, _gains(tmp_path, {**GAINS, 13: 8.4}))
+    assert found["gain_error_pct"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_cal_search_response_against_the_trial_code(tmp_path):
+    from bowsar import cal
+    search = _search(tmp_path, 95, 8.0, found=12, trial=13, seen=7.9)
+    found = cal.figures(search, synth.HIGH, _gains(tmp_path, GAINS))
+    assert found["trim_code"] == 12
+    assert found["search_trial_code"] == 13
+    assert found["search_gain"] == pytest.approx(7.9, rel=1e-4)
+    assert found["search_response_pct"] == pytest.approx(100 * (7.9 / 7.6 - 1), abs=1e-3)
+    assert found["gain_error_pct"] == pytest.approx(2.0, abs=1e-3)
 
 
 def test_cal_without_done_fails(tmp_path):
@@ -153,7 +215,88 @@ def test_cal_without_done_fails(tmp_path):
     table = _search(tmp_path, 95, 8.0)
     table.table[:, table.names.index("cal_done")] = 0
     with pytest.raises(WaveError):
-        cal.figures(table, synth.HIGH)
+        cal.figures(table, synth.HIGH, _gains(tmp_path, GAINS))
+
+
+def test_cal_missing_gain_analysis_fails(tmp_path):
+    from bowsar import cal
+    gains = _gains(tmp_path, {code: gain for code, gain in GAINS.items() if code != 31})
+    with pytest.raises(KeyError):
+        cal.figures(_search(tmp_path, 95, 8.0), synth.HIGH, gains)
+    with pytest.raises(WaveError):
+        waves.read(tmp_path / "gain_31.dat")
+
+
+def test_cal_gain_at_the_wrong_code_fails(tmp_path):
+    from bowsar import cal
+    table = _gain_table(tmp_path / "gain_13.dat", 7.6, 14)
+    with pytest.raises(WaveError):
+        cal.coded_gain(table, synth.HIGH, 13)
+
+
+def test_cal_gain_with_the_amplifier_off_fails(tmp_path):
+    from bowsar import cal
+    with pytest.raises(WaveError):
+        cal.open_loop_gain(_gain_table(tmp_path / "g.dat", 7.6, 13, amp_en=False), synth.HIGH)
+
+
+def test_cal_gain_without_a_drive_fails(tmp_path):
+    from bowsar import cal
+    table = _gain_table(tmp_path / "g.dat", 7.6, 13)
+    table.table[:, table.names.index("x1p")] = 0.5
+    table.table[:, table.names.index("x1n")] = 0.5
+    with pytest.raises(WaveError):
+        cal.open_loop_gain(table, synth.HIGH)
+
+
+def test_cal_needs_both_measurements(tmp_path):
+    from bowsar import cal
+    table = _search(tmp_path, 95, 8.0)
+    table.table[:, table.names.index("tgt_neg")] = 0
+    with pytest.raises(WaveError):
+        cal.figures(table, synth.HIGH, _gains(tmp_path, GAINS))
+
+
+# SUPPLY GAIN
+def _supply_gain(path, before, after, code_after=12):
+    """Gain analysis with a supply step at 16 us: plateaus at 14, 15, 16.5 and 17.5 us."""
+    time = np.arange(0, 18.5e-6, 10e-9)
+    drive = (np.where((time > 14e-6) & (time < 15e-6) | (time > 16.5e-6) & (time < 17.5e-6), 1e-3, 0.0)
+             - np.where((time > 15e-6) & (time < 16e-6) | (time > 17.5e-6), 1e-3, 0.0))
+    gain = np.where(time > 16e-6, after, before)
+    code = np.where(time > 16e-6, code_after, 12)
+    columns = {"time": time, "vdda": np.where(time > 16.05e-6, 1.14, 1.2)}
+    columns["x1p"] = 0.5 + drive / 2
+    columns["x1n"] = 0.5 - drive / 2
+    columns["outp"] = 0.31 + gain * drive / 2
+    columns["outn"] = 0.3 - gain * drive / 2
+    columns["amp_en"] = np.full_like(time, synth.HIGH)
+    columns["sel1"] = np.full_like(time, synth.HIGH)
+    columns["sel2"] = np.zeros_like(time)
+    for bit in range(5):
+        columns[f"trim{bit}"] = np.where((code >> bit) & 1 == 1, synth.HIGH, 0.0)
+    return waves.read(synth.write(path, columns))
+
+
+@pytest.mark.parametrize("before, after, change", [(8.0, 7.92, -1.0), (7.92, 8.0, 100 * (8.0 / 7.92 - 1))])
+def test_supply_gain_change_in_both_directions(tmp_path, before, after, change):
+    found = supply.gain_figures(_supply_gain(tmp_path / "g.dat", before, after), synth.HIGH)
+    assert found["gain_before"] == pytest.approx(before, rel=1e-4)
+    assert found["gain_after"] == pytest.approx(after, rel=1e-4)
+    assert found["gain_step_pct"] == pytest.approx(change, abs=1e-3)
+    assert found["gain_code"] == 12
+
+
+def test_supply_gain_needs_a_step(tmp_path):
+    table = _supply_gain(tmp_path / "g.dat", 8.0, 7.9)
+    table.table[:, table.names.index("vdda")] = 1.2
+    with pytest.raises(WaveError):
+        supply.gain_figures(table, synth.HIGH)
+
+
+def test_supply_gain_at_another_code_after_the_step_fails(tmp_path):
+    with pytest.raises(WaveError):
+        supply.gain_figures(_supply_gain(tmp_path / "g.dat", 8.0, 7.9, code_after=13), synth.HIGH)
 
 
 # PRINTING
