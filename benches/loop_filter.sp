@@ -4,7 +4,7 @@ Loop filter with its switches: static gain, the calibration search, filter coeff
 .include ../cells/loop_switches.sp
 .include ../cells/comparator.sp
 
-.param vdd=1.2 code=12 part=1 tgt_on=1 dv=0 s0m=-2m s0p=-2m ds=0.5m
+.param vdd=1.2 code=12 part=1 tgt_on=1 dv=0 s0m=-4m s0p=-4m ds=1m
 .param tc=769.23n tr=100p
 .param dlsb=3.90625m delta={4*dlsb}
 .param r1=8m r3=-12m
@@ -309,8 +309,8 @@ foreach target 1 0
   let seen_gain = swing/input
   let f_swing = f_plus - f_minus
   let drift = 1e6*(f_minus_late - f_minus)
-  let centre_minus = 3.25*f_minus - 4*0.5e-3
-  let centre_plus = 3.25*f_plus - 4*0.5e-3
+  let centre_minus = 3.25*f_minus - 4e-3
+  let centre_plus = 3.25*f_plus - 4e-3
   set centre_minus_$target = "$&centre_minus"
   set centre_plus_$target = "$&centre_plus"
   set f_swing_$target = "$&f_swing"
@@ -351,7 +351,7 @@ echo "tail_vsd_stepped_mv = $&headroom"
 
 * COMPARATOR BALANCE AT THE FOUND CODE
 * Each measurement balances where the top plates equal g*f plus the comparator's offset. The offset
-* must be the same in both, so that it cancels. The steps of 0.5 mV are centred on g*f with the
+* must be the same in both, so that it cancels. The steps of 1 mV are centred on g*f with the
 * comparator's nominal g of 3.25. The operating point with the comparator failed at slow_cold, so the
 * run starts from zero with every floating node reset in cycle 0.
 alterparam dv=0

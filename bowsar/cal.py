@@ -15,7 +15,8 @@ DRIVE_MV = 0.5  # X1 drive that marks a plateau of the gain analyses, differenti
 
 
 def done_cycles(waves, high):
-    """Rising clock edges from reset release up to CAL_DONE's rise."""
+    """Rising clock edges from reset release up to CAL_DONE's rise, the edge that raises it included.
+    CAL_DONE follows its edge within a nanosecond, which a 10 ns table cannot always resolve."""
     release = codes.crossings(waves.time, waves["rst_n"], high / 2, rising=True)
     done = codes.crossings(waves.time, waves["cal_done"], high / 2, rising=True)
     if not len(release):
@@ -24,7 +25,8 @@ def done_cycles(waves, high):
     if not len(done):
         raise WaveError("CAL_DONE never rose after reset release")
     edges = codes.crossings(waves.time, waves["clk"], high / 2, rising=True)
-    return int(np.count_nonzero((edges > release[0]) & (edges < done[0]))), done[0]
+    period = np.median(np.diff(edges))
+    return int(np.count_nonzero((edges > release[0]) & (edges < done[0] + period / 4))), done[0]
 
 
 def search_inputs(waves, high, until):

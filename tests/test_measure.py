@@ -210,6 +210,14 @@ def test_cal_search_response_against_the_trial_code(tmp_path):
     assert found["gain_error_pct"] == pytest.approx(2.0, abs=1e-3)
 
 
+def test_cal_counts_the_edge_that_raises_done(tmp_path):
+    from bowsar import cal
+    table = _search(tmp_path, 95, 8.0)
+    cycle = table.time / synth.PERIOD
+    table.table[:, table.names.index("cal_done")] = np.where(cycle >= 98.0, synth.HIGH, 0.0)
+    assert cal.done_cycles(table, synth.HIGH)[0] == 95
+
+
 def test_cal_without_done_fails(tmp_path):
     from bowsar import cal
     table = _search(tmp_path, 95, 8.0)
