@@ -46,7 +46,9 @@ rxn xdut.x1n x1n_drive 1k
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xdut.outp) v(xdut.outn) v(xdut.x1p) v(xdut.x1n) v(xdut.amp_en) v(xdut.sel1) v(xdut.sel2)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-.tran 10n {t_stop} 0 50n uic
+* A 50 ns maximum step stopped the run at slow_cold with "timestep too small" at 80.1 us, on a falling
+* clock edge in a decision cycle. 10 ns only tightens the simulation.
+.tran 10n {t_stop} 0 10n uic
 
 .control
 set wr_singlescale
@@ -72,7 +74,7 @@ wrdata supply.dat vdda cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dou
 alterparam measure=1
 reset
 alter @vclk[pulse] = [ 0 $clock[1] $clock[2] 1e-9 1e-9 $clock[3] $clock[4] 18 ]
-tran 10n $clock[5] 0 50n uic
+tran 10n $clock[5] 0 10n uic
 linearize
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)

@@ -34,7 +34,7 @@ The power at tt splits into 5.1 µW from VDDA, 2.7 µW from VREFP and 0.2 µW of
 
 The convert bench at tt stops with "timestep too small" at the start of a falling clock edge in a decision cycle. An earlier run of the same bench at reltol 1e-3 converted all 24 codes within 1.01 LSB (codes −63 to −65 and 63 to 65), but at that tolerance the comparator can decide wrongly at a few millivolts, so the sign-off benches run at 1e-4. At slow_cold the first code after the input steps from −1/4 to +1/4 FS is 59 instead of 64. doc/design_notes.md keeps both, with the other failures met on the way.
 
-The cal bench measures the gain on a second loop_core instance at the code that the search found, so with mismatch that instance draws its own offsets and gain. The search itself runs in the whole converter.
+The cal, settle, stability and supply figures in this table come from that run, before the trim mirror, the calibration tie and the flipped hold were built, when the cal bench read the gain from a second loop_core instance with its own mismatch. It now reads the converter's own amplifier in later analyses of the same run. doc/design.md gives the present figures of the loop filter and its calibration.
 
 ## CPU time
 

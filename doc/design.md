@@ -67,11 +67,33 @@ Each side has two hold caps of equal size. The straight cap Cha sits between FP 
 
     f = FP − FN = −(Cha + Chb)/C_FP · (OUTP − OUTN),   and the common mode of FP and FN stays at VCM,
 
-where C_FP is everything on FP. Both hold caps and the target cap have their far plates on driven nodes (VCM, or the target reference) while the comparator fires, so the latch's kickback is shared with about 0.55 pF a side and no plate of the network floats. The N side is the mirror image with OUTP and OUTN exchanged. With Cha = Chb = 250 fF, a 30 fF target cap, about 15 fF of route and about 60 fF of second-pair gate, α = (Cha + Chb)/C_FP ≈ 0.83.
+where C_FP is everything on FP. Both hold caps and the target cap have their far plates on driven nodes (VCM, or the target reference) while the comparator fires, so no plate of the network floats. The N side is the mirror image with OUTP and OUTN exchanged. Cha = Chb = 250 fF, and the target cap is 27 fF.
 
-The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.25 to 0.55 V over the trim codes) is the amplifier's output common mode, so it is not used. The second pair's weight g is measured on this network with the comparator firing, and the pair is sized from that figure.
+Each amplifier-side plate HP also carries 500 fF to VSSA. The latch lifts FP and FN by about 100 mV of common mode at every decision, and HP, reached from the amplifier only through a 1 µm switch, used to follow part of that kick by an amount that depended on the amplifier's output level. In calibration that level differs between the −Δ and +Δ measurements, so the comparator's offset no longer cancelled between them. HP goes to VCM at the flip, so these caps take no part in f.
+
+The common mode matters because the two input pairs of the StrongARM share one tail. A gate common mode on FP and FN 100 mV above the top plates' would starve the second pair by more than a factor of ten in weak inversion. A single hold cap whose free plate is tied to VCM after the release leaves FP at VCM + α·(VCM − V_ocm), where V_ocm (0.18 to 0.49 V over the trim codes) is the amplifier's output common mode, so it is not used.
 
 The amplifier goes off on the rising edge of cycle 12, half a cycle after the release, so the held value never depends on how fast the tail collapses. While it is off, its loads are opened and both outputs are clamped to VCM, so the open hold switches see almost no voltage across them while the flip holds f.
+
+All figures below are schematic. The settle bench (`signoff sim ... settle`) compares f after the flip with u2 at the release, with a 60 fF stand-in for the second pair.
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| α = f/u2 after the flip | 0.830 | 0.839 | 0.819 |
+| change of f as the amplifier goes off | 0.001% | 0.001% | 0.01% |
+| change of f until the next cycle 11 | 0.003% | 0.002% | 0.04% |
+| common mode of FP and FN against VCM | −2.5 mV | −2.1 mV | −3.0 mV |
+
+The loop filter bench (`signoff sim ... loop_filter`) gives the filter's coefficients at the code that the search finds at each corner:
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| p1 | 0.898 | 0.897 | 0.895 |
+| b1 | 0.809 | 0.812 | 0.804 |
+| b2a | 0.438 | 0.439 | 0.435 |
+| b2b | 0.348 | 0.350 | 0.348 |
+| p2 | 0.900 | 0.901 | 0.899 |
+| α | 0.830 | 0.840 | 0.819 |
 
 ## Calibration
 
@@ -82,28 +104,80 @@ The search measures the open-loop gain A of the amplifier against a target set b
 | C1 | amp_en, sel1, cal_open, vg_rst, cal_tie, hold_con, hold_trk. dac_rst with dac_bit at the rest code (260 for −Δ, 256 for +Δ). |
 | C2 | vg_rst, dac_rst and hold_trk fall on the rising edge, so the hold takes the amplifier's output at zero input as its reference. dac_bit moves to the step code (256 for −Δ, 260 for +Δ) on the falling edge. |
 | C3 | cal_tie falls and dump1 rises on the rising edge, so X1 keeps Cs1 and leaves the top plates. tgt_step (tgt_neg high for −Δ). dac_rst with dac_bit = 256 from the falling edge. |
-| C4 | dac_rst falls and cmp_en rises on the falling edge. |
+| C4 | dac_rst falls on the rising edge, and cmp_en rises on the falling edge. |
 | C5 on | For −Δ, a 9-decision conversion from 256 gives D−. For +Δ, one decision with dac_bit = D−. amp_en, sel1, cal_open, dump1 and hold_con stay high until the measurement's last decision, and tgt_step until the next C1. |
 
 In C1 and C2 X1 is joined to the top plates through both Cs1 switches, so the DAC step Δ = 4 LSB reaches the amplifier input as a voltage, k·β·Δ. A calibration cap Ccal of 2 pF a side (cap_cmim, far plate on VCM) sits on X1 whenever cal_open is high, so
 
-    k = C_top/(C_top + Ccal + C_X1) ≈ 20.7 pF/(20.7 + 2.0 + 0.28) pF ≈ 0.90,
+    k = C_top/(C_top + C_X1) ≈ 20.7 pF/(20.7 + 2.55) pF ≈ 0.89,
 
-a ratio of MIM capacitors that the target absorbs. The amplifier's input capacitance C_X1 (gate, overlap and Miller) moves k by under 0.1% over the corners and the trim codes. In the first cut the step reached X1 as charge from Cs1, so k = Cs1/(Cs1 + C_X1) ≈ 0.59 and moved about ±6% between slow_cold and fast_hot.
+where C_X1 (Ccal, Cs1 and the amplifier's input) is 2.55 pF at tt in the noise bench. This is a ratio of MIM capacitors, apart from 0.15 pF of gate and switch, and the target absorbs it. The Cs1 and Ccal switches are 4 µm wide, so that X1's 2.7 pF settles to 0.01% in the 385 ns between the step and the opening of the tie at slow_cold.
 
-During the decisions the amplifier stays on with its input held by Cs1, Ccal and X1's own capacitance (about 2.7 pF), so HP is driven by the amplifier and FP is never left floating. The kT/C frozen on X1 when Cs1 leaves the top plates is then about 40 µV a side at 85 °C, against about 80 µV on Cs1 and the gate alone. The flipped caps stay on OUTN and take no part. FP moves by Cha·A·k·β·Δ/C_FP and the target step by Ctgt·1 V/C_FP, so C_FP drops out and the search nulls
+During the decisions the amplifier stays on with its input held by Cs1, Ccal and X1's own capacitance, so HP is driven by the amplifier and FP is never left floating. The flipped caps stay on OUTN and take no part. FP moves by Cha·A·k·β·Δ/C_FP and the target step by Ctgt·1 V/C_FP, so C_FP drops out and the search nulls
 
     A·k·β·Δ·Cha = Ctgt·(VREFP − VREFN),
 
-a ratio of MIM capacitors and of VREF. The target gain is set half a trim step above 8 V/V, plus the pair's compression at Δ (about 1.5% at tt), so that the search rounds to the nearest code. For each trim bit, MSB first, the logic converts the −Δ response to D−, then compares the +Δ response with the DAC preset to D−, and keeps the bit where the decision says that the gain is low. Comparator and amplifier offsets cancel between the two halves, and the second pair's weight g drops out.
+a ratio of MIM capacitors and of VREF. For each trim bit, MSB first, the logic converts the −Δ response to D−, then compares the +Δ response with the DAC preset to D−, and keeps the bit where the decision says that the gain is low. Comparator and amplifier offsets cancel between the two halves, and the second pair's weight g drops out. A bit takes 18 cycles (4 + 9 and 4 + 1), and CAL_DONE comes 94 cycles after reset release. One clear cycle follows the search (amp_en, sel1, sel2, vg_rst, hold_con, hold_trk), and the bypass path gets the same cycle before CAL_DONE.
 
-A bit takes 18 cycles (4 + 9 and 4 + 1), so CAL_DONE comes about 94 cycles after reset release. One clear cycle follows the search (amp_en, sel1, sel2, vg_rst, hold_con, hold_trk), and the bypass path gets the same cycle before CAL_DONE.
+The search ends on the highest code whose response is below the null. Ctgt = 27.0 fF puts the null at a static gain of 8.07 V/V at tt, which is 8 V/V plus half the trim step near the found code (0.9%), so that the search rounds to the nearest code. The response that the search sees is smaller than the static gain by the pair's compression at Δ (0.45% at tt), and Ctgt absorbs it, so in terms of the response the null sits at 8·(1 + 0.009)·(1 − 0.0045) V/V. The DAC stand-in of the loop filter bench carries 250 fF of top-plate parasitics, so that its step at X1 (13.45 mV at tt) matches the converter's.
+
+The loop filter bench runs the same search on loop_core and loop_switches with stand-ins for the DAC and the comparator, taking each decision as the sign of f(+Δ) − f(−Δ). It then compares the response that the search saw with the static gain at the found code, and repeats the two measurements with the real comparator on FP and FN to find where each balances. All figures are schematic.
+
+| Loop filter bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| code found | 13 | 6 | 26 |
+| static gain at that code | 7.98 V/V | 7.95 V/V | 7.99 V/V |
+| response the search saw against the static gain | −0.45% | −0.58% | +0.61% |
+| static gain at which the search balances | 8.065 V/V | 8.042 V/V | 8.031 V/V |
+| step at X1, k·β·Δ | 13.45 mV | 13.49 mV | 13.39 mV |
+| drift of f(−Δ) over the nine decisions | 52 µV | 12 µV | 448 µV |
+| comparator balances for f = ±1.0, ±1.0, ±0.5 mV | ±3.25 mV | ±2.14 mV | ±2.92 mV |
+| mean of the two balances (offset left by the kick) | 0.0 mV | 0.01 mV | 0.0 mV |
+
+The null moves by 0.4% between the corners. The first cut's step reached X1 as charge from Cs1, so k = Cs1/(Cs1 + C_X1) ≈ 0.59 moved by about ±6% between slow_cold and fast_hot, and the search landed 8.7% off at tt.
+
+The cal bench runs the whole converter from reset release through the search. Later analyses of the same run, which keep its mismatch, load the found code, the search's last trial code, code 12 and both ends through the bypass path, and stop the clock after the falling edge of cycle 10 of the first conversion. The amplifier is then on in integrator 1 with X1 on Cs1 alone, and bench sources drive X1 through 1 kΩ by +1 mV and then −1 mV differential. These sources name the flattened nodes xdut.x1p and xdut.x1n and exist only in the later analyses (a `.if` on a parameter that `alterparam` sets). At tt the gain read this way at code 13, 7.980 V/V, equals the loop filter bench's static gain at that code to four digits, which shows that ngspice joins them to the converter's nodes.
+
+| Cal bench (`signoff sim ... cal`) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| cycles to CAL_DONE | 94 | 94 | 94 |
+| code found | 13 | 6 | 27 |
+| gain error at the found code (cal_gain) | 0.25% | 0.67% | 1.69% |
+| gain error at code 12 (cal_untrimmed) | −2.05% | +12.2% | −17.8% |
+| gain at code 0 | 5.88 V/V | 6.78 V/V | 4.89 V/V |
+| gain at code 31 | 10.08 V/V | 11.43 V/V | 8.40 V/V |
+| response of the last trial against its static gain | −0.45% (code 13) | −0.54% (code 7) | −0.17% (code 27) |
+| largest second-pair input during the search | 8.0 mV | 18.1 mV | 10.7 mV |
+| main-pair input at the first decision of each conversion | 0.17 mV | 0.21 mV | 0.09 mV |
+
+With mismatch (`signoff sim ... cal --samples 5`, five draws at tt) the search found codes 12, 15, 14, 11 and 14, with gain errors of 0.55, 0.41, 0.04, 0.10 and 0.54%, against untrimmed errors of +0.55, −5.49, −3.69, +1.84 and −4.24%. In every draw the response of the last trial lies 0.43 to 0.45% below its static gain, as it does without mismatch, which shows that the later analyses keep the run's mismatch. The fifth run stopped with "timestep too small" at a falling clock edge of a decision cycle in its code-0 gain analysis, after the search, so sign-off voided it. Its figures come from its analyses that completed.
 
 ## Trim
 
-The NMOS mirror gives a tail of IBIAS·(24 + code)/M, with A = 8 V/V designed near code 12 at tt. A follows the tail as about I^0.6 to I^0.75 (moderate inversion, and the output common mode rises with the current), so codes 0 and 31 give about 0.76 and 1.35 times the gain at code 12 and no step exceeds 3% of gain. slow_cold needs about 0.86 times and fast_hot about 1.25 times, so the search lands near codes 5 and 25. M is chosen so that both land about equally far from the ends of the range. The first cut's K = 35 spanned only 0.84 to 1.23 times, and fast_hot ended on code 31.
+The NMOS mirror gives a tail of IBIAS·(24 + code)/2. Its reference is 8 units of 1 µm × 2 µm in a stacked pair of diodes, whose upper device biases the cascode of the outputs, so every output unit sees its own gate voltage as drain voltage. The outputs are 24 fixed units and 1, 2, 4, 8 and 16 switched units, each group one instance, so it draws mismatch from its whole area. The PMOS mirror above it is 1:4, from a diode of 2 fingers to a tail of 8, and its gates are the power gate: they go to VDDA when the amplifier is off, while the NMOS mirror keeps running into VDDA through an NMOS switch. The NMOS mirror and its switches have 14 transistors, against 50 in the first cut, and loop_core has 63 against 102.
 
-The pair's tail has little headroom at slow_cold. The input pair's sources sit at VCM + VSG, about 0.95 V, so the tail keeps only about 0.1 V of VSD at 1.08 V and is close to triode. A plain mirror would then lose or gain tens of percent of its current with a 60 mV supply step. The PMOS diode of the tail mirror is therefore replica-biased: its drain is held at VCM plus the VSG of a replica input device at the pair's current density, so the diode and the tail see the same VSD at every supply, in or out of saturation, and the ratio holds. The NMOS mirror outputs are cascoded so that their drain voltage no longer follows VDDA. A 60 mV supply step must move the gain by under 1% at every corner. The power gate switches the PMOS mirror's gates.
+The pair's tail has little headroom at slow_cold. The input pair's sources sit at VCM + VSG, about 0.94 V, so the tail keeps only about 0.13 V of VSD at 1.08 V and is close to triode. The diode of the tail mirror is therefore replica-biased: its drain is held at VCM plus the VSG of a replica input device at the pair's current density, behind a replica of the steering switch, so the diode and the tail see the same VSD at every supply, in or out of saturation, and the ratio holds.
+
+A follows the tail as about I^0.6, and the output common mode rises with the current. Without help the common mode reached 0.57 V at fast_hot near code 31, the pair's drains came within 0.24 V of its sources, and the gain peaked at code 28 and fell beyond it. Each output therefore sinks a fixed 2 µA beside its load. The gain is still gm·R, but the common mode drops by about 90 mV. While the amplifier is off the sinks draw their 4 µA from VCM through the output clamps.
+
+We chose M = 2 so that slow_cold and fast_hot land about equally far from the ends of the range, 6 codes above code 0 and 5 below code 31 in the loop filter bench, and at codes 6 and 27 in the cal bench. The nominal gain is then 8 V/V at code 13 at tt. The figures come from the loop filter bench and are schematic. The supply step goes up at slow_cold and down elsewhere, so it stays inside 1.08 to 1.32 V.
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| static gain at code 0 | 5.88 V/V | 6.78 V/V | 4.87 V/V |
+| static gain at code 12 | 7.84 V/V | 8.98 V/V | 6.52 V/V |
+| static gain at code 31 | 10.08 V/V | 11.43 V/V | 8.38 V/V |
+| code found by the search | 13 | 6 | 26 |
+| gain change for a 60 mV supply step at that code | −0.14% | +0.11% | −0.46% |
+| tail VSD at that code, before and after the step | 306, 246 mV | 136, 196 mV | 489, 431 mV |
+
+The largest trim step is 3.3% of gain (code 0 to 1 at fast_hot), and at the found codes the next step is 1.0 to 2.3%. The first cut lost or gained about 3.6% of gain for the same supply step, because its tail followed VDDA into triode.
+
+| Sign-off benches (`signoff sim`), schematic | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| stability: worst phase margin, codes 0 and 31, both integrators | ST_TT | ST_SC | ST_FF |
+| settle: integrator 1 and integrator 2 to 1% | 52, 63 ns | 59, 122 ns | 50, 55 ns |
+| settle: tail VSD in integrator 1 and 2 | 303, 303 mV | 126, 126 mV | 506, 506 mV |
 
 ## Calibration error budget
 
@@ -116,7 +190,17 @@ The pair's tail has little headroom at slow_cold. The input pair's sources sit a
 | frozen noise of one search decision, 3σ (kT/C on X1 and on the hold, amplifier noise at the reference and at each decision, comparator noise) | ±1.5% |
 | Total | ±4.1%, against 5% |
 
-The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs.
+The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs. The cal_noise bench (`signoff sim ... cal_noise`, schematic) makes it for one decision at the code that the search finds at each corner. Every term enters twice, from the −Δ conversion and from the +Δ compare, against a signal of 2·k·β·Δ at X1. The amplifier's noise reaches f through the hold switches and is taken from 100 kHz up, since slower noise is common to a measurement's reference and its decision. The comparator's noise is its input stage's density over a bandwidth of 1/(2·t_int), as in the comparator bench.
+
+| 3σ, % of gain | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kT/C on X1 (2.55, 2.79, 2.32 pF) | 0.87 | 0.81 | 0.99 |
+| kT/C on the hold (C_FP 354, 381, 326 fF) | 0.42 | 0.38 | 0.47 |
+| amplifier and hold switches, at f | 0.89 | 0.93 | 0.99 |
+| comparator (1.17, 0.95, 1.44 mV at the main pair) | 0.98 | 0.79 | 1.19 |
+| total | 1.64 | 1.51 | 1.89 |
+
+The total is above its 1.5% budget at every corner, and the comparator's share is the largest at tt and fast_hot. The other measured terms are below theirs: the null moves by 0.4% between the corners against ±0.7%, and the largest step next to a found code is 2.3% (±1.15%) against ±1.25%.
 
 ## Noise shaping on transistors
 
