@@ -27,6 +27,24 @@ Each entry is a failure met while building the first cut, with its cause and the
 - NMOS switches of 0.3 µm at the virtual grounds have 39 kΩ at 0.5 V at slow_cold, so settling took 439 ns. They are now 2 µm (67 ns).
 - A parasitic with no memory at each virtual ground (about 10 fF at X1 and 23 fF at X2) caps b below A(1 − p). Cs2a and Cs2b are set in the ratio 1/b1, so that one second-pair weight meets both NTF conditions. That weight comes out at g·α = 2.60 at the top plates, and with the hold-node attenuation α = 0.80 the comparator's second pair is 3.24 times its main pair rather than the 2.53 of the ideal coefficients.
 
+- The input pairs and the tail were drawn as single fingers of 13.5 to 18 um, beyond the kit's 10 um model range. There the PMOS model loses current: a single 18 um finger carries about a quarter less than two of 9 um at the same bias, and 54 um carries almost nothing. Every device is now split into fingers of at most 9 um.
+- A tail mirror whose NMOS cascode shared the reference's gate (a self-biased cascode) left the mirror's bottom devices at 25 to 45 mV of drain voltage, in triode, so the tail came out 1.8 times too high and moved with the code. The cascode gate is now the top of a stacked two-diode reference, which puts the bottom devices' drains at their own gate voltage, in saturation.
+- With the new trim mirror the gain at fast_hot peaked at code 28 (8.12 V/V) and fell to 8.02 V/V at code 31. The output common mode had reached 0.57 V, 0.24 V below the pair's sources, where the pair's drain conductance rises. A fixed 2 uA sink beside each load lowers the common mode by about 90 mV, and the gain now rises to code 31 at every corner (8.45 V/V at fast_hot).
+- The sinks first returned to the load switches' ends, which swing by 0.5 V at enable. Through the sinks' gate capacitance that kicked the mirror gate by 8 mV, and the tail current took 300 ns to recover. The sinks now return to VSSA and draw their current through the output clamps while the amplifier is off.
+- The NMOS mirror was first cut off with the amplifier, so its drains collapsed and kicked its gates at every enable. The tail current started about 25% high and settled with a 100 ns time constant, so integrator 2 needed 385 ns to settle to 1% at tt. The NMOS mirror now runs continuously into VDDA through an NMOS whose source sits near the level that it has when on, and settling takes 52 ns at tt and 122 ns at slow_cold.
+- The stability bench biased its virtual grounds through 1 TOhm, through which junction leakage lifted them to 0.72 V and nearly cut the pair off, so its phase margins were taken at the wrong operating point. 1 GOhm keeps them within 5 mV of VCM, and its corner stays far below the band of interest.
+- The settle bench judged integrator 2 up to the end of cycle 11, across the hold's release at its middle, and reported 385 ns. It now judges it up to the release.
+
+## Calibration
+
+- In the loop filter bench at slow_cold the step reached X1 5% short, and the block search ended at code 9 (+6% of gain). Both Cs1 switches (2 um) and the Ccal switch (1 um) are in series with X1's 2.7 pF while X1 is tied to the top plates, and at 0 °C and 1.08 V they left that node unsettled when the tie opened half a cycle after the step. At 4 um each the node settles to 0.01% in 230 ns.
+- The first whole-converter search on the new sequence ended at code 10 at tt (-5.7%) while the loop filter bench found 13. The latch kicks FP and FN by about 100 mV of common mode at every decision, and HP, whose only path to the amplifier was a 1 um switch, followed part of that kick by an amount that depended on the amplifier's output level, which differs between the -delta and +delta measurements. With the comparator on the loop filter bench's hold network the two measurements balanced 7 mV apart in the wrong direction. 500 fF from each hold plate to VSSA holds HP through the kick. The two balances are now symmetric within 0.25 mV, and the converter's search finds code 13 (+0.25%).
+- The same 500 fF also cut the frozen noise of a decision. The hold switch's thermal noise reaches f as kT over Cha in series with the rest of FP, about 70 fF, which came to 0.5% of gain at 3 sigma on its own.
+- The first cal benches named their gain tables gain_$code.dat, which ngspice reads as a variable named code.dat. The name is now gain_{$code}.dat.
+- The cal bench counted 93 cycles to CAL_DONE at fast_hot and 94 elsewhere. CAL_DONE follows the clock edge that raises it within a nanosecond, and on the 10 ns table its crossing fell on the edge's, which the count left out. The count now runs to a quarter period past CAL_DONE's rise.
+- The supply bench stopped at slow_cold with "timestep too small" at 80.1 us, on a falling clock edge in a decision cycle of its conversions, before its gain analysis. It now runs with a 10 ns maximum step, as the review of the first cut proposed for the converter's benches.
+- In the cal bench's later analyses ngspice stopped once with "timestep too small" at a rising clock edge (12.4 us, node vrefp), as in the converter's other benches. Those analyses now run with a 10 ns maximum step. With it, one of five mismatch draws at tt still stopped, at the falling clock edge of a decision cycle 8.18 us into its code-0 analysis. Each gain analysis passes through one conversion, so the later analyses double the decisions that the bench simulates. Not fixed yet.
+
 ## Sequencer and co-simulation
 
 - vlnggen names its library after the first source that ends in .v, and with only .sv sources it wrote a hidden file. The build links the wrapper in as a .v file.
@@ -41,7 +59,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The operating point of the whole converter does not converge, because the top plates, the virtual grounds and the hold nodes float at DC. The converter benches start from `uic` with the reset held, and the sequencer's reset and clear cycle set every floating node before the first judged code.
 - The first whole-converter run cost about 165 CPU seconds a conversion with reltol = 1e-4 (9,000 accepted time points and 40,000 iterations for 22 µs), against a plan of 20 to 30. Transistor evaluation took 86% of it. reltol = 1e-3 with Gear integration cut it to about 105 seconds.
 - XSPICE A devices make ngspice reduce trtol to 1 for the whole circuit, which more than doubled the time points. The sign-off start-up file sets `xtrtol=7`, the analog default, and a conversion's CPU time fell by a further third with the same codes.
-- The second pair's kickback lifts the hold network by about 0.28 V of common mode while the latch regenerates, because in the search's compares both plates of each hold cap float (seen on FP and FN at tt in the cal bench, 50.1 µs). The next clock edge then stopped the cal bench at tt with "timestep too small". 10 TΩ from every node to ground (rshunt) lets the run go on and moves a hold cap by under 10 µV a conversion. The kickback itself is not fixed: FP and FN need a common mode that holds while the comparator fires, in both modes.
+- The second pair's kickback lifts the hold network by about 0.28 V of common mode while the latch regenerates, because in the search's compares both plates of each hold cap float (seen on FP and FN at tt in the cal bench, 50.1 µs). The next clock edge then stopped the cal bench at tt with "timestep too small". 10 TΩ from every node to ground (rshunt) lets the run go on and moves a hold cap by under 10 µV a conversion. The kickback itself is not fixed: the latch still lifts FP and FN by about 100 mV at every decision. In calibration the hold plates now hold through it (Calibration, below), and in conversion the flipped hold keeps both plates of each hold cap on driven nodes.
 - A 250 fF cap from each amplifier-side hold plate to ground, tried against the kickback, made the cal bench stop at 7.4 µs instead, so it was taken out.
 - With reltol = 1e-3 the comparator decided wrongly at an effective input of about 5 mV (1.4 LSB), in the first conversion at +1/4 FS of the convert bench at tt, so that code came out 5 LSB low and the row failed. The comparator's internal differences are then below the Newton tolerance of its 1.2 V nodes. Every converter bench now runs at reltol = 1e-4, which costs about 1.7 times the CPU time.
 - At reltol = 1e-4 without a shunt, the cal bench stopped with "timestep too small" at tt, and at 1e-3 the convert bench did too, at tt and fast_hot, each at a different instant. 10 TΩ from every node to ground (rshunt, above) removed the failure in every run tried.
@@ -51,7 +69,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The convert bench at tt stopped with "timestep too small" at 78.9 µs with a 50 ns maximum step, on a falling clock edge in a decision cycle. Every stop seen then fell on a falling edge of cycles 4 to 8, and changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved it. A 10 ns maximum step ran that bench through once. With the DAC and comparator of this revision, the same bench at 10 ns stopped at 150.871 µs, 1.77 ns after a rising clock edge (step 1.25e-20 s, delmin/8). A copy of the run stops at the same accepted point (49,205 rows), also with itl4 = 50.
 - The last accepted points of that stop show the comparator regenerating after a −15 mV decision (outa and outb at 0.20 and 0.37 V) while the step grew through 28, 42, 46, 58, 69, 77 and 95 ps. The latch nodes hold a few femtocoulombs, below the default chgtol of 10 fC, so their truncation error hardly limits the step, and the next step spanned several regeneration time constants. Newton diverged there, and every shorter retry started from the diverged iterate (with ngdebug every node is NaN, and vrefp is only the first one named). Three breakpoints at 1.27, 1.47 and 1.67 ns after that edge, added to a copy of the run, carried it past the stop. The fix is chgtol = 1e-15, in the sign-off options and in the block benches' model includes. Through regeneration the steps then fall from 30 to 100 ps to 9 to 15 ps, at a cost of 39% more Newton iterations (one-conversion deck at tt, 29,291 against 21,053). The converter benches keep the 10 ns maximum step.
 - A conversion costs far more than the plan's 20 to 30 CPU seconds. In a one-conversion deck at tt (21 clock cycles from reset, 10 ns maximum step, 22,566 Newton iterations), PSP evaluation took about 72% of the CPU time and the sparse factor and solve 7% (perf). A decision cycle takes about 260 accepted time points: 77 from the maximum step, about 40 at each clock edge even with the circuit idle (15 from the clock source's own breakpoints and 12 from the comparator's first clock inverter following the 1 ns ramp), about 40 for the comparator's decision, about 40 for the DAC's bit update and about 25 for the sequencer's outputs. Holding one activity at a time saved 19% of the iterations for the comparator, 11% for the DAC bits and 6% for the loop filter. Of the simulator settings, 200 ps clock edges saved 7%, a 20 ns maximum step 6% and a 100 ps d_cosim delay 3%, while 300 ps bridge edges, maxord and itl4 changed nothing. The DAC and comparator of this revision need 6.7% fewer iterations with two more transistors (418), and chgtol = 1e-15 then adds 39%. The convert bench at tt now reports 133 CPU seconds a conversion with two converter runs sharing the machine, against 96 seconds for the run at 10 ns before this revision. Not fixed: most of the cost lies in the clock edges, the maximum step and the 418 transistors evaluated at every iteration, 191 of them in loop_core and loop_switches.
-- The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. Not fixed yet.
+- The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. The step reached X1 as charge from Cs1 into the amplifier's own input capacitance. It now reaches X1 as a voltage, with X1 tied to the top plates and Ccal on X1, and the null moves by 0.4% between the corners (Calibration, below).
 - With separate comparator tails, the convert bench at slow_cold stopped with "timestep too small" (6.25e-20 s, no node named) at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. The stop falls inside the latch's regeneration, which the long tails stretch to about 9 ns at slow_cold, while the first cut's strong tail ran through slow_cold. A copy of the same run with a 10 ns maximum step ran through to 100 µs (nine codes in 1,146 CPU seconds). Its codes at −1/4 FS were −63 to −65, and the first code after the step to +1/4 FS was 58 for 64, the DAC tracking miss seen before at slow_cold. Every converter bench now runs at the 10 ns maximum step with chgtol = 1e-15 (Simulation, above).
 
 ## Switch skew
