@@ -2,9 +2,14 @@
 + X1P X1N O1P O1N X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN
 + CS2BP CS2BN HP HN HQP HQN TP TN FP FN CCP CCN
 
-* Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge)
+* Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge). The sides are
+* plain parameters because the LVS reads sizes as arithmetic on parameters and cannot call a .func.
 .param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 cload=500 ctgt=27.0 ccal=2000
-.func side(c) {(sqrt(0.0256 + 6*c) - 0.16)/3*1u}
+.param side_cs1={(sqrt(0.0256 + 6*cs1) - 0.16)/3*1u} side_ci1={(sqrt(0.0256 + 6*ci1) - 0.16)/3*1u}
++ side_cs2a={(sqrt(0.0256 + 6*cs2a) - 0.16)/3*1u} side_cs2b={(sqrt(0.0256 + 6*cs2b) - 0.16)/3*1u}
++ side_ci2={(sqrt(0.0256 + 6*ci2) - 0.16)/3*1u} side_chold={(sqrt(0.0256 + 6*chold) - 0.16)/3*1u}
++ side_cload={(sqrt(0.0256 + 6*cload) - 0.16)/3*1u} side_ctgt={(sqrt(0.0256 + 6*ctgt) - 0.16)/3*1u}
++ side_ccal={(sqrt(0.0256 + 6*ccal) - 0.16)/3*1u}
 
 * INPUT PAIRS
 * One pair for each integrator on shared loads, with the tail steered between them. Each pair's gate
@@ -34,8 +39,6 @@ xlp LOADP TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xln LOADN TAILON VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 300 Ohm, under 1% of the load
 xcp OUTP TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn OUTN TAILOFF VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_outp OUTP VSSA 8f  $ drain, load and switch route, 40 um of metal2
-cw_outn OUTN VSSA 8f  $ drain, load and switch route, 40 um of metal2
 
 * Each output sinks a fixed 2 uA beside its load. The gain is still gm*R, but the output common mode
 * drops by about 90 mV, which keeps the pair's drains clear of its sources at the top codes. Without it
@@ -54,7 +57,6 @@ xtail TAIL PB VDDA VDDA sg13_lv_pmos w=54u l=0.5u ng=8 as=12.285p ad=10.26p ps=7
 xdiode REP PB VDDA VDDA sg13_lv_pmos w=13.5u l=0.5u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
 xrsw REP VSSA REPS VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrep PB VCM REPS REPS sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-cw_tail TAIL VSSA 5f  $ route from the tail to the steering switches
 
 * POWER GATE
 * The tail turns off about 1 ns after AMP_EN falls, so the hold and integrator switches open first.
@@ -76,7 +78,6 @@ xoff PB TAILON VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 * for the reference's density at code 12, which holds SUM within 15 mV of the reference's drain.
 xnref NG NG VSSA VSSA sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 xcref IBIAS IBIAS NG VSSA sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-cw_ibias IBIAS VSSA 20f  $ bias route from the macro pin
 xnfix SUM NG VSSA VSSA sg13_lv_nmos w=24u l=2u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
 xn0 D0 NG VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 D1 NG VSSA VSSA sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -100,65 +101,47 @@ xs4 SUM G4 D4 VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * FIRST INTEGRATOR
 * Cs1 is 400 fF for its kT/C share. Each Ci gives p = 0.9 at A = 8 with the parasitics of the virtual
 * ground as measured in the loop filter bench. Bottom plates (MINUS) face the quiet or low-impedance side.
-xcs1p CS1P VCM cap_cmim w={side(cs1)} l={side(cs1)}
-xcs1n CS1N VCM cap_cmim w={side(cs1)} l={side(cs1)}
-xci1p X1P O1P cap_cmim w={side(ci1)} l={side(ci1)}
-xci1n X1N O1N cap_cmim w={side(ci1)} l={side(ci1)}
+xcs1p CS1P VCM cap_cmim w={side_cs1} l={side_cs1}
+xcs1n CS1N VCM cap_cmim w={side_cs1} l={side_cs1}
+xci1p X1P O1P cap_cmim w={side_ci1} l={side_ci1}
+xci1n X1N O1N cap_cmim w={side_ci1} l={side_ci1}
 
 * CALIBRATION CAPS
 * On X1 for the whole search, so that the step's share k is a MIM ratio and the kT/C frozen on X1 when
 * Cs1 leaves the top plates is about 40 uV
-xccp CCP VCM cap_cmim w={side(ccal)} l={side(ccal)}
-xccn CCN VCM cap_cmim w={side(ccal)} l={side(ccal)}
+xccp CCP VCM cap_cmim w={side_ccal} l={side_ccal}
+xccn CCN VCM cap_cmim w={side_ccal} l={side_ccal}
 
 * SECOND INTEGRATOR
 * Cs2a is split in two halves dumped with opposite plate orientation (CS2A straight, CS2T/CS2D flipped
 * and crossed at the switches), so the output common mode pushes X2 up and down equally.
 * Cs2a/Cs2b = 1/b1, so that one second-pair weight g meets both g*b2b = p and g*b1*b2a = p.
-xcs2ap CS2AP VCM cap_cmim w={side(cs2a)} l={side(cs2a)}
-xcs2an CS2AN VCM cap_cmim w={side(cs2a)} l={side(cs2a)}
-xcs2dp CS2DP CS2TP cap_cmim w={side(cs2a)} l={side(cs2a)}
-xcs2dn CS2DN CS2TN cap_cmim w={side(cs2a)} l={side(cs2a)}
-xcs2bp CS2BP VCM cap_cmim w={side(cs2b)} l={side(cs2b)}
-xcs2bn CS2BN VCM cap_cmim w={side(cs2b)} l={side(cs2b)}
-xci2p X2P O2P cap_cmim w={side(ci2)} l={side(ci2)}
-xci2n X2N O2N cap_cmim w={side(ci2)} l={side(ci2)}
+xcs2ap CS2AP VCM cap_cmim w={side_cs2a} l={side_cs2a}
+xcs2an CS2AN VCM cap_cmim w={side_cs2a} l={side_cs2a}
+xcs2dp CS2DP CS2TP cap_cmim w={side_cs2a} l={side_cs2a}
+xcs2dn CS2DN CS2TN cap_cmim w={side_cs2a} l={side_cs2a}
+xcs2bp CS2BP VCM cap_cmim w={side_cs2b} l={side_cs2b}
+xcs2bn CS2BN VCM cap_cmim w={side_cs2b} l={side_cs2b}
+xci2p X2P O2P cap_cmim w={side_ci2} l={side_ci2}
+xci2n X2N O2N cap_cmim w={side_ci2} l={side_ci2}
 
 * HOLD AND TARGET
 * Straight caps FP-HP and flipped caps HQ-VCM, one of each a side. HQP tracks OUTN and is flipped onto FP,
 * which keeps the common mode of FP and FN at VCM. The target step is 1 V on Ctgt against
 * A*k*beta*delta on one straight cap, null at A = 8.19 (8 V/V, half a trim step and the compression at delta)
 * with k = 0.90 once Ccal is on X1.
-xchp FP HP cap_cmim w={side(chold)} l={side(chold)}
-xchn FN HN cap_cmim w={side(chold)} l={side(chold)}
-xcqp HQP VCM cap_cmim w={side(chold)} l={side(chold)}
-xcqn HQN VCM cap_cmim w={side(chold)} l={side(chold)}
-xctp FP TP cap_cmim w={side(ctgt)} l={side(ctgt)}
-xctn FN TN cap_cmim w={side(ctgt)} l={side(ctgt)}
+xchp FP HP cap_cmim w={side_chold} l={side_chold}
+xchn FN HN cap_cmim w={side_chold} l={side_chold}
+xcqp HQP VCM cap_cmim w={side_chold} l={side_chold}
+xcqn HQN VCM cap_cmim w={side_chold} l={side_chold}
+xctp FP TP cap_cmim w={side_ctgt} l={side_ctgt}
+xctn FN TN cap_cmim w={side_ctgt} l={side_ctgt}
 
 * A calibration decision sees the hold switch's noise at HP as kT over Cha in series with the rest of
 * FP, about 70 fF, which alone came to 0.5% of gain at 3 sigma. 500 fF on each HP cuts that by 60%.
 * HP goes to VCM at the flip, so these caps take no part in f.
-xclp HP VSSA cap_cmim w={side(cload)} l={side(cload)}
-xcln HN VSSA cap_cmim w={side(cload)} l={side(cload)}
-
-* PLATE AND ROUTE LOADS
-cw_x1p X1P VSSA 4f  $ virtual-ground route inside the core, 20 um
-cw_x1n X1N VSSA 4f  $ virtual-ground route inside the core, 20 um
-cw_x2p X2P VSSA 4f  $ virtual-ground route inside the core, 20 um
-cw_x2n X2N VSSA 4f  $ virtual-ground route inside the core, 20 um
-cw_o1p O1P VSSA 8f  $ Ci1 bottom plate, 2% of its capacitance
-cw_o1n O1N VSSA 8f  $ Ci1 bottom plate, 2% of its capacitance
-cw_o2p O2P VSSA 11f  $ Ci2 bottom plate, 2% of its capacitance
-cw_o2n O2N VSSA 11f  $ Ci2 bottom plate, 2% of its capacitance
-cw_cs2tp CS2TP VSSA 3f  $ Cs2a half bottom plate, 2% of its capacitance
-cw_cs2tn CS2TN VSSA 3f  $ Cs2a half bottom plate, 2% of its capacitance
-cw_hp HP VSSA 5f  $ hold-cap bottom plate, 2% of its capacitance
-cw_hn HN VSSA 5f  $ hold-cap bottom plate, 2% of its capacitance
-cw_hqp HQP VSSA 5f  $ flipped hold cap, plate route
-cw_hqn HQN VSSA 5f  $ flipped hold cap, plate route
-cw_fp FP VSSA 15f  $ route to the comparator's second pair, 70 um
-cw_fn FN VSSA 15f  $ route to the comparator's second pair, 70 um
+xclp HP VSSA cap_cmim w={side_cload} l={side_cload}
+xcln HN VSSA cap_cmim w={side_cload} l={side_cload}
 .ends loop_core
 
 .subckt loop_core_inv A Y VDDA VSSA wn=0.3u wp=0.6u l=0.13u lp=0.13u
