@@ -122,8 +122,9 @@ def flat_devices():
 
 # FLOORPLAN
 # A slot is one PCell instance: (device, fingers), or ("dummy", model, finger width, l, fingers, net).
-# A group shares a well and a tie strip: (well net or None, tie net, slots). Rows are listed from the bottom,
-# and each row has its routing channel above it.
+# A group shares a well and a tie strip: (well net or None, tie net, slots). Rows are listed from the bottom.
+# A row reaches the track channel above it, or with flip = True the one below it, and is placed so that the
+# middle between the first slot of axis[0] and the last of axis[1] lies on the block's centre line.
 def _mirror_row(centre, flip):
     sides = [("nfix", 6), ("n4", 4), ("n3", 2), ("n2", 1), ("nref", 2)]
     left = [("bn" if flip else "bp", 8)] + sides
@@ -132,9 +133,10 @@ def _mirror_row(centre, flip):
     return [(None, "VSSA", [dummy] + left + centre + right + [dummy])]
 
 
-def _pair(first, second, source):
+def _half_pair(first, second, source, mirrored):
     dummy = ("dummy", "pmos", 9, 0.5, 1, source)
-    return (source, source, [dummy, (first, 2), (second, 2), (second, 2), (first, 2), dummy])
+    slots = [dummy, (first, 2), (second, 2), dummy]
+    return (source, source, slots[::-1] if mirrored else slots)
 
 
 def _inverters(kind):
@@ -145,21 +147,30 @@ def _inverters(kind):
 LOAD_ORDER = ["rp", "rn", "rn", "rp", "rp", "rn", "rn", "rp"]  # legs, left to right
 
 ROWS = [
-    _mirror_row([("n0", 1)], False),
-    _mirror_row([("n1", 2)], True),
-    [(None, "VSSA", _inverters("n") + [("lp", 1), ("ln", 1), ("cp", 1), ("cn", 1), ("sw", 1), ("dump", 1)]
-      + [("s%d" % bit, 1) for bit in range(5)] + [("cref", 2), ("cas", 9)])],
-    [("VDDA", "VDDA", _inverters("p") + [("off", 1), ("rsw", 1), ("st1", 1), ("st2", 1), ("diode", 2), ("tail", 8)]),
-     ("REPS", "REPS", [("rep", 2)]),
-     _pair("m1p", "m1n", "SRC1"),
-     (None, "VSSA", [("loads", 8)]),
-     _pair("m2p", "m2n", "SRC2")],
+    {"axis": ("bp", "bn"), "groups": _mirror_row([("n0", 1)], False)},
+    {"axis": ("bn", "bp"), "groups": _mirror_row([("n1", 2)], True), "flip": True},
+    {"axis": ("lp", "ln"),
+     "groups": [(None, "VSSA", _inverters("n") + [("lp", 1), ("cp", 1), ("cn", 1), ("ln", 1), ("sw", 1), ("dump", 1)]
+                 + [("s%d" % bit, 1) for bit in range(5)] + [("cref", 2), ("cas", 9)])]},
+    {"axis": ("s1b_p", "rep"), "flip": True,
+     "groups": [("VDDA", "VDDA", _inverters("p") + [("off", 1), ("rsw", 1), ("st1", 1), ("st2", 1), ("diode", 2),
+                                                     ("tail", 8)]),
+                ("REPS", "REPS", [("rep", 2)])]},
+    {"axis": ("loads", "loads"),
+     "groups": [_half_pair("m2p", "m2n", "SRC2", False), _half_pair("m1p", "m1n", "SRC1", False),
+                (None, "VSSA", [("loads", 8)]),
+                _half_pair("m1p", "m1n", "SRC1", True), _half_pair("m2p", "m2n", "SRC2", True)]},
 ]
+
+# Nets kept off their neighbours by an empty track: the first integrator's virtual grounds, the outputs and
+# the hold network at the bottom of each channel, the second integrator's at the top, away from the first
+QUIET_TRACKS = ["X1P", "X1N", "OUTP", "OUTN", "FP", "FN", "HP", "HN"]
+TOP_TRACKS = ["X2N", "X2P"]
 
 # Caps of the P side by shelf, from the centre line outwards; the N side is its mirror image
 SHELVES = [
-    ["ct", "ch", "cq", "cs2a", "cs2d", "cs2b"],
-    ["ci1", "cs1", "ci2"],
+    ["ci1", "ci2", "ct", "ch", "cs2d"],
+    ["cq", "cs2a", "cs2b", "cs1"],
     ["cl", "cc"],
 ]
 
@@ -168,7 +179,7 @@ def mos_cells():
     """{(model, finger width, l, fingers)} of every MOS slot in the floorplan."""
     devices, found = flat_devices(), set()
     for row in ROWS:
-        for _, _, slots in row:
+        for _, _, slots in row["groups"]:
             for slot in slots:
                 if slot[0] == "dummy":
                     found.add(slot[1:5])
