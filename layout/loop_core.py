@@ -85,14 +85,13 @@ def draw_row(drawing, groups, y0):
     devices = plan.flat_devices()
     x, top = 0.0, y0
     for well, tie, slots in groups:
-        x_group = x
+        x_group, group_top = x, y0
         drawing.pin(tie, x + 0.4, y0 - 1.7)
         x += 1.6
         previous, bar_start = None, None
         for slot in slots:
             if slot[0] == "loads":
-                x, row_top = draw_loads(drawing, x, y0)
-                top = max(top, row_top)
+                x, group_top = draw_loads(drawing, x, y0)
                 continue
             if slot[0] == "dummy":
                 model, width, length, fingers, net = slot[1:]
@@ -152,7 +151,7 @@ def draw_row(drawing, groups, y0):
                             max(sources[-1][1], centre + 0.145), source_y + 0.15)
                 drawing.via(1, centre, source_y)
                 drawing.pin(s, centre, source_y)
-            top = max(top, drain_y + 0.15)
+            group_top = max(group_top, drain_y + 0.15)
             if model == "pmos":
                 # One implant over the run, since the gaps between its cells are narrower than pSD.b
                 drawing.box(PSD, run_start - 0.18, y0 - 0.3, x + activ[2] + 0.18, y0 + height + 0.3)
@@ -165,8 +164,9 @@ def draw_row(drawing, groups, y0):
         drawing.box(METAL[1], x_group, y0 - 1.95, x, y0 - 1.45)
         drawing.contacts(x_group, y0 - 2.0, x, y0 - 1.4)
         drawing.via(1, x_group + 0.4, y0 - 1.7)
+        top = max(top, group_top)
         if well:
-            drawing.box(NWELL, x_group - 0.5, y0 - 2.5, x + 0.5, top + 0.3)
+            drawing.box(NWELL, x_group - 0.5, y0 - 2.5, x + 0.5, group_top + 0.3)
         else:
             drawing.box(PSD, x_group - 0.03, y0 - 2.03, x + 0.03, y0 - 1.37)
         x += GROUP_GAP
