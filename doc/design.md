@@ -121,3 +121,68 @@ The frozen noise is an estimate from .noise and kT/C, since devices are silent i
 ## Noise shaping on transistors
 
 The convert bench adds conversions at an input a fraction of an LSB off a code centre. Its post-processing reads u1, u2, f and r of every conversion, fits the loop's coefficients to them, and prints the in-band NTF that those coefficients give with the second pair's measured weight. A converter whose filter is missing or at half weight fails that row.
+
+## Layout of loop_core
+
+loop_core is drawn by layout/loop_core.py, a gdstk script that places the kit's own device cells and wires them on a fixed pattern of rows and track channels. A short KLayout step (layout/pcells.py) runs the SG13_dev PCells (pmos, nmos, rppd, cmim) for every size the floorplan needs and writes them to build/layout/pcells.gds. `make layout` builds both, and `make layout-picture` redraws the figure below. The device table and the floorplan are in layout/plan.py. The table repeats the sizes, values and nets of cells/loop_core.sp, and tests/test_layout_plan.py fails when the two differ, so a schematic change is carried over by editing the table, running `make layout` and checking the match with `signoff extract signoff/loop_core.toml loop_core`, which takes seconds.
+
+![loop_core layout](loop_core_layout.png)
+
+The figure is the GDS of the run in the table below (`make layout` at this revision), 159.7 µm × 188.6 µm, 30,118 µm².
+
+### Floorplan
+
+The block is mirror-symmetric about a vertical centre line wherever a P and an N net meet. From the bottom:
+
+| Level | Contents | Channel |
+|---|---|---|
+| Trim mirror, row A | 1 µm × 2 µm units on one gate bar | channel 0, above |
+| Trim mirror, row B (flipped) | the mirror image of row A | channel 0, below |
+| NMOS row | inverter and buffer NMOS, load switches, output clamps, power gate, trim switches, reference and output cascodes | channel 1, above |
+| PMOS row (flipped) | inverter and buffer PMOS, power gate, tail steering, tail mirror, replica in its own well | channel 1, below |
+| Pair row | both input pairs and the loads | channel 2, above |
+| Caps | three shelves, P caps left of the centre line and N caps mirrored right | channel 2, below |
+
+Each pin of an upright row rises on metal2 to its net's metal3 track in the channel above. A flipped row and the caps come down on metal4, the rows through a stack of vias at the pin. A net that appears in more than one channel gets a metal4 trunk beside the block, and the two halves of a differential net have their trunks on opposite sides at mirrored positions. The virtual grounds of the first integrator, the outputs and the hold nets take the lowest tracks of a channel with an empty track beside each, and the second integrator's virtual grounds take the highest. A p+ ring ties the substrate around the block, every group of devices has its own tie strip, and every port is labelled on its metal3 track in the top cell.
+
+### Matching
+
+| Devices | Arrangement |
+|---|---|
+| Input pairs | Each pair is split into two half wells, mirrored on either side of the loads, so the two halves of each device sit at mirror positions. The first pair is inside, the second outside, with a dummy finger at both ends of each half well. |
+| Loads | Each load is four straight rppd segments in series, interleaved as rp rn rn rp rp rn rn rp between two shorted dummy segments. |
+| Trim mirror | The reference sits in the middle of both rows with the outputs outwards in both directions. Row B is the mirror image of row A, so every group's centroid lies on the centre line. The sinks of OUTP and OUTN take opposite ends and change places between the rows, and the bit 0 and bit 1 units sit on the centre line. |
+| Caps | Each P cap has its N partner at the mirror position, with the integrating and the hold caps nearest the centre line. |
+
+The loads are straight segments because the kit's bent rppd cannot be interleaved. A segment of 21.89 µm keeps the resistance of one leg of the schematic's 21.55 µm resistor with three bends, ends included (45.0 kΩ at tt in ngspice), and LVS accepts the series length within its tolerance for the bends.
+
+### Extracted results
+
+The checks and the settle row come from one `signoff run -j 2 signoff/loop_core.toml` of this revision, which ended in SIGNOFF PASS. Every figure is on the extracted layout (capacitance only), with loop_switches as schematic.
+
+| Check or row | Result |
+|---|---|
+| DRC, kit deck with the extra rules | no marker |
+| LVS | match |
+| pex | 1,175 fF of wiring capacitance |
+| settle at tt, integrator 1 and 2 | 83.7 ns, 64.6 ns |
+| settle at slow_cold | 75.0 ns, 120.4 ns |
+| settle at fast_hot | 81.3 ns, 56.3 ns |
+| planted fault (load segments joined at the wrong ends) | caught by LVS, OUTP and OUTN shorted |
+
+The converter configuration now simulates the extracted core. `signoff sim signoff/bowsar.toml settle --corner tt` gives the same 83.7 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` gives a worst phase margin of 104.1°, both on the extracted core.
+
+The wire loads that the schematic estimated are replaced by the extraction. The totals below count every extracted capacitor on the net, to ground and to other nets.
+
+| Net | Extracted, P and N (fF) | Former estimate (fF) |
+|---|---|---|
+| X1P, X1N | 16.6, 17.2 | 4 |
+| X2P, X2N | 23.3, 23.3 | 4 |
+| OUTP, OUTN | 55.7, 62.8 | 8 |
+| O1P, O1N | 11.2, 11.4 | 8 |
+| O2P, O2N | 13.5, 13.8 | 11 |
+| HP, HN | 25.4, 25.5 | 5 |
+| HQP, HQN | 8.2, 8.4 | 5 |
+| FP, FN | 8.5, 7.9 | 15 |
+
+The virtual grounds carry four to six times the estimated load, so the loop coefficients (p and b) must be fitted again on the extracted core. Note that the former FP, FN and IBIAS estimates also covered the routes to the comparator and to the macro pin, which lie outside loop_core and are not in any netlist until the macro is drawn.

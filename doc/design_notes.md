@@ -43,3 +43,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The convert bench at tt stops with "timestep too small" (step 6.3e-20 s, no node named) at the start of a falling clock edge in a decision cycle. Every failure seen, in the convert, supply and cal benches, fell exactly on a falling edge of cycles 4 to 8 of a conversion or of the search. Changing reltol, the maximum step, itl4, the shunt, trtol or the sequencer's output delay only moved the failing edge, and trapezoidal integration ran through but decided wrongly. The d_cosim model truncates the analog step with temporary breakpoints when the co-simulated logic answers, which is the first suspect. Not fixed yet.
 - At slow_cold the first code after the input steps from −1/4 to +1/4 FS came out 59 for 64, while every later code was within 1 LSB. The DAC's input switches settle a 1 V step to 5.4 LSB in the 385 ns of tracking at ss (DAC settling bench), so they need more width at slow_cold. Not fixed yet.
 - The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. Not fixed yet.
+
+## Layout of loop_core
+
+Figures in this section come from `signoff extract` and `signoff run signoff/loop_core.toml` on the extracted layout unless an entry says otherwise.
+
+- LVS could not read the cap sizes of the schematic, because they came from `.func side()` and the sign-off reads a size only as plain arithmetic on parameters. Each cap side is now a parameter (side_cs1 and so on) with the same formula.
+- The schematic's wire-load capacitors are ideal elements, which LVS refuses. They were taken out once the drawn layout matched, and the extraction now stands in for them.
+- TopMetal1 width errors (TM1.a) appeared where the tab of a cap's top plate met the plate. The kit's cmim cells inset their TopMetal1 plate by a different amount for each size (from −0.055 to 0.34 µm), so a tab at a fixed offset left a 25 nm sliver outside the plate. Each tab is now aligned to its own cell's plate edge.
+- PMOS cells on one gate bar, 0.5 µm apart, left 0.14 µm between their pSD layers (pSD.b). One pSD shape now covers each run of cells.
+- A gate pad of 0.26 µm × 0.26 µm of metal1 is under the minimum area (M1.d). The pads are 0.4 µm tall.
+- At the corners of the guard ring the contacts of the horizontal and the vertical sides overlapped into bars (CntB rules). The vertical sides start their contacts 1 µm in.
+- Via landings, 0.29 µm tall, stood 15 nm proud of the 0.26 µm tracks, and two landings 0.04 µm apart on one track made a notch (M3.b). Tracks are now as tall as the landings.
+- The first floorplan placed every row from the left edge, both input pairs side by side and every trunk on the left. X2P carried 43 fF against 19 fF on X2N, X1P and X2P were coupled by 5 fF, OUTN by 25 fF to D0 along a full-width track, and OUTP and OUTN carried 114 and 117 fF. Settling at tt rose from the schematic's 94 ns to 153 ns. The rows are now placed about the centre line, each pair is split into mirrored half wells around the loads, the trunks of P and N nets are mirrored, and the virtual grounds, outputs and hold nets run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. X1 now carries 17 fF, X2 23 fF and the outputs 56 and 63 fF, X1 and X2 are coupled by under 1 fF, and settling at tt is 84 ns.
