@@ -68,8 +68,9 @@ class Drawing:
         self.top.add(gdstk.Reference(self.pcells[name], self.at(x, y), x_reflection=self.mirror is not None))
         return self.pcells[name]
 
-    def pin(self, net, x, y):
-        self.stubs.append((self.channel, net, *self.at(x, y), self.mirror is not None))
+    def pin(self, net, x, y, metal4=False):
+        """A pin that reaches its channel on metal2, or on metal4 from a flipped row or a cap."""
+        self.stubs.append((self.channel, net, *self.at(x, y), self.mirror is not None, metal4))
 
     def contacts(self, x0, y0, x1, y1):
         """A row of contacts along a strip of active, centred in y."""
@@ -215,11 +216,12 @@ def draw_loads(drawing, x, y0):
 
 
 # CAPS
-def cap_layout(centre):
-    """[(key, side, top net, bottom net, MIM left edge, shelf, mirrored)] for both halves."""
+def cap_layout(centre, inner):
+    """[(key, side, top net, bottom net, MIM left edge, shelf, mirrored)] for both halves. The caps of
+    plan.BESIDE stand in shelf -1, beside the top row, whose half width is inner."""
     caps = []
-    for shelf, names in enumerate(plan.SHELVES):
-        edge = centre - CAP_GAP / 2
+    for shelf, names in [(-1, plan.BESIDE)] + list(enumerate(plan.SHELVES)):
+        edge = centre - (inner + 3.0 if shelf < 0 else CAP_GAP / 2)
         for name in names:
             value, top_p, bottom_p, top_n, bottom_n = plan.CAPS[name]
             side = plan.snap(plan.cap_side(plan.CAP_FF[value]))
@@ -261,22 +263,24 @@ def cap_stubs(caps, taken, insets):
     return places
 
 
-def draw_caps(drawing, caps, places, y_base, channel):
+def draw_caps(drawing, caps, places, y_base, channel, beside_top):
+    """Shelves from y_base up, reaching down to the channel; the caps beside the top row reach up to it."""
     heights = [max(c[1] for c in caps if c[5] == shelf) for shelf in range(len(plan.SHELVES))]
     bottoms = [y_base + sum(heights[:k]) + k * SHELF_GAP for k in range(len(heights))]
     drawing.channel = channel
     for (name, side, top, bottom, x0, shelf, _), (top_x, bottom_x) in zip(caps, places):
-        y = bottoms[shelf]
+        y = bottoms[shelf] if shelf >= 0 else beside_top - side
         drawing.place("cmim_%g" % side, x0, y)
-        # Top plate down through a TopMetal1 tab and TopVia1 beside the bottom plate
-        land = y - 1.16
-        drawing.box(METAL[6], top_x - 0.82, land - 0.63, top_x + 0.82, y + 0.5)
+        # Top plate through a TopMetal1 tab and TopVia1 beside the bottom plate, on the channel's side
+        edge, away = (y, -1) if shelf >= 0 else (y + side, 1)
+        land = edge + away * 1.16
+        drawing.box(METAL[6], top_x - 0.82, land + away * 0.63, top_x + 0.82, edge - away * 0.5)
         drawing.square(VIA[5], top_x, land, 0.42)
         drawing.square(METAL[5], top_x, land, 0.62)
         drawing.via(4, top_x, land)
-        drawing.pin(top, top_x, land)
-        drawing.via(4, bottom_x, y - 0.3)
-        drawing.pin(bottom, bottom_x, y - 0.3)
+        drawing.pin(top, top_x, land, metal4=True)
+        drawing.via(4, bottom_x, edge + away * 0.3)
+        drawing.pin(bottom, bottom_x, edge + away * 0.3, metal4=True)
     return bottoms[-1] + heights[-1]
 
 
@@ -352,7 +356,8 @@ def main():
         stub_rows += [index] * (len(dry.stubs) - len(stub_rows))
     centre = snap(max(axes))
     shifts = [snap(centre - axis) for axis in axes]
-    caps = cap_layout(centre)
+    inner = max(centre - shifts[-1], shifts[-1] + widths[-1] - centre)
+    caps = cap_layout(centre, inner)
 
     # Nets in more than one channel get a metal4 trunk: P nets left of the block, N nets mirrored on the right
     nets = collections.defaultdict(set)
@@ -379,8 +384,8 @@ def main():
     k = len(trunks) // 2
     for net in shared:
         if net not in trunks:
-            trunks[net] = snap(left - 2.0 - PITCH * k)
-            k += 1
+            trunks[net] = snap(left - 2.0 - PITCH * k) if len(trunks) % 2 == 0 else snap(right + 2.0 + PITCH * k)
+            k += len(trunks) % 2 == 0
     insets = {c[1]: layer_boxes(dry.pcells["cmim_%g" % c[1]], METAL[6])[0][0] for c in caps}
     places = cap_stubs(caps, list(trunks.values()), insets)
 
@@ -413,6 +418,7 @@ def main():
             continue
         y0 = cursor + 2.5
         top, _ = draw_row(drawing, row["groups"], y0)
+        beside_top = top - 0.5
         drawing.dx = 0.0
         ranges, tracks, used = layout[channel]
         base = top + 1.0
@@ -422,12 +428,14 @@ def main():
             drawing.box(METAL[3], ranges[net][0], y - 0.145, ranges[net][1], y + 0.145)  # as tall as a via landing
         cursor = base + (used - 1) * PITCH
     drawing.dx = 0.0
-    top = draw_caps(drawing, caps, places, cursor + 3.0, cap_channel)
+    top = draw_caps(drawing, caps, places, cursor + 3.0, cap_channel, beside_top)
 
-    # Stubs: metal2 up from upright rows, metal4 down from flipped rows and caps
-    for channel, net, x, y, stacked in drawing.stubs:
+    # Stubs: metal2 up from upright rows, metal4 from flipped rows and caps
+    for channel, net, x, y, stacked, metal4 in drawing.stubs:
         y_track = track_y[channel, net]
-        if y < y_track:
+        if not (stacked or metal4):
+            if y > y_track:
+                raise SystemExit("a pin of %s lies above its track" % net)
             drawing.box(METAL[2], x - STUB / 2, y, x + STUB / 2, y_track + 0.145)
             drawing.via(2, x, y_track)
             continue
@@ -437,7 +445,7 @@ def main():
             drawing.via(2, x, y)
             drawing.box(METAL[3], x - STUB / 2, y - 0.3, x + STUB / 2, y + 0.3)
             drawing.via(3, x, y)
-        drawing.box(METAL[4], x - STUB / 2, y_track - 0.145, x + STUB / 2, y)
+        drawing.box(METAL[4], x - STUB / 2, min(y, y_track - 0.145), x + STUB / 2, max(y, y_track + 0.145))
         drawing.via(3, x, y_track)
     for net, x in trunks.items():
         ys = [track_y[channel, net] for channel in nets[net]]

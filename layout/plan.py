@@ -167,12 +167,13 @@ ROWS = [
 QUIET_TRACKS = ["X1P", "X1N", "OUTP", "OUTN", "FP", "FN", "HP", "HN"]
 TOP_TRACKS = ["X2N", "X2P"]
 
-# Caps of the P side by shelf, from the centre line outwards; the N side is its mirror image
+# Caps of the P side by shelf, from the centre line outwards; the N side is its mirror image. The caps of
+# BESIDE stand at either side of the top row of devices, below the shelves.
 SHELVES = [
-    ["ci1", "ci2", "ct", "ch", "cs2d"],
-    ["cq", "cs2a", "cs2b", "cs1"],
-    ["cl", "cc"],
+    ["ci1", "ci2", "ct", "ch", "cq"],
+    ["cs2d", "cs2a", "cs2b", "cs1", "cl"],
 ]
+BESIDE = ["cc"]
 
 
 def mos_cells():
