@@ -128,7 +128,7 @@ loop_core is drawn by layout/loop_core.py, a gdstk script that places the kit's 
 
 ![loop_core layout](loop_core_layout.png)
 
-The figure is the GDS of the run in the table below (`make layout` at this revision), 159.7 µm × 188.6 µm, 30,118 µm².
+The figure is the GDS of the run in the table below (`make layout` at this revision), 170.5 µm × 148.8 µm, 25,368 µm².
 
 ### Floorplan
 
@@ -140,8 +140,8 @@ The block is mirror-symmetric about a vertical centre line wherever a P and an N
 | Trim mirror, row B (flipped) | the mirror image of row A | channel 0, below |
 | NMOS row | inverter and buffer NMOS, load switches, output clamps, power gate, trim switches, reference and output cascodes | channel 1, above |
 | PMOS row (flipped) | inverter and buffer PMOS, power gate, tail steering, tail mirror, replica in its own well | channel 1, below |
-| Pair row | both input pairs and the loads | channel 2, above |
-| Caps | three shelves, P caps left of the centre line and N caps mirrored right | channel 2, below |
+| Pair row | both input pairs and the loads, with the calibration caps at either side | channel 2, above |
+| Caps | two shelves above channel 2, P caps left of the centre line and N caps mirrored right | channel 2, below |
 
 Each pin of an upright row rises on metal2 to its net's metal3 track in the channel above. A flipped row and the caps come down on metal4, the rows through a stack of vias at the pin. A net that appears in more than one channel gets a metal4 trunk beside the block, and the two halves of a differential net have their trunks on opposite sides at mirrored positions. The virtual grounds of the first integrator, the outputs and the hold nets take the lowest tracks of a channel with an empty track beside each, and the second integrator's virtual grounds take the highest. A p+ ring ties the substrate around the block, every group of devices has its own tie strip, and every port is labelled on its metal3 track in the top cell.
 
@@ -152,7 +152,7 @@ Each pin of an upright row rises on metal2 to its net's metal3 track in the chan
 | Input pairs | Each pair is split into two half wells, mirrored on either side of the loads, so the two halves of each device sit at mirror positions. The first pair is inside, the second outside, with a dummy finger at both ends of each half well. |
 | Loads | Each load is four straight rppd segments in series, interleaved as rp rn rn rp rp rn rn rp between two shorted dummy segments. |
 | Trim mirror | The reference sits in the middle of both rows with the outputs outwards in both directions. Row B is the mirror image of row A, so every group's centroid lies on the centre line. The sinks of OUTP and OUTN take opposite ends and change places between the rows, and the bit 0 and bit 1 units sit on the centre line. |
-| Caps | Each P cap has its N partner at the mirror position, with the integrating and the hold caps nearest the centre line. |
+| Caps | Each P cap has its N partner at the mirror position. The integrating caps are nearest the centre line, with the target and hold caps beside them in the lower shelf, and both halves of Cs2a stand side by side. |
 
 The loads are straight segments because the kit's bent rppd cannot be interleaved. A segment of 21.89 µm keeps the resistance of one leg of the schematic's 21.55 µm resistor with three bends, ends included (45.0 kΩ at tt in ngspice), and LVS accepts the series length within its tolerance for the bends.
 
@@ -164,25 +164,25 @@ The checks and the settle row come from one `signoff run -j 2 signoff/loop_core.
 |---|---|
 | DRC, kit deck with the extra rules | no marker |
 | LVS | match |
-| pex | 1,175 fF of wiring capacitance |
-| settle at tt, integrator 1 and 2 | 83.7 ns, 64.6 ns |
-| settle at slow_cold | 75.0 ns, 120.4 ns |
-| settle at fast_hot | 81.3 ns, 56.3 ns |
+| pex | 1,112 fF of wiring capacitance |
+| settle at tt, integrator 1 and 2 | 87.3 ns, 58.8 ns |
+| settle at slow_cold | 77.4 ns, 117.2 ns |
+| settle at fast_hot | 86.1 ns, 51.0 ns |
 | planted fault (load segments joined at the wrong ends) | caught by LVS, OUTP and OUTN shorted |
 
-The converter configuration now simulates the extracted core. `signoff sim signoff/bowsar.toml settle --corner tt` gives the same 83.7 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` gives a worst phase margin of 104.1°, both on the extracted core.
+The converter configuration now simulates the extracted core. `signoff sim signoff/bowsar.toml settle --corner tt` gives the same 87.3 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` gives a worst phase margin of 104.2°, both on the extracted core.
 
 The wire loads that the schematic estimated are replaced by the extraction. The totals below count every extracted capacitor on the net, to ground and to other nets.
 
 | Net | Extracted, P and N (fF) | Former estimate (fF) |
 |---|---|---|
-| X1P, X1N | 16.6, 17.2 | 4 |
-| X2P, X2N | 23.3, 23.3 | 4 |
-| OUTP, OUTN | 55.7, 62.8 | 8 |
-| O1P, O1N | 11.2, 11.4 | 8 |
-| O2P, O2N | 13.5, 13.8 | 11 |
-| HP, HN | 25.4, 25.5 | 5 |
-| HQP, HQN | 8.2, 8.4 | 5 |
-| FP, FN | 8.5, 7.9 | 15 |
+| X1P, X1N | 16.5, 17.1 | 4 |
+| X2P, X2N | 23.3, 22.6 | 4 |
+| OUTP, OUTN | 59.7, 64.3 | 8 |
+| O1P, O1N | 10.2, 10.5 | 8 |
+| O2P, O2N | 15.2, 15.4 | 11 |
+| HP, HN | 17.8, 18.0 | 5 |
+| HQP, HQN | 4.6, 4.8 | 5 |
+| FP, FN | 8.6, 8.1 | 15 |
 
 The virtual grounds carry four to six times the estimated load, so the loop coefficients (p and b) must be fitted again on the extracted core. Note that the former FP, FN and IBIAS estimates also covered the routes to the comparator and to the macro pin, which lie outside loop_core and are not in any netlist until the macro is drawn.

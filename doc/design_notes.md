@@ -56,4 +56,4 @@ Figures in this section come from `signoff extract` and `signoff run signoff/loo
 - At the corners of the guard ring the contacts of the horizontal and the vertical sides overlapped into bars (CntB rules). The vertical sides start their contacts 1 µm in.
 - Via landings, 0.29 µm tall, stood 15 nm proud of the 0.26 µm tracks, and two landings 0.04 µm apart on one track made a notch (M3.b). Tracks are now as tall as the landings.
 - The first floorplan placed every row from the left edge, both input pairs side by side and every trunk on the left. X2P carried 43 fF against 19 fF on X2N, OUTP and OUTN carried 114 and 117 fF, and settling at tt rose from the schematic's 94 ns to 153 ns. The rows are now placed about the centre line, each pair is split into mirrored half wells around the loads, and the trunks of P and N nets are mirrored, which brought X2P and X2N to 30 fF each.
-- Tracks were still packed without regard to the net, so X1P lay beside X2P (5 fF) and X2N (4 fF), and OUTN ran beside D0 along a full-width track (25 fF). The virtual grounds, outputs and hold nets now run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. X1 now carries 17 fF, X2 23 fF and the outputs 56 and 63 fF, X1 and X2 are coupled by under 1 fF, and settling at tt is 84 ns.
+- Tracks were still packed without regard to the net, so X1P lay beside X2P (5 fF) and X2N (4 fF), and OUTN ran beside D0 along a full-width track (25 fF). The virtual grounds, outputs and hold nets now run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. That brought X1 to 17 fF, X2 to 23 fF and the outputs to 56 and 63 fF, with under 1 fF between X1 and X2, and settling at tt to 84 ns.
