@@ -359,9 +359,10 @@ def main():
     inner = max(centre - shifts[-1], shifts[-1] + widths[-1] - centre)
     caps = cap_layout(centre, inner)
 
-    # Nets in more than one channel get a metal4 trunk: P nets left of the block, N nets mirrored on the right
+    # Nets in more than one channel get a metal4 trunk beside the block. The halves of a differential net take
+    # mirrored places on opposite sides, and the other trunks alternate between the sides.
     nets = collections.defaultdict(set)
-    for k, (channel, net, x, *_) in enumerate(dry.stubs):
+    for channel, net, *_ in dry.stubs:
         nets[net].add(channel)
     for _, _, top, bottom, *_ in caps:
         nets[top].add(cap_channel)
