@@ -258,3 +258,68 @@ Each column comes from `signoff sim` of the convert bench at that corner on this
 The proposed row is `shaping: convert.shaping_ntf_db ≤ −29 dB` at every corner, with `shaping_fit: convert.shaping_fit_residual_pct ≤ 5%` beside it. With the loop filter's coefficients at each corner (loop_filter bench) and the measured g·α, the designed loop gives −31.8 to −33.6 dB over a 5% gain error after trim, and −31.0 dB untrimmed at fast_hot, where code 12 leaves the gain 13% low. A missing filter (f = 0) gives 0 dB, the second pair at half weight −25.0 to −27.6 dB, and the filter's weights halved −20.7 to −22.5 dB. tests/test_shaping.py does this arithmetic, with a gain model in which 1 − p = 1/(A·Ci/Cs + k) and an integrator's input weights add up to A·(1 − p).
 
 The check sees faults that leave the codes alone. With DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt), all 32 codes matched the run without skew, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both proposed rows fail (doc/design_notes.md).
+
+## Layout of loop_core
+
+loop_core is drawn by layout/loop_core.py, a gdstk script that places the kit's own device cells and wires them on a fixed pattern of rows and track channels. A short KLayout step (layout/pcells.py) runs the SG13_dev PCells (pmos, nmos, rppd, cmim) for every size the floorplan needs and writes them to build/layout/pcells.gds. `make layout` builds both, and `make layout-picture` redraws the figure below. The device table and the floorplan are in layout/plan.py. The table repeats the sizes, values and nets of cells/loop_core.sp, and tests/test_layout_plan.py fails when the two differ, so a schematic change is carried over by editing the table, running `make layout` and checking the match with `signoff extract signoff/loop_core.toml loop_core`, which takes seconds.
+
+![loop_core layout](loop_core_layout.png)
+
+The figure is the GDS of the run in the table below (`make layout` at this revision), 170.5 µm × 148.8 µm, 25,368 µm².
+
+### Floorplan
+
+The block is mirror-symmetric about a vertical centre line wherever a P and an N net meet. From the bottom:
+
+| Level | Contents | Channel |
+|---|---|---|
+| Trim mirror, row A | 1 µm × 2 µm units on one gate bar | channel 0, above |
+| Trim mirror, row B (flipped) | the mirror image of row A | channel 0, below |
+| NMOS row | inverter and buffer NMOS, load switches, output clamps, power gate, trim switches, reference and output cascodes | channel 1, above |
+| PMOS row (flipped) | inverter and buffer PMOS, power gate, tail steering, tail mirror, replica in its own well | channel 1, below |
+| Pair row | both input pairs and the loads, with the calibration caps at either side | channel 2, above |
+| Caps | two shelves above channel 2, P caps left of the centre line and N caps mirrored right | channel 2, below |
+
+Each pin of an upright row rises on metal2 to its net's metal3 track in the channel above. A flipped row and the caps come down on metal4, the rows through a stack of vias at the pin. A net that appears in more than one channel gets a metal4 trunk beside the block, and the two halves of a differential net have their trunks on opposite sides at mirrored positions. The virtual grounds of the first integrator, the outputs and the hold nets take the lowest tracks of a channel with an empty track beside each, and the second integrator's virtual grounds take the highest. A p+ ring ties the substrate around the block, every group of devices has its own tie strip, and every port is labelled on its metal3 track in the top cell.
+
+### Matching
+
+| Devices | Arrangement |
+|---|---|
+| Input pairs | Each pair is split into two half wells, mirrored on either side of the loads, so the two halves of each device sit at mirror positions. The first pair is inside, the second outside, with a dummy finger at both ends of each half well. |
+| Loads | Each load is four straight rppd segments in series, interleaved as rp rn rn rp rp rn rn rp between two shorted dummy segments. |
+| Trim mirror | The reference sits in the middle of both rows with the outputs outwards in both directions. Row B is the mirror image of row A, so every group's centroid lies on the centre line. The sinks of OUTP and OUTN take opposite ends and change places between the rows, and the bit 0 and bit 1 units sit on the centre line. |
+| Caps | Each P cap has its N partner at the mirror position. The integrating caps are nearest the centre line, with the target and hold caps beside them in the lower shelf, and both halves of Cs2a stand side by side. |
+
+The loads are straight segments because the kit's bent rppd cannot be interleaved. A segment of 21.89 µm keeps the resistance of one leg of the schematic's 21.55 µm resistor with three bends, ends included (45.0 kΩ at tt in ngspice), and LVS accepts the series length within its tolerance for the bends.
+
+### Extracted results
+
+The checks and the settle row come from one `signoff run -j 2 signoff/loop_core.toml` of this revision, which ended in SIGNOFF PASS. Every figure is on the extracted layout (capacitance only), with loop_switches as schematic.
+
+| Check or row | Result |
+|---|---|
+| DRC, kit deck with the extra rules | no marker |
+| LVS | match |
+| pex | 1,112 fF of wiring capacitance |
+| settle at tt, integrator 1 and 2 | 87.3 ns, 58.8 ns |
+| settle at slow_cold | 77.4 ns, 117.2 ns |
+| settle at fast_hot | 86.1 ns, 51.0 ns |
+| planted fault (load segments joined at the wrong ends) | caught by LVS, OUTP and OUTN shorted |
+
+The converter configuration now simulates the extracted core. `signoff sim signoff/bowsar.toml settle --corner tt` gives the same 87.3 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` gives a worst phase margin of 104.2°, both on the extracted core.
+
+The wire loads that the schematic estimated are replaced by the extraction. The totals below count every extracted capacitor on the net, to ground and to other nets.
+
+| Net | Extracted, P and N (fF) | Former estimate (fF) |
+|---|---|---|
+| X1P, X1N | 16.5, 17.1 | 4 |
+| X2P, X2N | 23.3, 22.6 | 4 |
+| OUTP, OUTN | 59.7, 64.3 | 8 |
+| O1P, O1N | 10.2, 10.5 | 8 |
+| O2P, O2N | 15.2, 15.4 | 11 |
+| HP, HN | 17.8, 18.0 | 5 |
+| HQP, HQN | 4.6, 4.8 | 5 |
+| FP, FN | 8.6, 8.1 | 15 |
+
+The virtual grounds carry four to six times the estimated load, so the loop coefficients (p and b) must be fitted again on the extracted core. Note that the former FP, FN and IBIAS estimates also covered the routes to the comparator and to the macro pin, which lie outside loop_core and are not in any netlist until the macro is drawn.

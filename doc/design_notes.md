@@ -76,3 +76,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew (0 LSB at the code centres, and the same 64/65 pattern off centre), but the loop no longer followed its recursion: the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11 with no order built in between them. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair and the outputs start to follow the second integrator, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it returns to the top plates. The loop_filter bench with DUMP1 alone 3 ns late (a copy of the bench, tt) gives p1 = 0.621 against 0.900, with the other coefficients unchanged. DAC_TRK and HOLD_TRK were not run alone in the converter. Not fixed: the order must be built into loop_switches, for example by holding SEL2's tail and S1ON's release until D1ON is low.
 
+## Layout of loop_core
+
+Figures in this section come from `signoff extract` and `signoff run signoff/loop_core.toml` on the extracted layout unless an entry says otherwise.
+
+- LVS could not read the cap sizes of the schematic, because they came from `.func side()` and the sign-off reads a size only as plain arithmetic on parameters. Each cap side is now a parameter (side_cs1 and so on) with the same formula.
+- The schematic's wire-load capacitors are ideal elements, which LVS refuses. They were taken out once the drawn layout matched, and the extraction now stands in for them.
+- TopMetal1 width errors (TM1.a) appeared where the tab of a cap's top plate met the plate. The kit's cmim cells inset their TopMetal1 plate by a different amount for each size (from −0.055 to 0.34 µm), so a tab at a fixed offset left a 25 nm sliver outside the plate. Each tab is now aligned to its own cell's plate edge.
+- PMOS cells on one gate bar, 0.5 µm apart, left 0.14 µm between their pSD layers (pSD.b). One pSD shape now covers each run of cells.
+- A gate pad of 0.26 µm × 0.26 µm of metal1 is under the minimum area (M1.d). The pads are 0.4 µm tall.
+- At the corners of the guard ring the contacts of the horizontal and the vertical sides overlapped into bars (CntB rules). The vertical sides start their contacts 1 µm in.
+- Via landings, 0.29 µm tall, stood 15 nm proud of the 0.26 µm tracks, and two landings 0.04 µm apart on one track made a notch (M3.b). Tracks are now as tall as the landings.
+- The first floorplan placed every row from the left edge, both input pairs side by side and every trunk on the left. X2P carried 43 fF against 19 fF on X2N, OUTP and OUTN carried 114 and 117 fF, and settling at tt rose from the schematic's 94 ns to 153 ns. The rows are now placed about the centre line, each pair is split into mirrored half wells around the loads, and the trunks of P and N nets are mirrored, which brought X2P and X2N to 30 fF each.
+- Tracks were still packed without regard to the net, so X1P lay beside X2P (5 fF) and X2N (4 fF), and OUTN ran beside D0 along a full-width track (25 fF). The virtual grounds, outputs and hold nets now run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. That brought X1 to 17 fF, X2 to 23 fF and the outputs to 56 and 63 fF, with under 1 fF between X1 and X2, and settling at tt to 84 ns.
