@@ -34,4 +34,7 @@ cw_topp topp VSSA 60f ; top-plate route from the array to the comparator and loo
 cw_topn topn VSSA 60f
 cw_cmp cmp VSSA 5f
 cw_cko cko VSSA 10f
+cw_fp fp VSSA 15f ; hold node route from loop_core to the comparator's second pair, 70 um
+cw_fn fn VSSA 15f
+cw_ibias IBIAS VSSA 20f ; bias route from the macro pin to loop_core
 .ends bowsar
