@@ -1,4 +1,4 @@
-Bowsar conversion of -1/4 and +1/4 of full scale and of an input off a code centre, from reset, trim loaded
+Bowsar conversion of -1/4 and +1/4 of full scale, from reset, trim loaded
 .include ../char/models_tt.inc
 .include ../cells/sar_dac.sp
 .include ../cells/comparator.sp
@@ -7,38 +7,21 @@ Bowsar conversion of -1/4 and +1/4 of full scale and of an input off a code cent
 .include ../cells/bowsar.sp
 
 .param vdd=1.2 vddd=1.2
-.param bypass=1 trim_word=12 weight_run=0 drive=0
+.param bypass=1 trim_word=12
 .include frame.inc
 
-* Eight conversions at -1/4 FS (two of them warm-up), sixteen at +1/4 FS, then eight at 0.37 LSB above
-* +1/4 FS, where the loop's states move from one conversion to the next
+* Eight conversions at -1/4 FS (two of them warm-up), then sixteen at +1/4 FS
 * CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
 * samples half a cycle later
 .param t_done={t_release+4*period}
 .param t_switch={t_done+98*period}
-.param t_shape={t_done+306*period}
-.param t_stop={t_done+417*period}
-.param shift={0.37*2/512}
-vinp inp_s 0 pwl(0 0.375 {t_switch} 0.375 {t_switch+20n} 0.625 {t_shape} 0.625 {t_shape+20n} {0.625+shift/2})
-vinn inn_s 0 pwl(0 0.625 {t_switch} 0.625 {t_switch+20n} 0.375 {t_shape} 0.375 {t_shape+20n} {0.375-shift/2})
+.param t_stop={t_done+313*period}
+vinp inp_s 0 pwl(0 0.375 {t_switch} 0.375 {t_switch+20n} 0.625)
+vinn inn_s 0 pwl(0 0.625 {t_switch} 0.625 {t_switch+20n} 0.375)
 vdda vdda 0 {vdd}
-
-.if (weight_run == 1)
-* SECOND PAIR'S WEIGHT
-* A later analysis drives the amplifier outputs from here through 1 kOhm and turns the drive over in
-* every conversion, so that the hold takes f of alternating sign, about 0.87 times the drive. Four
-* conversions then balance f on their top plates. The drive keeps g*f near 30 mV, because the main pair
-* compresses well before 100 mV and a larger step reads g high.
-vdrp drive_p vcm pulse({drive/2} {-drive/2} {t_done+6*period} 1n 1n {13*period-1n} {26*period})
-vdrn drive_n vcm pulse({-drive/2} {drive/2} {t_done+6*period} 1n 1n {13*period-1n} {26*period})
-rdrp xdut.outp drive_p 1k
-rdrn xdut.outn drive_n 1k
-.endif
-.csparam t_weight={t_done+53*period}
 
 .save v(clk) v(rst_n) v(cal_done) v(dout_valid) v(inp) v(inn) v(xdut.dac_trk)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(xdut.topp) v(xdut.topn) v(xdut.outp) v(xdut.outn) v(xdut.fp) v(xdut.fn) v(xdut.sel1) v(xdut.hold_con)
 * 10 ns maximum step. With 50 ns ngspice stopped with 'timestep too small'
 * on a falling clock edge.
 .tran 10n {t_stop} 0 10n uic
@@ -47,35 +30,9 @@ rdrn xdut.outn drive_n 1k
 set wr_singlescale
 set wr_vecnames
 run
-linearize
-let dac_trk = v(xdut.dac_trk)
-let topp = v(xdut.topp)
-let topn = v(xdut.topn)
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
-let fp = v(xdut.fp)
-let fn = v(xdut.fn)
-let sel1 = v(xdut.sel1)
-let hold_con = v(xdut.hold_con)
-wrdata convert.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ topp topn outp outn fp fn sel1 hold_con
-
-alterparam weight_run=1
-alterparam drive=0.012
-reset
-tran 10n $&t_weight 0 10n uic
 rusage
 linearize
 let dac_trk = v(xdut.dac_trk)
-let topp = v(xdut.topp)
-let topn = v(xdut.topn)
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
-let fp = v(xdut.fp)
-let fn = v(xdut.fn)
-let sel1 = v(xdut.sel1)
-let hold_con = v(xdut.hold_con)
-wrdata weight.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ topp topn outp outn fp fn sel1 hold_con
+wrdata convert.dat cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -1,11 +1,19 @@
-"""The error-feedback loop read from a converter run: fitted coefficients, recursion residuals and in-band NTF."""
+"""The error-feedback loop read from the shaping bench: fitted coefficients, recursion residuals, the second
+pair's weight and the in-band NTF."""
+
+import os
+from pathlib import Path
 
 import numpy as np
+
+from . import codes, cputime, report
+from .waves import run_file
 
 RATE = 1.3e6 / 13  # conversions per second
 BAND = 2e3  # Hz
 LEAST_ROWS = 8
 WORST_CONDITION = 1e6
+LEAST_HELD_STEP = 10e-3  # volts of f between the two signs of the weight run
 
 
 def _regress(target, columns, name):
@@ -79,3 +87,56 @@ def inband_db(coefficients, weight, band=BAND, rate=RATE, points=401):
 def worst_residual(fitted):
     """The largest of the three recursions' residuals, in % of the spread of what each fits."""
     return max(fitted["u1_residual_pct"], fitted["u2_residual_pct"], fitted["f_residual_pct"])
+
+
+# BENCH FIGURES
+def figures(waves, high, times, weight):
+    """In-band NTF from the coefficients fitted to the loop's states and the second pair's weight g."""
+    states = codes.loop_states(waves, times, high)
+    fitted = fit(*states)
+    loop = weight * fitted["alpha"]
+    found = {"ntf_db": inband_db(fitted, loop), "fit_residual_pct": worst_residual(fitted), "g": weight, "g_alpha": loop}
+    found.update({name: fitted[name] for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")})
+    return found, states
+
+
+def second_pair_weight(waves, high):
+    """g of the run in which the amplifier outputs were driven, so that the hold carried f of both signs.
+
+    Each conversion ends with its top-plate residue r balancing g*f within one decision, so
+    g = -(mean r at f > 0 - mean r at f < 0)/(mean f at f > 0 - mean f at f < 0).
+    """
+    times, _, _ = codes.calibrated_codes(waves, high)
+    residue = codes.loop_states(waves, times, high)[0]
+    instants, _ = codes.sampled_inputs(waves, times, high)
+    held = codes.sample(waves.time, waves["fp"] - waves["fn"], instants)
+    high_side, low_side = held > 0, held < 0
+    if not high_side.any() or not low_side.any():
+        raise ValueError("the weight run holds f of one sign only")
+    step = held[high_side].mean() - held[low_side].mean()
+    if step < LEAST_HELD_STEP:
+        raise ValueError(f"the weight run moved f by {1e3 * step:.1f} mV only")
+    return float(-(residue[high_side].mean() - residue[low_side].mean()) / step)
+
+
+def measure():
+    high = report.logic_high()
+    waves = run_file("shaping.dat")
+    times, values, _ = codes.calibrated_codes(waves, high)
+    weighed = run_file("weight.dat")
+    weight = second_pair_weight(weighed, high)
+    found, states = figures(waves, high, times, weight)
+    print("codes: " + " ".join(str(int(value)) for value in values))
+    for name, column in zip(("r", "u1", "u2", "f"), states):
+        print(f"{name}_mv: " + " ".join(f"{1e3 * value:.3f}" for value in column))
+
+    # The analysis time covers the weight run too, so its conversions are counted.
+    _, extra, _ = codes.calibrated_codes(weighed, high)
+    found["conversions"] = len(values)
+    found["cpu_seconds_per_conversion"] = cputime.per_conversion(Path(os.environ["SIGNOFF_DIR"]) / "run.log",
+                                                                  len(values) + len(extra))
+    return found
+
+
+if __name__ == "__main__":
+    report.run("shaping", measure)

@@ -51,5 +51,5 @@ def run(inputs, coefficients=DESIGN, alpha=0.87, g=2.98, offset=0.0):
 
 
 def bench_inputs():
-    """The convert bench's 32 inputs in LSB."""
+    """Inputs in LSB: eight at -1/4 FS, sixteen at +1/4 FS and eight 0.37 LSB above it."""
     return [-64.0] * 8 + [64.0] * 16 + [64.37] * 8

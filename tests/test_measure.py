@@ -134,21 +134,21 @@ def test_loop_states_need_ordered_edges(tmp_path):
         codes.loop_states(table, times, synth.HIGH)
 
 
-def test_convert_shaping_known_answer(tmp_path):
+def test_shaping_known_answer(tmp_path):
     table, _ = _shaped(tmp_path)
     times, _, _ = codes.calibrated_codes(table, synth.HIGH)
-    found, _ = convert.shaping_figures(table, synth.HIGH, times, 2.98)
-    assert found["shaping_alpha"] == pytest.approx(0.87, rel=1e-4)
-    assert found["shaping_g_alpha"] == pytest.approx(2.98 * 0.87, rel=1e-4)
-    assert found["shaping_ntf_db"] == pytest.approx(shaping.inband_db(loopmodel.DESIGN, 2.98 * 0.87), abs=0.01)
-    assert found["shaping_fit_residual_pct"] < 0.01
+    found, _ = shaping.figures(table, synth.HIGH, times, 2.98)
+    assert found["alpha"] == pytest.approx(0.87, rel=1e-4)
+    assert found["g_alpha"] == pytest.approx(2.98 * 0.87, rel=1e-4)
+    assert found["ntf_db"] == pytest.approx(shaping.inband_db(loopmodel.DESIGN, 2.98 * 0.87), abs=0.01)
+    assert found["fit_residual_pct"] < 0.01
 
 
-def test_convert_shaping_sees_a_missing_hold(tmp_path):
+def test_shaping_sees_a_missing_hold(tmp_path):
     table, _ = _shaped(tmp_path, alpha=0.0)
     times, _, _ = codes.calibrated_codes(table, synth.HIGH)
     with pytest.raises(ValueError):
-        convert.shaping_figures(table, synth.HIGH, times, 2.98)
+        shaping.figures(table, synth.HIGH, times, 2.98)
 
 
 def _weighed(tmp_path, held, weight=2.9, quantum=(0.0, 0.0, 0.0), name="weight.dat"):
@@ -163,48 +163,62 @@ def _weighed(tmp_path, held, weight=2.9, quantum=(0.0, 0.0, 0.0), name="weight.d
 @pytest.mark.parametrize("held", [(-0.035, 0.035), (0.035, -0.035)])
 def test_second_pair_weight_known_answer_in_both_orders(tmp_path, held):
     table = waves.read(_weighed(tmp_path, held))
-    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9, rel=1e-4)
+    assert shaping.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9, rel=1e-4)
 
 
 def test_second_pair_weight_sees_the_sign(tmp_path):
     table = waves.read(_weighed(tmp_path, (-0.035, 0.035), weight=-1.45))
-    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(-1.45, rel=1e-4)
+    assert shaping.second_pair_weight(table, synth.HIGH) == pytest.approx(-1.45, rel=1e-4)
 
 
 def test_second_pair_weight_within_one_decision(tmp_path):
     table = waves.read(_weighed(tmp_path, (-0.035, 0.035), quantum=(0.0, 3.7e-3, 0.0)))
-    assert convert.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9 + 3.7e-3 / 0.07, rel=1e-4)
+    assert shaping.second_pair_weight(table, synth.HIGH) == pytest.approx(2.9 + 3.7e-3 / 0.07, rel=1e-4)
 
 
 @pytest.mark.parametrize("held", [(0.035, 0.02), (-0.004, 0.004)])
 def test_second_pair_weight_needs_both_signs_and_a_step(tmp_path, held):
     table = waves.read(_weighed(tmp_path, held))
     with pytest.raises(ValueError):
-        convert.second_pair_weight(table, synth.HIGH)
+        shaping.second_pair_weight(table, synth.HIGH)
 
 
-def test_convert_measure_prints_codes_and_shaping(tmp_path, monkeypatch, capsys):
+def test_convert_measure_prints_codes_and_cpu(tmp_path, monkeypatch, capsys):
     from bowsar import report
     _shaped(tmp_path, name="convert.dat")
-    _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     report.run("convert", convert.measure)
     out = capsys.readouterr().out
     assert "code_error_lsb = " in out
-    assert "shaping_g = 2.98" in out
+    assert "ntf_db" not in out
+    conversions = len(loopmodel.bench_inputs())
+    assert f"cpu_seconds_per_conversion = {320 / conversions:.6g}" in out
+
+
+def test_shaping_measure_prints_the_loop_and_counts_the_weight_run(tmp_path, monkeypatch, capsys):
+    from bowsar import report
+    _shaped(tmp_path, name="shaping.dat")
+    _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    report.run("shaping", shaping.measure)
+    out = capsys.readouterr().out
+    assert "g = 2.98" in out
+    assert "ntf_db = " in out
     conversions = len(loopmodel.bench_inputs())
     assert f"cpu_seconds_per_conversion = {320 / (conversions + 3):.6g}" in out
 
 
-def test_convert_measure_fails_without_the_weight_run(tmp_path, monkeypatch):
+def test_shaping_measure_fails_without_the_weight_run(tmp_path, monkeypatch):
     from bowsar import report
-    _shaped(tmp_path, name="convert.dat")
+    _shaped(tmp_path, name="shaping.dat")
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        report.run("convert", convert.measure)
+        report.run("shaping", shaping.measure)
     assert stop.value.code != 0
 
 
@@ -449,15 +463,24 @@ def test_report_fails_on_a_missing_run(tmp_path, monkeypatch):
     assert stop.value.code != 0
 
 
-def test_convert_measure_without_loop_nodes_leaves_the_shaping_figures_out(tmp_path, monkeypatch, capsys):
+def test_convert_measure_needs_no_loop_nodes(tmp_path, monkeypatch, capsys):
     from bowsar import report
     synth.write(tmp_path / "convert.dat", synth.frames([-64, 64], [-0.25, 0.25]))
-    synth.write(tmp_path / "weight.dat", synth.frames([0, 0], [0, 0]))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     report.run("convert", convert.measure)
-    out = capsys.readouterr()
-    assert "code_error_lsb = 0" in out.out
-    assert "shaping_" not in out.out
-    assert "sel1" in out.err
+    out = capsys.readouterr().out
+    assert "code_error_lsb = 0" in out
+    assert "cpu_seconds_per_conversion = 60" in out
+
+
+def test_shaping_measure_fails_without_loop_nodes(tmp_path, monkeypatch):
+    from bowsar import report
+    synth.write(tmp_path / "shaping.dat", synth.frames([-64, 64], [-0.25, 0.25]))
+    _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        report.run("shaping", shaping.measure)
+    assert stop.value.code != 0
