@@ -226,7 +226,7 @@ The total is above its 1.5% budget at every corner, and the comparator's share i
 
 ## Noise shaping on transistors
 
-The convert bench runs 32 conversions from reset release with the trim loaded: eight at −1/4 FS, sixteen at +1/4 FS and then eight at 0.37 LSB above +1/4 FS. At a code centre the loop's states barely move, and off it the codes alternate between 64 and 65, so the states of those conversions carry the loop's dynamics. The code error is judged only on the conversions within 0.1 LSB of a code centre.
+The shaping bench runs twelve conversions from reset release with the trim loaded: two warm-up conversions at −1/4 FS and then ten at 0.37 LSB above +1/4 FS. At a code centre the loop's states barely move, and off it the codes alternate between 64 and 65, so the states of those conversions carry the loop's dynamics. The convert bench keeps its 24 conversions at the code centres, where the code error is judged, and the two runs go side by side.
 
 For every valid code the post script reads the loop's states.
 
@@ -241,7 +241,7 @@ It fits u1[n] = p1·u1[n−1] + b1·r[n], u2[n] = p2·u2[n−1] + b2a·u1[n] + b
 
     NTF(z) = (1 − p1·z⁻¹)(1 − p2·z⁻¹) / [1 + (G·(b1·b2a + b2b) − p1 − p2)·z⁻¹ + (p1·p2 − G·b2b·p1)·z⁻²],   G = g·α,
 
-and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes from the fit. g is measured in a second analysis of the same run: the amplifier outputs are driven from the bench through 1 kΩ to ±6 mV about VCM, turned over in every conversion, so that the hold carries f of about ±10 mV, and four conversions balance those on their top plates. Then g = −Δr/Δf, and the one-LSB window of each residue leaves g within about 6%. A larger drive reads g high: with f at ±35 mV the main pair balanced 160 mV and g read 4.8 at tt, because the main pair compresses long before the second pair does. In normal operation f stays within about ±1.5 mV (convert at tt). The conversions' own residues pin g only loosely, because f spans less than one LSB there. In a loop model of the same 32 conversions, a fit of that window put g from 11% below to 42% above its true value. A fitted loop with a pole on or outside the unit circle, states that do not move, or a missing node leaves the shaping figures out, and the code figures are still printed.
+and the figure is its largest magnitude from DC to 2 kHz at 100 kS/s. α comes from the fit. g is measured in a second analysis of the same run: the amplifier outputs are driven from the bench through 1 kΩ to ±6 mV about VCM, turned over in every conversion, so that the hold carries f of about ±10 mV, and four conversions at −1/4 FS, a code centre, balance those on their top plates. Then g = −Δr/Δf, and the one-LSB window of each residue leaves g within about 6%. A larger drive reads g high: with f at ±35 mV the main pair balanced 160 mV and g read 4.8 at tt, because the main pair compresses long before the second pair does. In normal operation f stays within about ±1.5 mV (convert at tt). The conversions' own residues pin g only loosely, because f spans less than one LSB there. In a loop model of the convert bench's former 32 conversions, a fit of that window put g from 11% below to 42% above its true value. A fitted loop with a pole on or outside the unit circle, states that do not move, or a missing node fails the bench.
 
 | Figure (schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
