@@ -22,11 +22,25 @@ test: cosim
 	$(PYTHON) -m pytest -q
 
 # BLOCK BENCHES
-# ngspice reads the kit's start-up file from the run folder. The bench is copied there with its
-# model include switched to the corner's, so relative paths become absolute.
+# The deck is copied with the corner's models, temperature and supply, and its relative paths made
+# absolute. The supply line goes last, because ngspice keeps the last value of a parameter. slow_hot
+# and fast_cold_low are the crossings of the specification's ranges, with the passives at the
+# opposite extreme to the transistors.
 HAND_MODELS_tt := tt
 HAND_MODELS_slow_cold := ss
 HAND_MODELS_fast_hot := ff
+HAND_MODELS_slow_hot := ss_bcs
+HAND_MODELS_fast_cold_low := ff_wcs
+HAND_TEMP_tt := 27
+HAND_TEMP_slow_cold := 0
+HAND_TEMP_fast_hot := 85
+HAND_TEMP_slow_hot := 85
+HAND_TEMP_fast_cold_low := 0
+HAND_VDD_tt := 1.2
+HAND_VDD_slow_cold := 1.08
+HAND_VDD_fast_hot := 1.32
+HAND_VDD_slow_hot := 1.08
+HAND_VDD_fast_cold_low := 1.08
 HAND_RUN = $(HAND_DIR)/$*/$(CORNER)
 
 hand-%:
@@ -35,8 +49,11 @@ hand-%:
 	mkdir -p $(HAND_RUN)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(HAND_RUN)/.spiceinit
 	echo "set num_threads=1" >> $(HAND_RUN)/.spiceinit
-	sed -e 's#\.\./char/models_tt\.inc#../char/models_$(HAND_MODELS_$(CORNER)).inc#' \
-		-e 's#\.\./#$(CURDIR)/#g' benches/$*.sp > $(HAND_RUN)/bench.sp
+	sed -e 's#\.\./char/models_tt\.inc#$(CURDIR)/char/models_$(HAND_MODELS_$(CORNER)).inc#' \
+		-e 's#\.\./#$(CURDIR)/#g' \
+		-e '/^\.end$$/i .temp $(HAND_TEMP_$(CORNER))' \
+		-e '/^\.end$$/i .param vdd=$(HAND_VDD_$(CORNER)) vddd=$(HAND_VDD_$(CORNER))' \
+		benches/$*.sp > $(HAND_RUN)/bench.sp
 	cd $(HAND_RUN) && PDK=ihp-sg13g2 ngspice -b bench.sp | tee run.log
 
 clean:
