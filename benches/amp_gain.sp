@@ -30,7 +30,7 @@ vxn x1n vcm 0
 
 * Ci1 and the hold caps on the outputs as in the second half of a conversion, idle plates on VCM
 xcore vdda 0 ibias amp_en t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n outn outp vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm outp outn vcm vcm vcm vcm loop_core
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm outp outn vcm vcm vcm vcm vcm vcm vcm vcm loop_core
 
 .control
 set num_threads=1

@@ -201,6 +201,24 @@ The largest trim step is 3.3% of gain (code 0 to 1 at fast_hot), and at the foun
 | settle: integrator 1 and integrator 2 to 1% | 52, 63 ns | 59, 122 ns | 50, 55 ns |
 | settle: tail VSD in integrator 1 and 2 | 303, 303 mV | 126, 126 mV | 506, 506 mV |
 
+## Crossings of the ranges
+
+The specification's ranges also allow slow transistors at 1.08 V and 85 °C and fast ones at 1.08 V and 0 °C. We ran each block's shortest bench there once with `make hand-NAME CORNER=slow_hot` and `CORNER=fast_cold_low`, with the passives at the opposite extreme to the transistors (bcs with ss, wcs with ff). These runs are schematic, loop_core included, and they are not part of the sign-off.
+
+| Block bench, figure | slow_hot | fast_cold_low |
+|---|---|---|
+| comparator: all seven decisions right (main, second pair, sum, disabled) | yes | yes |
+| comparator: clock to output at 0.5 mV | 9.3 ns | 5.9 ns |
+| comparator: noise at the top plates, estimate from .noise | 0.73 mV (0.20 LSB) | 0.58 mV (0.16 LSB) |
+| dac_settle: full-scale track error, bottom and top plates | 0.0026, 0.0008 LSB | 0.0015, 0.0002 LSB |
+| dac_settle: first code and MSB update | 0.0045, 0.0009 LSB | 0.0067, 0.0018 LSB |
+| dac_settle: top switch ahead of the gates and references | 0.50, 2.03 ns | 0.31, 1.27 ns |
+| amp_gain: open-loop gain at codes 12 and 31 (slow_hot) or 0 (fast_cold_low) | 6.26, 8.25 V/V | 9.10, 6.88 V/V |
+| settle: integrator 1 and 2 to 1% | 51, 81 ns | 49, 71 ns |
+| settle: α of the flipped hold, hold droop | 0.840, 0.0003% | 0.858, 0.001% |
+
+Every block works at both crossings. The trim range is tightest at slow_hot, where code 31 gives 8.25 V/V against the 8 V/V target, so the search ends near the top of its range there. At tt codes 0 and 31 give 5.88 and 10.08 V/V.
+
 ## Calibration error budget
 
 | Term | Bound |
