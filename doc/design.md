@@ -217,7 +217,7 @@ The specification's ranges also allow slow transistors at 1.08 V and 85 °C and 
 | settle: integrator 1 and 2 to 1% | 51, 81 ns | 49, 71 ns |
 | settle: α of the flipped hold, hold droop | 0.840, 0.0003% | 0.858, 0.001% |
 
-Every block works at both crossings. The trim range is tightest at slow_hot, where code 31 gives 8.25 V/V against the 8 V/V target, so the search ends near the top of its range there. At tt codes 0 and 31 give 5.88 and 10.08 V/V.
+Every block works at both crossings. The trim range is tightest at slow_hot, where code 31 gives 8.25 V/V against the 8 V/V target. The loop_filter bench's search ends there on code 29 (static gain 8.06 V/V at that code, `make hand-loop_filter CORNER=slow_hot`), two codes inside the top of the range. At tt codes 0 and 31 give 5.88 and 10.08 V/V.
 
 ## Calibration error budget
 
