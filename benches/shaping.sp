@@ -44,6 +44,7 @@ rdrn xdut.outn drive_n 1k
 set wr_singlescale
 set wr_vecnames
 run
+rusage
 linearize
 let dac_trk = v(xdut.dac_trk)
 let topp = v(xdut.topp)

@@ -9,7 +9,11 @@ _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+) *$", 
 
 
 def analysis_seconds(log):
-    """The last 'Total analysis time' of an ngspice log. The figure is cumulative, so the deck calls rusage once at its end."""
+    """The sum of the 'Total analysis time' reports of an ngspice log.
+
+    ngspice restarts the count at every reset, so a deck calls rusage once after each analysis
+    that follows the start or a reset.
+    """
     path = Path(log)
     if not path.is_file():
         raise WaveError(f"{path} is missing")
@@ -17,9 +21,9 @@ def analysis_seconds(log):
     if not found:
         raise WaveError(f"{path} reports no analysis time; the deck must call rusage after its analyses")
     try:
-        return float(found[-1])
+        return sum(float(value) for value in found)
     except ValueError:
-        raise WaveError(f"{path}: the analysis time {found[-1]!r} is not a number") from None
+        raise WaveError(f"{path}: an analysis time in {found!r} is not a number") from None
 
 
 def per_conversion(log, conversions):

@@ -246,10 +246,19 @@ def test_supply_needs_eight_each_side(tmp_path):
 
 
 # CPU TIME
-def test_cpu_time_takes_the_last_report(tmp_path):
+def test_cpu_time_adds_the_reports_of_each_analysis(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 12.5\nother\nTotal analysis time (seconds) = 250\n")
-    assert cputime.per_conversion(log, 10) == pytest.approx(25)
+    log.write_text("Total analysis time (seconds) = 50\nother\nTotal analysis time (seconds) = 250\n")
+    assert cputime.per_conversion(log, 10) == pytest.approx(30)
+    log.write_text("Total analysis time (seconds) = 250\nTotal analysis time (seconds) = 50\n")
+    assert cputime.per_conversion(log, 10) == pytest.approx(30)
+
+
+def test_cpu_time_fails_on_one_garbled_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 50\nTotal analysis time (seconds) = 2.5.1\n")
+    with pytest.raises(WaveError):
+        cputime.analysis_seconds(log)
 
 
 def test_cpu_time_fails_without_report(tmp_path):
