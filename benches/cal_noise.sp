@@ -46,7 +46,7 @@ ix1 0 x1p dc 0 ac 0
 ifp 0 fp dc 0 ac 0
 xcore vdda 0 ibias on t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
 + cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn fp fn ccp ccn loop_core
-xswitches vdda 0 vcm vrefp vrefn topp topn fp fn on off on off on off on off off on off
+xswitches vdda 0 vcm vrefp vrefn topp topn fp fn on on off on off on off on off off on off
 + s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
 + cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn ccp ccn loop_switches
 

@@ -166,7 +166,7 @@ rbotn botn_src botn 50
 xcmp vdda 0 clk cko cmp_en topp topn fp fn out comparator
 xcore vdda 0 ibias amp_en t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
 + cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn fp fn ccp ccn loop_core
-xswitches vdda 0 vcm vrefp vrefn topp topn fp fn sel1 sel2 dump1 dump2 cal_open vg_rst hold_con
+xswitches vdda 0 vcm vrefp vrefn topp topn fp fn amp_en sel1 sel2 dump1 dump2 cal_open vg_rst hold_con
 + hold_trk cal_tie tgt_step tgt_neg s1on s2on outp outn x1p x1n o1p o1n x2p x2n o2p o2n
 + cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn ccp ccn loop_switches
 

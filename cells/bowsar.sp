@@ -14,7 +14,7 @@ xdac VDDA VSSA VREFP VREFN VCM INP INN topp topn dac_trk dac_rst
 xcmp VDDA VSSA CLK cko cmp_en topp topn fp fn cmp comparator
 
 * LOOP FILTER
-xloop_switches VDDA VSSA VCM VREFP VREFN topp topn fp fn sel1 sel2 dump1 dump2 cal_open
+xloop_switches VDDA VSSA VCM VREFP VREFN topp topn fp fn amp_en sel1 sel2 dump1 dump2 cal_open
 + vg_rst hold_con hold_trk cal_tie tgt_step tgt_neg s1on s2on outp outn x1p x1n o1p o1n
 + x2p x2n o2p o2n cs1p cs1n cs2ap cs2an cs2tp cs2tn cs2dp cs2dn cs2bp cs2bn hp hn hqp hqn tp tn ccp ccn loop_switches
 xloop_core VDDA VSSA IBIAS amp_en trim4 trim3 trim2 trim1 trim0 VCM s1on s2on outp outn

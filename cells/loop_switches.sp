@@ -1,30 +1,65 @@
-.subckt loop_switches VDDA VSSA VCM VREFP VREFN TOPP TOPN FP FN SEL1 SEL2 DUMP1 DUMP2 CAL_OPEN
+.subckt loop_switches VDDA VSSA VCM VREFP VREFN TOPP TOPN FP FN AMP_EN SEL1 SEL2 DUMP1 DUMP2 CAL_OPEN
 + VG_RST HOLD_CON HOLD_TRK CAL_TIE TGT_STEP TGT_NEG S1ON S2ON OUTP OUTN X1P X1N O1P O1N
 + X2P X2N O2P O2N CS1P CS1N CS2AP CS2AN CS2TP CS2TN CS2DP CS2DN CS2BP CS2BN HP HN HQP HQN TP TN CCP CCN
 
 * LINE DRIVERS
 * Every switch gate rises through a weak long-channel PMOS and falls through a strong NMOS, so a group
-* closes 0.5 to 1 ns after its line rises and opens within 0.15 ns of its fall. Groups that swap on one
-* clock edge then never overlap. The NMOS switches sit near VCM and stay off until their gate passes
-* about 0.9 V. S1ON and S2ON also steer the tail in loop_core.
-xsel1 SEL1 S1ON VDDA VSSA loop_switches_make lp=1u
-xsel2 SEL2 S2ON VDDA VSSA loop_switches_make lp=1u
+* closes 0.5 to 1 ns after its last enabling input and opens within 0.15 ns of the first disabling one.
+* The NMOS switches sit near VCM and stay off until their gate passes about 0.9 V. S1ON and S2ON also
+* steer the tail in loop_core.
 xtie CAL_TIE TIEB VDDA VSSA loop_switches_inv
-xdump1 DUMP1 TIEB D1OFF D1ON VDDA VSSA loop_switches_tie lp=1u
-xdump2 DUMP2 D2OFF D2ON VDDA VSSA loop_switches_pair lp=0.5u
+xamp AMP_EN AMPB VDDA VSSA loop_switches_inv
+xvg VG_RST VGB VDDA VSSA loop_switches_inv
 xcal CAL_OPEN CALB VDDA VSSA loop_switches_inv
 xcal2 CALB CALON VDDA VSSA loop_switches_inv
 xrst VG_RST RSTON VDDA VSSA loop_switches_make lp=1u
 xtrk HOLD_TRK TRKON VDDA VSSA loop_switches_make lp=1u
-xcon HOLD_CON HCON VDDA VSSA loop_switches_make lp=1u
-
-* The flip closes about 2 ns after both HOLD_CON and HOLD_TRK are low, whichever falls last, and
-* opens within 0.1 ns of either rising, so it never overlaps the tracking groups.
-xflip HOLD_CON HOLD_TRK FLIP VDDA VSSA loop_switches_nor lp=1u
 xstep TGT_STEP STOFF VDDA VSSA loop_switches_inv
 xstep2 STOFF STON VDDA VSSA loop_switches_inv
 xneg TGT_NEG NEGB VDDA VSSA loop_switches_inv
 xneg2 NEGB NEG VDDA VSSA loop_switches_inv
+
+* ORDERED GROUPS
+* A group that must move after another is derived from that group's gate line as well as from its own,
+* so skew between the sequencer's lines can delay it but never reverse the order. In cycle 11 Cs1
+* leaves X1 first, then the tail and Cs2a leave the X1 pair and the outputs, and only then do the tail,
+* the X2 dump and the hold caps reach them. Cs1 returns to the top plates once the amplifier is off,
+* after Cs2b has sampled them. In cycle 12 Cs2 leaves X2 before the tail leaves the X2 pair or the
+* amplifier turns off. VG_RST lifts the waits while every node is being reset, and CAL_OPEN lets the
+* hold follow the powered amplifier in calibration.
+
+* Cs1, both groups closed while CAL_TIE is high
+xd1inv DUMP1 DUMP1B VDDA VSSA loop_switches_inv
+xd1on DUMP1B TIEB D1ON VDDA VSSA loop_switches_nand lp=1u
+xd1off TIEB DUMP1 AMP_EN D1OFF VDDA VSSA loop_switches_oai lp=1u
+
+* X1 tail and Cs2a tracking
+* S1ON falls about 3 ns after D1ON, so Cs2a samples the outputs after the Cs1 switches' charge has
+* settled through the integrator. At 0.3 ns the samples of u2 moved by about 1%.
+xs1or SEL1 D1ON S1NOR VDDA VSSA loop_switches_nor lp=2u
+xs1on S1NOR S1ON VDDA VSSA loop_switches_skew lp=1u
+xs1inv S1ON S1B VDDA VSSA loop_switches_inv
+
+* Cs2 dump
+* Cs2t's VCM plate and Cs2b leave VCM and the top plates only after S1ON has fallen, so both halves of
+* Cs2a sample the outputs at the same instant.
+xd2off DUMP2 S1B D2OFF VDDA VSSA loop_switches_nand lp=0.5u
+xd2and DUMP2 AMP_EN S1B D2NAND VDDA VSSA loop_switches_nand3
+xd2on D2NAND D2ON VDDA VSSA loop_switches_skew lp=0.5u
+
+* X2 tail
+xs2free S1ON VGB S2FREE VDDA VSSA loop_switches_nand lp=0.13u
+xs2aoi SEL2 S2FREE D2ON S2AOI VDDA VSSA loop_switches_aoi
+xs2on S2AOI S2ON VDDA VSSA loop_switches_skew lp=1u
+
+* Hold tracking
+xhfree S1ON VGB CALB HFREE VDDA VSSA loop_switches_nand3
+xhand HOLD_CON HFREE HNAND VDDA VSSA loop_switches_nand lp=0.13u
+xhcon HNAND HCON VDDA VSSA loop_switches_skew lp=1u
+
+* The flip closes about 2 ns after both HOLD_CON and HOLD_TRK are low, whichever falls last, and
+* opens within 0.1 ns of either rising, so it never overlaps the tracking groups.
+xflip HOLD_CON HOLD_TRK FLIP VDDA VSSA loop_switches_nor lp=1u
 
 * INTEGRATING CAPS
 * Each integrator has its own input pair, so its Ci stays on the outputs in every phase and leaves
@@ -121,21 +156,6 @@ xi IN B VDDA VSSA loop_switches_inv
 xs B ON VDDA VSSA loop_switches_skew lp={lp}
 .ends loop_switches_make
 
-* Two non-overlapping outputs. ON opens as fast as the other lines' groups, so a virtual ground never
-* keeps its sampling cap past the end of its phase.
-.subckt loop_switches_pair IN OFF ON VDDA VSSA lp=1u
-xs1 IN OFF VDDA VSSA loop_switches_skew lp={lp}
-xi IN B VDDA VSSA loop_switches_inv
-xs2 B ON VDDA VSSA loop_switches_skew lp={lp}
-.ends loop_switches_pair
-
-* The same pair with both outputs high while TIEB is low
-.subckt loop_switches_tie IN TIEB OFF ON VDDA VSSA lp=1u
-xs1 IN TIEB OFF VDDA VSSA loop_switches_nand lp={lp}
-xi IN B VDDA VSSA loop_switches_inv
-xs2 B TIEB ON VDDA VSSA loop_switches_nand lp={lp}
-.ends loop_switches_tie
-
 * Slow rise, fast fall, like loop_switches_skew with a second input
 .subckt loop_switches_nand A B Y VDDA VSSA lp=1u
 xn1 Y A S VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -150,3 +170,32 @@ xn2 Y B VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xp1 S A VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xp2 Y B S VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
 .ends loop_switches_nor
+
+* Slow rise, fast fall: Y = not(A and (B or C))
+.subckt loop_switches_oai A B C Y VDDA VSSA lp=1u
+xn1 Y A S VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xn2 S B VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xn3 S C VSSA VSSA sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xp1 Y A VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp2 T B VDDA VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp3 Y C T VDDA sg13_lv_pmos w=0.3u l={lp} as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends loop_switches_oai
+
+.subckt loop_switches_nand3 A B C Y VDDA VSSA
+xn1 Y A S1 VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xn2 S1 B S2 VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xn3 S2 C VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xp1 Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xp2 Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xp3 Y C VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+.ends loop_switches_nand3
+
+* Y = not((A and B) or C)
+.subckt loop_switches_aoi A B C Y VDDA VSSA
+xn1 Y A S VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xn2 S B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xn3 Y C VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xp1 T A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+xp2 T B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+xp3 Y C T VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+.ends loop_switches_aoi
