@@ -35,21 +35,35 @@ Cycle k runs from rising edge k to rising edge k + 1 of the buffered clock. Line
 | dac_rst | sar_dac | top plates on VCM |
 | dac_bit[8:0] | sar_dac | 1 puts the bit's P units on VREFP and its N units on VREFN |
 | cmp_en | comparator | the comparator fires on the next rising clock edge |
-| amp_en | loop_core | amplifier tail on |
-| sel1 | loop_switches | tail on the X1 pair. Cs2a tracks the amplifier outputs. |
-| sel2 | loop_switches | tail on the X2 pair |
-| dump1 | loop_switches | Cs1 off the top plates and on X1. Otherwise Cs1 hangs on the top plates with its far plate on VCM. |
-| dump2 | loop_switches | Cs2a and Cs2b dumped into X2. Otherwise Cs2b hangs on the top plates. |
+| amp_en | loop_core, loop_switches | amplifier tail on. Cs2 stays on X2 only while it is high, and Cs1 returns to the top plates only while it is low. |
+| sel1 | loop_switches | tail on the X1 pair. Cs2a tracks the amplifier outputs. Held until Cs1 has left X1. |
+| sel2 | loop_switches | tail on the X2 pair, once the X1 tail and Cs2a are off (at once while vg_rst is high). Held until Cs2 has left X2. |
+| dump1 | loop_switches | Cs1 off the top plates and on X1. Otherwise Cs1 hangs on the top plates with its far plate on VCM, from the fall of amp_en. |
+| dump2 | loop_switches | Cs2b off the top plates and Cs2a and Cs2b dumped into X2, once the X1 tail and Cs2a are off. Otherwise Cs2b hangs on the top plates. |
 | cal_tie | loop_switches | both Cs1 switches closed, which joins X1 to the top plates |
 | cal_open | loop_switches | Ci1 and Ci2 off the amplifier outputs, which they otherwise never leave. Ccal joins X1. |
 | vg_rst | loop_switches | X1 and X2 on VCM |
-| hold_con | loop_switches | hold caps' free plates on the amplifier outputs |
+| hold_con | loop_switches | hold caps' free plates on the amplifier outputs, once the X1 tail and Cs2a are off (at once while cal_open or vg_rst is high) |
 | hold_trk | loop_switches | FP and FN on VCM |
 | tgt_step | loop_switches | target caps stepped: TP from VCM to VREFN and TN from VCM to VREFP, 1 V differential |
 | tgt_neg | loop_switches | reverses the target step (TP to VREFP, TN to VREFN) |
 | trim[4:0] | loop_core | tail = IBIAS·(24 + trim)/M |
 
 The hold flip has no line of its own. loop_switches closes it a few nanoseconds after hold_con and hold_trk are both low, and opens it as soon as either rises.
+
+loop_switches builds every order between its switch groups from the gate lines themselves. A group that must move after another waits for that group's gate line as well as for its own line, so skew between the sequencer's outputs can delay a group but never reverse an order. Each gate line closes its switches 0.5 to 1 ns after its last enabling input and opens them within 0.15 ns of the first disabling one. S1ON is the exception and lets go about 3 ns after the later of sel1 and the Cs1 group.
+
+| Edge | First | Then | Hazard |
+|---|---|---|---|
+| start of cycle 10 | Cs1 off the top plates | Cs1 on X1 | top plates joined to X1 |
+| start of cycle 11 | Cs1 off X1 | X1 tail off, Cs2a off the outputs, about 3 ns later | X1 follows the outputs through Ci1 while Cs1 is on it, and Cs1 carries part of u1 away. Cs2a would sample the outputs while the Cs1 switches' charge still moves them. |
+| start of cycle 11 | X1 tail off, Cs2a off the outputs | Cs2t off VCM and Cs2b off the top plates, then X2 tail on, Cs2 on X2, hold caps on the outputs | an output joined to X2 or VCM through Cs2a, or moved while Cs2a samples it, and the two halves of Cs2a sampled at different instants |
+| start of cycle 11 | Cs2b off the top plates | Cs1 back on the top plates, once amp_en has fallen | Cs1 pulls the residue about 2% towards VCM before Cs2b samples it |
+| start of cycle 12 | Cs2 off X2 | X2 tail off, amplifier off | X2 follows the outputs through Ci2 while Cs2 is on it |
+| hold_con and hold_trk rise | flip open | hold caps on the outputs, FP on VCM | outputs shorted to VCM and FP |
+| hold release | hold caps off the outputs, FP off VCM | flip closed | u2 sampled after the flip has started |
+
+At tt on the extracted core (a copy of the loop filter bench that records the gate lines) the X1 tail lets go 3.3 ns after Cs1, and the X2 tail, the hold caps and the dump into X2 follow 0.9 to 1.5 ns later, so integrator 2 starts 4.4 to 5.0 ns after the clock edge. The settle bench (extracted core) gives 89.6 ns and 62.8 ns for the two integrators at tt and 122.9 ns for integrator 2 at slow_cold, against 300 ns. The waits are lifted while vg_rst is high, because every node is then being reset, and the clear cycle keeps both tails on. In calibration the hold follows hold_con alone (cal_open), because the search needs it on the powered amplifier. At C3 either order of cal_tie and dump1 leaves Cs1 and X1 at the top plates' voltage, and Ccal and the integrating caps move with cal_open only in set-up cycles that vg_rst resets. The target step and the opening of the tie share the edge of C3 with no order built, and with cal_tie 3 ns late the search's null moved by 0.2% (Design failures and their fixes, Switch skew).
 
 ## Conversion
 
@@ -257,7 +271,7 @@ Each column comes from `signoff sim` of the convert bench at that corner on this
 
 The proposed row is `shaping: convert.shaping_ntf_db ≤ −29 dB` at every corner, with `shaping_fit: convert.shaping_fit_residual_pct ≤ 5%` beside it. With the loop filter's coefficients at each corner (loop_filter bench) and the measured g·α, the designed loop gives −31.8 to −33.6 dB over a 5% gain error after trim, and −31.0 dB untrimmed at fast_hot, where code 12 leaves the gain 13% low. A missing filter (f = 0) gives 0 dB, the second pair at half weight −25.0 to −27.6 dB, and the filter's weights halved −20.7 to −22.5 dB. tests/test_shaping.py does this arithmetic, with a gain model in which 1 − p = 1/(A·Ci/Cs + k) and an integrator's input weights add up to A·(1 − p).
 
-The check sees faults that leave the codes alone. With DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt), all 32 codes matched the run without skew, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both proposed rows fail (doc/design_notes.md).
+The check sees faults that leave the codes alone. With DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt), all 32 codes matched the run without skew, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both proposed rows fail (doc/design_notes.md). loop_switches now builds the order that failed there (Control lines), and the convert-skew run has not been repeated on that revision.
 
 ## Layout of loop_core
 

@@ -74,7 +74,50 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Switch skew
 
-- `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew (0 LSB at the code centres, and the same 64/65 pattern off centre), but the loop no longer followed its recursion: the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11 with no order built in between them. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair and the outputs start to follow the second integrator, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it returns to the top plates. The loop_filter bench with DUMP1 alone 3 ns late (a copy of the bench, tt) gives p1 = 0.621 against 0.900, with the other coefficients unchanged. DAC_TRK and HOLD_TRK were not run alone in the converter. Not fixed: the order must be built into loop_switches, for example by holding SEL2's tail and S1ON's release until D1ON is low.
+Figures in this section come from copies of the loop_filter bench at tt on the extracted loop_core, with loop_switches as schematic, in which one control line is moved 3 ns late or early in the conversion frames and the calibration measurements. Each copy runs only the filter coefficients, or only the calibration responses at the found code 15, and is compared with its own run without skew.
+
+- `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew, but the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it leaves.
+- Every line that moves on that edge had its own hazard. On the revision before the fix, each copy below changed the coefficients of the run without skew (p1 0.908, b1 0.830, b2a 0.456, b2b 0.359, p2 0.888, α 0.891):
+
+| Line moved | p1 | b2a | b2b | p2 | Cause |
+|---|---|---|---|---|---|
+| DUMP1 3 ns late | 0.546 | 0.458 | 0.356 | 0.887 | Cs1 still on X1 when the tail leaves it |
+| DUMP1 3 ns early | 0.907 | 0.457 | 0.352 | 0.891 | Cs1 back on the top plates before Cs2b samples them |
+| SEL1 3 ns late | 0.908 | 0.574 | 0.107 | 0.659 | Cs2a joins OUTP to X2 and Cs2t joins OUTN to VCM |
+| SEL2 3 ns early | 0.852 | 0.614 | 0.172 | 0.678 | both tails on, so the outputs move while Cs1 and Cs2a are still on them |
+| DUMP2 3 ns late | 0.907 | 0.522 | 0.275 | 0.774 | Cs2 still on X2 when the tail leaves it in cycle 12 |
+| SEL2 3 ns late | 0.908 | 0.456 | 0.359 | 0.889 | none |
+
+- The nominal edges were races as well. With all lines on time, D1ON and S1ON fell 0.15 and 0.16 ns after the clock edge of cycle 11, and D2ON and S2ON 0.14 and 0.15 ns after that of cycle 12 (a copy that records the gate lines).
+- Fix: loop_switches now derives each group that must move second from the gate line of the group that must move first, and takes AMP_EN as a new input (Bowsar design notes, Control lines). S1ON is held until D1ON is low, S2ON and the X2 dump wait for S1ON and hold S2ON until D2ON is low, D2ON falls as soon as AMP_EN does, Cs1 returns to the top plates only once AMP_EN is low, and the hold caps reach the outputs only after S1ON. VG_RST lifts the waits in the clear cycle, and CAL_OPEN lets the hold follow HOLD_CON in calibration. Switch sizes and capacitors are unchanged, and loop_switches has 136 transistors against 104.
+- The first cut released S1ON 0.33 ns after D1ON. The run without skew then gave b2a 0.449, b2b 0.370 and p2 0.904: the u2 samples moved by 0.7 and 1.0% and by 93 µV in the third frame. Opening the Cs1 switches kicks the outputs through Ci1, and Cs2a sampled them while they were still moving, so its sample depended on how long after D1ON it was taken (SEL1 3 ns late gave 0.459, 0.355 and 0.885). S1ON now falls 3.3 ns after D1ON (the NOR in front of it has L 2 µm pull-ups), after the kick has settled.
+- Cs2t's VCM plate opened with Cs2b's top-plate switch on DUMP2, 3.4 ns before S1ON released its output plate, so the two halves of Cs2a sampled the outputs at different instants. With DUMP2 3 ns late b2b moved by 1.2% and p2 by 0.5%. D2OFF now waits for S1ON as well.
+- The bench fits integrator 2 from three frames without a constant term, and the fit is poorly conditioned: 0.1 mV more on r in the third frame moves b2a by 3% and p2 by 1.6%. Coefficients of integrator 2 that differ by 1 to 3% between two runs can therefore come from a few tens of microvolts in u2.
+- SEL2 moved 3 ns early everywhere, including the end of the clear cycle, gave b1 +0.6%, b2a −4.8%, b2b +6.5% and p2 +2.5%. At the end of the clear cycle the X2 tail then let go before VG_RST, and the first frame started from a slightly different state, which the fit has no term for. The same move in the conversion frames alone left every coefficient within 0.01%. In the converter the clear cycle comes once, before the first conversion.
+- With the fix, the run without skew gives p1 0.907, b1 0.830, b2a 0.457, b2b 0.358, p2 0.889 and α 0.891, within 0.2% of the revision before it. The full bench at tt, run on the first cut of the fix, found code 15 as before, and the later changes act only on edges that the search does not have. Every line moved 3 ns either way in the conversion frames leaves every coefficient within 0.4% of that run:
+
+| Line moved | p1 | b1 | b2a | b2b | p2 | α | Largest change |
+|---|---|---|---|---|---|---|---|
+| none | 0.9067 | 0.8302 | 0.4567 | 0.3584 | 0.8888 | 0.8912 | |
+| DUMP1 3 ns late | 0.9068 | 0.8302 | 0.4563 | 0.3591 | 0.8899 | 0.8912 | 0.2% |
+| DUMP1 3 ns early | 0.9068 | 0.8298 | 0.4573 | 0.3571 | 0.8871 | 0.8913 | 0.4% |
+| SEL1 3 ns late | 0.9067 | 0.8301 | 0.4575 | 0.3569 | 0.8870 | 0.8913 | 0.4% |
+| SEL1 3 ns early | 0.9071 | 0.8306 | 0.4559 | 0.3595 | 0.8900 | 0.8912 | 0.3% |
+| SEL2 3 ns late | 0.9067 | 0.8302 | 0.4567 | 0.3585 | 0.8889 | 0.8911 | 0.0% |
+| SEL2 3 ns early, frames only | 0.9067 | 0.8302 | 0.4568 | 0.3584 | 0.8888 | 0.8912 | 0.0% |
+| DUMP2 3 ns late | 0.9067 | 0.8302 | 0.4562 | 0.3587 | 0.8886 | 0.8912 | 0.1% |
+| DUMP2 3 ns early | 0.9067 | 0.8302 | 0.4579 | 0.3575 | 0.8893 | 0.8912 | 0.3% |
+| HOLD_CON 3 ns late | 0.9067 | 0.8302 | 0.4566 | 0.3586 | 0.8890 | 0.8912 | 0.0% |
+| HOLD_CON 3 ns early | 0.9066 | 0.8302 | 0.4567 | 0.3585 | 0.8889 | 0.8894 | 0.2% |
+| HOLD_TRK 3 ns late | 0.9067 | 0.8302 | 0.4570 | 0.3581 | 0.8886 | 0.8920 | 0.1% |
+| HOLD_TRK 3 ns early | 0.9067 | 0.8302 | 0.4567 | 0.3585 | 0.8891 | 0.8912 | 0.0% |
+| AMP_EN 3 ns late | 0.9066 | 0.8304 | 0.4561 | 0.3594 | 0.8911 | 0.8912 | 0.3% |
+| AMP_EN 3 ns early, frames only | 0.9067 | 0.8302 | 0.4563 | 0.3588 | 0.8888 | 0.8911 | 0.1% |
+
+- AMP_EN 3 ns early everywhere, including the end of the clear cycle, gave b1 −1.4%, b2b −12.3% and p2 −4.9%. The amplifier then went off before VG_RST released X1 and X2, and the first frame started from a different state, as with SEL2 above. The clear cycle's release has no built order. It sets only the state that the first conversions start from.
+- In the calibration responses at code 15 (a copy running the two measurements with and without the target step), HOLD_TRK 3 ns late or early left the static gain at which the search balances at 8.363 V/V, and CAL_TIE 3 ns early moved it by −0.02%. CAL_TIE 3 ns late moved it by +0.20% (8.380 V/V). The target step and the opening of the tie share the edge of C3, so with the tie late the step reaches the outputs while X1 is still tied to the top plates. Not fixed: the step can wait for D1OFF to fall, as the groups above wait for each other.
+- The waits cost settling time. The settle bench (extracted core) gives 89.6 and 62.8 ns for the two integrators at tt, 79.4 and 122.9 ns at slow_cold and 85.5 and 54.4 ns at fast_hot, against 87.3 and 58.8, 77.4 and 117.2, and 86.1 and 51.0 ns in the loop_core sign-off run before it, and a limit of 300 ns.
+- The loop_filter bench (`signoff sim`, extracted core) finds code 8 at slow_cold and code 31 at fast_hot, where it gives p1 0.905 and 0.909, b1 0.834 and 0.830, b2a 0.464 and 0.426, b2b 0.351 and 0.393, p2 0.879 and 0.931, and α 0.899 and 0.858. These corners were not run on the revision before the fix. The cal bench (`signoff sim ... cal --corner tt`, run on the first cut of the fix) finds code 15 with a gain error of 3.22% in 94 cycles, against 5%. sel1 stays high through the search, so none of the moved edges occurs in it.
 
 ## Layout of loop_core
 
