@@ -11,10 +11,10 @@ all: cosim
 include mk/*.mk
 
 # SIGN-OFF BENCHES, ONE CORNER
-$(BENCHES): cosim
+$(BENCHES): cosim extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim extracted
 	signoff run $(CONFIG)
 
 # PROJECT TESTS

@@ -307,7 +307,7 @@ The checks and the settle row come from one `signoff run -j 2 signoff/loop_core.
 | settle at fast_hot | 86.1 ns, 51.0 ns |
 | planted fault (load segments joined at the wrong ends) | caught by LVS, OUTP and OUTN shorted |
 
-The converter configuration now simulates the extracted core. `signoff sim signoff/bowsar.toml settle --corner tt` gives the same 87.3 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` gives a worst phase margin of 104.2°, both on the extracted core.
+The converter configuration now simulates the extracted core. `make extracted` writes Magic's netlist with its parallel fingers joined (layout/merge_fingers.py), so that the 191 transistors of the extraction are simulated as the schematic's 63 devices with m fingers each and every extracted capacitor stays. That cut a converter run's CPU time by about a quarter with the same codes (doc/design_notes.md). `signoff sim signoff/bowsar.toml settle --corner tt` gives 87.3 ns and 58.8 ns, and `signoff sim signoff/bowsar.toml stability --corner tt` a worst phase margin of 104.2°, on the joined netlist as on Magic's.
 
 The wire loads that the schematic estimated are replaced by the extraction. The totals below count every extracted capacitor on the net, to ground and to other nets.
 

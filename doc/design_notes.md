@@ -72,6 +72,17 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The calibration search lands on code 19 at tt, where the nominal code 12 is within 0.1% of the target gain. The response that the search measures is smaller than A·k·β·Δ by about 8% at tt and moves by +9% at slow_cold and −11% at fast_hot. The step reached X1 as charge from Cs1 into the amplifier's own input capacitance. It now reaches X1 as a voltage, with X1 tied to the top plates and Ccal on X1, and the null moves by 0.4% between the corners (Calibration, below).
 - With separate comparator tails, the convert bench at slow_cold stopped with "timestep too small" (6.25e-20 s, no node named) at 37.0 µs, 8 ns after the rising edge of the second decision of the fourth conversion. The stop falls inside the latch's regeneration, which the long tails stretch to about 9 ns at slow_cold, while the first cut's strong tail ran through slow_cold. A copy of the same run with a 10 ns maximum step ran through to 100 µs (nine codes in 1,146 CPU seconds). Its codes at −1/4 FS were −63 to −65, and the first code after the step to +1/4 FS was 58 for 64, the DAC tracking miss seen before at slow_cold. Every converter bench now runs at the 10 ns maximum step with chgtol = 1e-15 (Simulation, above).
 
+## CPU time of the converter benches
+
+Figures in this section come from a two-conversion deck at tt: the convert bench cut to 27 clock periods after CAL_DONE (26.4 µs, 34.3 clock cycles from time zero) without the weight analysis, run by `signoff sim` with the sign-off options, and `rusage all` after the run. Four to seven ngspice runs shared the 8 cores throughout, so the CPU seconds carry some tens of percent of noise from the shared caches, while the iteration and time-point counts do not. A conversion's CPU time below is the run's analysis time scaled to 13 clock cycles.
+
+- Magic writes loop_core as 191 transistors, one per finger, against the schematic's 63, and 12 of them are dummies with all four pins on one net. Every converter bench evaluated all of them at every iteration. `make extracted` now joins Magic's parallel fingers (same nets with drain and source in either order, model, W and L) into one device with m = N, whose junction areas and perimeters are the mean of its fingers' with turned fingers swapped, drops transistors and resistor segments whose pins are all on one net, and keeps every capacitor (layout/merge_fingers.py). The converter configuration simulates the result, and signoff matches it against the schematic. The fingers are joined with m and not ng, because the kit's PSP card differs with ng: four 1 µm fingers gave a drain capacitance of 3.00 fF as fingers and with m = 4, and 2.41 fF as one device of w = 4 µm, ng = 4 with the same junction areas (AC at 1 MHz, tt). The deck took 458 CPU seconds with Magic's netlist (54,124 iterations, 12,909 accepted and 3,866 rejected time points, 2,991 equations) and 346 seconds with the joined one (54,221 iterations, 12,959 and 3,860 points, 2,597 equations), 173 against 131 seconds a conversion. Both converted −64 and −65, the top plates, amplifier outputs and hold nodes agree within 1.6 mV on a 10 ns grid, and the settle bench at tt gives 87.26 and 58.81 ns on the joined netlist against 87.26 and 58.80 ns on Magic's. Kept.
+- No schematic cell has identical transistors in parallel as separate instances. The flattened comparator (38 transistors), loop_switches (104), sar_dac (190) and loop_core (63) were searched for devices with the same gate, bulk, drain and source nets, model and size, and none were found. Nothing was changed.
+- KLU in place of the sparse solver (`klu` in the sign-off options) had not finished the deck after 1,170 CPU seconds, three times the sparse solver's whole run, and the run was stopped. Not kept.
+- No transistor was found that does no work. The trim buffers of loop_core (20 transistors) see static lines during a conversion, but every control line enters its block through a buffer of its own by design, and every inverter pair in loop_switches and the DAC drives both of its outputs.
+- As a measurement only, the DAC's 1,024 unit caps were joined into one cap_cmim with m per bit and side. The deck then took 317 seconds (54,204 iterations, 1,593 equations) against 346, with the same codes. The unit caps are kept, because each must draw its own mismatch in the mismatch runs.
+- What remains is about 1,600 Newton iterations a clock cycle (20,500 for 13 cycles) over 395 transistors and the DAC's 1,024 unit caps, each cap with its own 55 mΩ series resistor and node. In the joined deck the matrix load took 82% of the analysis time, the factor and solve 11% and the truncation error 4%. perf, over the first 150 seconds of the same deck, put 49% of the CPU time in the PSP module and 14% in the maths library that it calls. About 23% of all time points are rejected and recomputed. The 30-second target needs more than four times fewer device evaluations, which the rules of the converter benches (reltol 1e-4, Gear, chgtol 1e-15, a 10 ns maximum step, every transistor and unit cap simulated) leave no room for.
+
 ## Switch skew
 
 - `make convert-skew` runs the convert bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late at the block inputs (a copy of the sequencer's bridges with XSPICE delays, schematic). All 32 codes came out as without skew (0 LSB at the code centres, and the same 64/65 pattern off centre), but the loop no longer followed its recursion: the fit gave p1 = 0.51 instead of 0.90 with a 10.5% residual, and the in-band NTF rose to −24.8 dB. The cause is DUMP1 against SEL1 and SEL2, which swap on the same edge at the start of cycle 11 with no order built in between them. With DUMP1 late, Cs1 still hangs on X1 while the tail leaves the X1 pair and the outputs start to follow the second integrator, so X1 moves through Ci1 and Cs1 carries part of u1's charge away when it returns to the top plates. The loop_filter bench with DUMP1 alone 3 ns late (a copy of the bench, tt) gives p1 = 0.621 against 0.900, with the other coefficients unchanged. DAC_TRK and HOLD_TRK were not run alone in the converter. Not fixed: the order must be built into loop_switches, for example by holding SEL2's tail and S1ON's release until D1ON is low.
@@ -89,3 +100,5 @@ Figures in this section come from `signoff extract` and `signoff run signoff/loo
 - Via landings, 0.29 µm tall, stood 15 nm proud of the 0.26 µm tracks, and two landings 0.04 µm apart on one track made a notch (M3.b). Tracks are now as tall as the landings.
 - The first floorplan placed every row from the left edge, both input pairs side by side and every trunk on the left. X2P carried 43 fF against 19 fF on X2N, OUTP and OUTN carried 114 and 117 fF, and settling at tt rose from the schematic's 94 ns to 153 ns. The rows are now placed about the centre line, each pair is split into mirrored half wells around the loads, and the trunks of P and N nets are mirrored, which brought X2P and X2N to 30 fF each.
 - Tracks were still packed without regard to the net, so X1P lay beside X2P (5 fF) and X2N (4 fF), and OUTN ran beside D0 along a full-width track (25 fF). The virtual grounds, outputs and hold nets now run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. That brought X1 to 17 fF, X2 to 23 fF and the outputs to 56 and 63 fF, with under 1 fF between X1 and X2, and settling at tt to 84 ns.
+- `make layout` stopped once in KLayout because the kit's via_stack PCell could not be imported (a file in /tmp was missing). The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after the import, so two KLayout runs on one machine delete each other's files. KLayout now runs with a temporary folder of its own under build/layout.
+- The CI script never built the layout, so loop_core's sign-off would have found no GDS there. It now runs `make layout extracted` before the sign-off runs.
