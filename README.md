@@ -16,41 +16,40 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-All figures below are schematic simulations: transistors with junction areas and estimated wire loads, with the sequencer in the loop through d_cosim. They come from one `make signoff` run of this revision (244 CPU minutes, 42 minutes on 8 cores). No figure comes from an extracted layout yet, and the behavioural model does not exist yet.
+Every figure below is a simulation of transistors with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined) wherever a row says extracted; the other blocks are schematic. Each figure names the run that made it. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
 
-| Row | Limit | tt | slow_cold | fast_hot | State |
+| Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| convert_tt, convert: worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | run stopped at 78.9 µs | 4.84 LSB | 0 LSB | pending |
-| cal_cycles: clock cycles from reset release to CAL_DONE | ≤ 120 | 84 | 84 | 83 | met |
-| cal_gain: gain error after the search | ≤ 5% | 8.7% (code 19) | 4.5% (code 8) | 1.9% (code 31) | pending |
-| cal_gain_mismatch: the same over 5 draws at tt | ≤ 5% | 3.7 to 9.3% (codes 14 to 19) | | | pending |
-| cal_untrimmed: gain error at the nominal code 12 | printed | −0.02% | +1.0% | −10.4% | printed |
-| settle: amplifier settled to 1% after enable | ≤ 300 ns | 94 ns | 65 ns | 127 ns | met |
-| stability: phase margin in each integrator, codes 0 and 31 | ≥ 60° | 104° | 103° | 108° | met |
-| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0 LSB | met |
-| power: analog supply and reference power | ≤ 60 µW | 8.0 µW | | | met |
+| convert_tt, convert: worst code error at ±1/4 FS | ≤ 4 LSB | 0 LSB | 0.94 LSB | 0 LSB | `signoff sim … convert` at each corner before the switch-order and extraction changes, schematic loop_core |
+| shaping: in-band NTF from the fitted loop | ≤ −29 dB | −32.5 dB | | | `signoff sim … shaping --corner tt`, extracted, before the switch-order change |
+| shaping_fit: worst recursion residual | ≤ 5% | 0.23% | | | the same run |
+| cal_cycles | ≤ 120 | 94 | | | `signoff sim … cal --corner tt`, extracted |
+| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | CAL_SC | CAL_FH | the same, at each corner |
+| cal_untrimmed: gain error at code 12 | printed | −2.1% | | | the same |
+| cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% | `signoff sim … cal_noise` at each corner, extracted |
+| settle: integrator 1 and 2 to 1% after enable | ≤ 300 ns | 89.6, 62.8 ns | 79.4, 122.9 ns | 85.5, 54.4 ns | `signoff sim … settle` at each corner, extracted |
+| stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | `signoff sim … stability` at each corner, extracted |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | SUP_FH | `signoff sim … supply` at each corner, extracted |
+| power: analog supply and reference power | ≤ 60 µW | POWER | | | `signoff sim … power --corner tt`, extracted |
 
-The power at tt splits into 5.1 µW from VDDA, 2.7 µW from VREFP and 0.2 µW of bias current. The sequencer's power is not reported yet.
+cal_gain_mismatch (5 draws at tt) has no figure on this revision outside CI. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet. cal_noise misses its budget at fast_hot and stands in signoff/pending, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet.
 
-The convert bench at tt stops with "timestep too small" at the start of a falling clock edge in a decision cycle. An earlier run of the same bench at reltol 1e-3 converted all 24 codes within 1.01 LSB (codes −63 to −65 and 63 to 65), but at that tolerance the comparator can decide wrongly at a few millivolts, so the sign-off benches run at 1e-4. At slow_cold the first code after the input steps from −1/4 to +1/4 FS is 59 instead of 64. doc/design_notes.md keeps both, with the other failures met on the way.
-
-The cal, settle, stability and supply figures in this table come from that run, before the trim mirror, the calibration tie and the flipped hold were built, when the cal bench read the gain from a second loop_core instance with its own mismatch. It now reads the converter's own amplifier in later analyses of the same run. doc/design.md gives the present figures of the loop filter and its calibration.
+doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
 ## CPU time
 
 | Run | CPU time |
 |---|---|
-| one conversion of the whole converter at tt, first measurement (reltol 1e-4, trtol 1, before the DAC and switch drivers were thinned) | 165 s |
-| one conversion at tt, reltol 1e-3, as the convert bench's own figure (`cpu_seconds_per_conversion`) | 49 s |
-| one conversion at slow_cold and fast_hot in the sign-off run, reltol 1e-4, eight runs sharing the machine | 70 s |
-| the longest single run (convert, 24 conversions) | about 28 minutes |
-| the whole `signoff run` | 244 CPU minutes, 42 minutes on 8 cores |
+| one conversion at tt, two-conversion deck, Magic's extracted loop_core, 4 to 7 runs sharing the machine | 173 s |
+| the same deck with loop_core's parallel fingers joined, as the benches now run | 131 s |
+| shaping bench at tt, 16 conversions, Magic's extracted loop_core, machine shared | 3,096 s elapsed |
+| the last whole `signoff run` on record, before this revision | 391 CPU minutes, 80 minutes on 8 cores, with convert stopped by its time-out |
 
-The plan allowed 20 to 30 CPU seconds a conversion, 12 minutes for the longest run and 150 CPU minutes for the whole run, and all three are exceeded. Transistor evaluation takes about 85% of the time.
+A conversion costs about 130 CPU seconds against the plan's 20 to 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 80 CPU minutes, the longest single run. The `time` line after each `signoff run` in CI's log records the whole run.
 
 ## Getting started
 
-The project needs ngspice 45, Verilator with ngspice's vlnggen, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on the design machines. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. Every other verdict, and every figure printed on the way, is for information.
+The project needs ngspice 45, Verilator with ngspice's vlnggen, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on the design machines, which also extracts loop_core. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. Every other verdict, and every figure printed on the way, is for information.
 
 One command sets up a fresh machine and runs the main job, a whole-converter conversion bench at the typical corner:
 
@@ -64,7 +63,7 @@ One command sets up a fresh machine and runs the tests:
 bash .ci/setup && make test
 ```
 
-`bash .ci/run` is what CI runs. It sets up the machine, builds the sequencer's library from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`bash .ci/run` is what CI runs. It sets up the machine, builds the sequencer's library from source, runs the tests, draws and extracts loop_core, and then runs `signoff run` on each configuration in `signoff/`.
 
 ## Ports
 
@@ -97,5 +96,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`), `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold or fast_hot. `make convert-skew` runs the convert bench at tt with three of the sequencer's lines 3 ns late. `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
 
