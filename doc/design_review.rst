@@ -88,32 +88,32 @@ The first cut (whole converter at tt, one sign-off run at each corner) was read 
      - serious
      - The search measured A·k with k = Cs1/(Cs1 + C_X1) set by the amplifier's floating input (about 280 fF against 400 fF, k ≈ 0.59), which moved about ±6% between slow_cold and fast_hot and fell as A rose. The search landed 8.7% off at tt.
      - The step is applied as a voltage: X1 is joined to the top plates through both Cs1 switches, with a 2 pF calibration cap on X1, so k is a MIM ratio (about 0.90).
-     - pending: cal prints the response the search saw against the static gain at the found code; cal_gain and cal_gain_mismatch.
+     - The cal bench prints search_gain (the response the search saw, as a gain) beside found_gain (the static gain at the found code): 7.945 against 7.977 V/V at tt, code 13, extracted. cal_gain and cal_gain_mismatch in the sign-off run.
    * - 13
      - serious
      - Codes 0 to 31 spanned only about 0.84 to 1.23 times the nominal gain, so fast_hot ended on code 31.
      - Tail of IBIAS·(24 + code)/M, about 0.76 to 1.35 times.
-     - pending: cal prints the gain at codes 0 and 31 and the found code at every corner and draw.
+     - The cal bench prints gain_code_0, gain_code_31 and trim_code: 5.87, 10.08 V/V and code 13 at tt (extracted). The found codes at the other corners and draws are in the sign-off run's printout. The block-level search ends on code 29 at the slow_hot crossing.
    * - 14
      - serious
      - The mirror outputs followed VDDA, about 0.6% of gain per 10 mV.
      - Cascoded NMOS mirror outputs and a replica-biased PMOS tail mirror.
-     - pending: supply prints the static gain change across its step at the trimmed code.
+     - The supply bench prints gain_step_pct: −0.12% at tt and +0.12% at slow_cold (extracted), against about 3.6% for the first cut.
    * - 15
      - serious
      - The hold network floated while the comparator fired, FP and FN were kicked by about 0.28 V of common mode, and the second pair's weight in the loop was well below the value measured on 1 pF.
      - Flipped hold caps, so that every plate on FP has a driven far side while the comparator fires, and f keeps the VCM common mode. In calibration the hold stays on the powered amplifier through the decisions.
-     - pending: the second pair's weight measured on the real network; the shaping row on convert.
+     - The second_pair bench (schematic) and the shaping bench's weight run (g = 3.05 at tt, extracted); the shaping and shaping_fit rows.
    * - 16
      - serious
      - The cal bench read the gain from a second loop_core instance with its own mismatch.
      - The converter's own amplifier is measured after the search, in a second analysis of the same run.
-     - pending: cal_gain_mismatch.
+     - cal_gain_mismatch in the sign-off run (5 draws at tt); the cal bench's later analyses keep the run's mismatch.
    * - 17
      - moderate
      - DAC tracking settled a full-scale step to 5.4 LSB at slow_cold, so the first code after the input step was 59 for 64.
      - Wider input switches.
-     - pending: convert at slow_cold.
+     - dac_settle at slow_cold (0.17 LSB on the bottom plates after the 16 µm reset switch) and at both crossings; convert at slow_cold in the sign-off run.
    * - 18
      - moderate
      - The hold was released with amp_en on the rising edge of cycle 12 and relied on a 1 ns weak-PMOS delay.
@@ -123,12 +123,12 @@ The first cut (whole converter at tt, one sign-off run at each corner) was read 
      - moderate
      - A conversion cost 49 to 70 CPU seconds and the whole run 244 CPU minutes.
      - Fewer transistor evaluations per conversion.
-     - pending: convert's ``cpu_seconds_per_conversion``; the README's record of one whole run.
+     - Not met. convert prints cpu_seconds_per_conversion, about 130 s against 30; the README records the runs and doc/design_notes.md the attempts.
    * - 20
      - serious
      - ngspice stopped with "timestep too small" 0.3 ns into a falling clock edge of a decision cycle: the first Newton attempt diverged and the PSP models never recovered.
      - A 10 ns maximum step, with the floating hold network removed as well.
-     - pending: every bench completes at every corner.
+     - chgtol = 1e-15 with the 10 ns maximum step; every bench of the sign-off run at every corner.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -146,17 +146,17 @@ Cases from a second review of the plan
      - serious
      - No row showed that the transistor circuit shapes noise. With f = 0 the converter is a plain 9-bit SAR whose DC codes still pass convert and model_agree, and SNDR would fall to about 66 dB.
      - The convert bench adds conversions off a code centre and fits the loop's coefficients to u1, u2, f and r.
-     - pending: a shaping row of the project's own configuration.
+     - The shaping bench and the project rows shaping and shaping_fit at tt.
    * - 22
      - serious
      - The calibration budget's terms added to 5.5%, and the frozen noise of the search's compares, which transient runs cannot show, could push some resets past 5%.
      - The step is applied as a voltage with Ccal on X1, which cuts the frozen kT/C at X1 from about 100 µV to about 40 µV. The budget is recomputed to about 4.1%.
-     - pending: a noise estimate row of the project's own configuration.
+     - The cal_noise bench and the project row cal_noise (1.5%): 1.41% at tt, 1.36% at slow_cold and 1.58% at fast_hot, so the row stands in signoff/pending.
    * - 23
      - moderate
      - Ordered switch pairs (Cs1 leaving the top plates before joining X1, the top switch opening before the bottom switches) depended on skew between the sequencer's outputs, which no simulation contained.
      - Each ordered pair is derived inside sar_dac or loop_switches, with break-before-make in transistors. The calibration's top-plate reset now starts half a cycle after Cs1 leaves the top plates.
-     - pending: convert run once with a few nanoseconds of skew between control lines.
+     - loop_switches builds every ordered group from the lines it must follow (doc/design_notes.md, Switch skew); the loop_filter bench with each line 3 ns late or early; ``make shaping-skew`` at tt.
 
 Review of the changed calibration, trim and hold
 -------------------------------------------------
@@ -176,24 +176,24 @@ The changes above were reviewed against the specification alone, with hand arith
      - serious
      - The pair's sources sit near VCM + 0.45 V at slow_cold, so the PMOS tail keeps only about 0.1 V of VSD at 1.08 V. A plain mirror there loses or gains tens of percent of its current with a 60 mV supply step.
      - The tail mirror's diode is replica-biased to the pair's source voltage, so diode and tail see the same VSD in or out of saturation.
-     - pending: supply's gain print at slow_cold; the tail's VSD at each corner.
+     - supply's gain print at slow_cold (+0.12% across the step); settle prints the tail's headroom, 126 mV at slow_cold.
    * - 25
      - moderate
      - The first budget left out the kT/C frozen on X1 when Cs1 leaves the top plates (about 80 µV on Cs1 and the gate, 3σ of 1.75% of gain), the drift of the compression over temperature, and the offset point.
      - Ccal of 2 pF a side on X1 in calibration, and the budget recomputed.
-     - pending: the noise estimate row.
+     - The cal_noise row, pending at fast_hot.
    * - 26
      - minor
      - After the flip, a flipped cap's hold switch to an amplifier output could leak FP's charge if that output fell to ground while the amplifier is off.
      - None needed: the outputs are clamped to VCM while the amplifier is off, so that switch sees almost no voltage. The design notes now say so.
-     - pending: settle's print of f after the flip over the rest of the conversion.
+     - settle prints hold_droop_pct and hold_leak_pct: −1.7% and −0.09% at tt on the extracted core, −2.2% and −0.08% at fast_hot, against 0.001% and 0.004% on the schematic. The droop as the amplifier goes off is a fixed share of α, which the shaping fit measures; the leak over the rest of the conversion stays under 0.1%.
    * - 27
      - minor
      - The earlier estimate that fast_hot needs 1.12 times the gain was low. Single-device runs give A ∝ I^0.68 to 0.76 and about 1.25 times at fast_hot, 0.86 times at slow_cold.
      - M is chosen so that both corners land about equally far from the ends of the trim range.
-     - pending: cal's found code at every corner and draw.
+     - cal prints trim_code at every corner and draw in the sign-off run.
    * - 28
      - minor
      - The target plates' levels were not stated. A plate stepped from VREFN to VREFP would put the null at 16 V/V.
      - Each target plate steps by 0.5 V from VCM, as the control-line table now says.
-     - pending: cal_gain at tt.
+     - cal_gain at tt: 0.29% (code 13, extracted).
