@@ -81,7 +81,8 @@ Figures in this section come from a two-conversion deck at tt: the convert bench
 - KLU in place of the sparse solver (`klu` in the sign-off options) had not finished the deck after 1,170 CPU seconds, three times the sparse solver's whole run, and the run was stopped. Not kept.
 - No transistor was found that does no work. The trim buffers of loop_core (20 transistors) see static lines during a conversion, but every control line enters its block through a buffer of its own by design, and every inverter pair in loop_switches and the DAC drives both of its outputs.
 - As a measurement only, the DAC's 1,024 unit caps were joined into one cap_cmim with m per bit and side. The deck then took 317 seconds (54,204 iterations, 1,593 equations) against 346, with the same codes. The unit caps are kept, because each must draw its own mismatch in the mismatch runs.
-- `signoff sim signoff/bowsar.toml convert --corner tt` on the joined netlist, the only ngspice run of this work for most of its time with four to six others on the machine, was stopped by the bench's 60-minute time-out before its first analysis ended, so it gave no codes and no CPU figure. At about 131 CPU seconds for 13 cycles, its 32 conversions and the weight analysis need about 80 minutes, and with Magic's netlist about 105. Not fixed: the convert bench cannot finish inside its time-out until a conversion costs under about 95 seconds, or its time-out is raised.
+- `signoff sim signoff/bowsar.toml convert --corner tt` on the joined netlist, with four to six other runs on the machine, was stopped by the bench's 60-minute time-out before its first analysis ended. The convert bench then held 32 conversions and the weight analysis, about 80 CPU minutes at 131 seconds for 13 cycles. The shaping conversions and the weight analysis now run in a bench of their own, so convert holds its 24 code-centre conversions, and its time-out is 110 minutes.
+- The 30-second target stays unmet after three attempts, each recorded above: the first cut's settings (xtrtol = 7 and Gear, 165 to 105 seconds), the sweep of simulator settings and the thinner DAC and comparator (96 seconds, before chgtol = 1e-15 added 39% of iterations), and the joined extraction of loop_core (173 to 131 seconds on the shared machine). The best figure is about 131 seconds a conversion at tt.
 - What remains is about 1,600 Newton iterations a clock cycle (20,500 for 13 cycles) over 395 transistors and the DAC's 1,024 unit caps, each cap with its own 55 mΩ series resistor and node. In the joined deck the matrix load took 82% of the analysis time, the factor and solve 11% and the truncation error 4%. perf, over the first 150 seconds of the same deck, put 49% of the CPU time in the PSP module and 14% in the maths library that it calls. About 23% of all time points are rejected and recomputed. The 30-second target needs more than four times fewer device evaluations, which the rules of the converter benches (reltol 1e-4, Gear, chgtol 1e-15, a 10 ns maximum step, every transistor and unit cap simulated) leave no room for.
 
 ## Switch skew
