@@ -288,7 +288,7 @@ The column comes from `signoff sim signoff/bowsar.toml shaping --corner tt` with
 
 The rows are `shaping: shaping.ntf_db ≤ −29 dB` and `shaping_fit: shaping.fit_residual_pct ≤ 5%`, at tt only, since they judge the loop's structure, which every corner shares, and the loop_filter bench gives the coefficients at the other corners. With the loop filter's coefficients at each corner and the measured g·α, the designed loop gives −31.8 to −33.6 dB over a 5% gain error after trim, and −31.0 dB untrimmed at fast_hot. A missing filter (f = 0) gives 0 dB, the second pair at half weight −25.0 to −27.6 dB, and the filter's weights halved −20.7 to −22.5 dB. tests/test_shaping.py does this arithmetic, with a gain model in which 1 − p = 1/(A·Ci/Cs + k) and an integrator's input weights add up to A·(1 − p).
 
-The check sees faults that leave the codes alone. Before loop_switches built its switch order, DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt, schematic) left all 32 codes as they were, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both rows failed (doc/design_notes.md, Switch skew).
+The check sees faults that leave the codes alone. Before loop_switches built its switch order, DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt, schematic) left all 32 codes as they were, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both rows failed (doc/design_notes.md, Switch skew). With the switch order built into loop_switches, `make shaping-skew` with the same three lines late gives −32.8 dB and a 0.05% residual, with p1 = 0.897.
 
 ## Layout of loop_core
 

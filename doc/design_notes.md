@@ -131,6 +131,7 @@ Figures in this section come from copies of the loop_filter bench at tt on the e
 - In the calibration responses at code 15 (a copy running the two measurements with and without the target step), HOLD_TRK 3 ns late or early left the static gain at which the search balances at 8.363 V/V, and CAL_TIE 3 ns early moved it by −0.02%. CAL_TIE 3 ns late moved it by +0.20% (8.380 V/V). The target step and the opening of the tie share the edge of C3, so with the tie late the step reaches the outputs while X1 is still tied to the top plates. Not fixed: the step can wait for D1OFF to fall, as the groups above wait for each other.
 - The waits cost settling time. The settle bench (extracted core) gives 89.6 and 62.8 ns for the two integrators at tt, 79.4 and 122.9 ns at slow_cold and 85.5 and 54.4 ns at fast_hot, against 87.3 and 58.8, 77.4 and 117.2, and 86.1 and 51.0 ns in the loop_core sign-off run before it, and a limit of 300 ns.
 - The loop_filter bench (`signoff sim`, extracted core) finds code 8 at slow_cold and code 31 at fast_hot, where it gives p1 0.905 and 0.909, b1 0.834 and 0.830, b2a 0.464 and 0.426, b2b 0.351 and 0.393, p2 0.879 and 0.931, and α 0.899 and 0.858. These corners were not run on the revision before the fix. The cal bench (`signoff sim ... cal --corner tt`, run on the first cut of the fix) finds code 15 with a gain error of 3.22% in 94 cycles, against 5%. sel1 stays high through the search, so none of the moved edges occurs in it.
+- `make shaping-skew` (the shaping bench at tt with DAC_TRK, DUMP1 and HOLD_TRK each 3 ns late, schematic loop_core) on the fixed loop_switches gives the codes −64, −64 and then 64 and 65 alternating as without skew, an in-band NTF of −32.8 dB and a fit residual of 0.05%, with p1 = 0.897, b1 = 0.807, p2 = 0.899, b2a = 0.439, b2b = 0.348 and α = 0.878. Before the fix the same lines gave p1 = 0.51 and −24.8 dB. The whole convert bench was not run with skew on this revision.
 
 ## Layout of loop_core
 
