@@ -4,7 +4,7 @@
 
 * Square cap_cmim side in um for a capacitance in fF (1.5 fF/um2 and 40 aF/um of edge). The sides are
 * plain parameters because the LVS reads sizes as arithmetic on parameters and cannot call a .func.
-.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 cload=500 ctgt=27.0 ccal=2000
+.param cs1=400 ci1=377 cs2a=153 cs2b=242 ci2=540 chold=250 cload=500 ctgt=26.0 ccal=2000
 .param side_cs1={(sqrt(0.0256 + 6*cs1) - 0.16)/3*1u} side_ci1={(sqrt(0.0256 + 6*ci1) - 0.16)/3*1u}
 + side_cs2a={(sqrt(0.0256 + 6*cs2a) - 0.16)/3*1u} side_cs2b={(sqrt(0.0256 + 6*cs2b) - 0.16)/3*1u}
 + side_ci2={(sqrt(0.0256 + 6*ci2) - 0.16)/3*1u} side_chold={(sqrt(0.0256 + 6*chold) - 0.16)/3*1u}
@@ -130,6 +130,8 @@ xci2n X2N O2N cap_cmim w={side_ci2} l={side_ci2}
 * which keeps the common mode of FP and FN at VCM. The target step is 1 V on Ctgt against
 * A*k*beta*delta on one straight cap, null at A = 8.19 (8 V/V, half a trim step and the compression at delta)
 * with k = 0.90 once Ccal is on X1.
+* Ctgt is drawn 1 fF short of the 27 fF that the null needs, because the routes of FP and TP run
+* together to it and add about 1 fF in the layout.
 xchp FP HP cap_cmim w={side_chold} l={side_chold}
 xchn FN HN cap_cmim w={side_chold} l={side_chold}
 xcqp HQP VCM cap_cmim w={side_chold} l={side_chold}

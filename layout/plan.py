@@ -59,7 +59,7 @@ LOADS = {
 }
 
 # cap_cmim values in fF, and each pair as (value, P top, P bottom, N top, N bottom)
-CAP_FF = {"cs1": 400, "ci1": 377, "cs2a": 153, "cs2b": 242, "ci2": 540, "chold": 250, "cload": 500, "ctgt": 27.0,
+CAP_FF = {"cs1": 400, "ci1": 377, "cs2a": 153, "cs2b": 242, "ci2": 540, "chold": 250, "cload": 500, "ctgt": 26.0,
           "ccal": 2000}
 CAPS = {
     "cs1": ("cs1", "CS1P", "VCM", "CS1N", "VCM"),

@@ -29,8 +29,8 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% | `signoff sim … cal_noise` at each corner, extracted |
 | settle: integrator 1 and 2 to 1% after enable | ≤ 300 ns | 89.6, 62.8 ns | 79.4, 122.9 ns | 85.5, 54.4 ns | `signoff sim … settle` at each corner, extracted |
 | stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | `signoff sim … stability` at each corner, extracted |
-| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | SUP_FH | `signoff sim … supply` at each corner, extracted |
-| power: analog supply and reference power | ≤ 60 µW | POWER | | | `signoff sim … power --corner tt`, extracted |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | not run | `signoff sim … supply` at tt and slow_cold, extracted, before the switch-order change |
+| power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | `signoff sim … power --corner tt`, extracted, before the switch-order change |
 
 cal_gain_mismatch (5 draws at tt) has no figure on this revision outside CI. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet. cal_noise misses its budget at fast_hot and stands in signoff/pending, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet.
 

@@ -209,11 +209,16 @@ We chose M = 2 so that slow_cold and fast_hot land about equally far from the en
 
 The largest trim step is 3.3% of gain (code 0 to 1 at fast_hot), and at the found codes the next step is 1.0 to 2.3%. The first cut lost or gained about 3.6% of gain for the same supply step, because its tail followed VDDA into triode.
 
-| Sign-off benches (`signoff sim`), schematic | tt | slow_cold | fast_hot |
+| Sign-off benches (`signoff sim`), extracted loop_core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| stability: worst phase margin, codes 0 and 31, both integrators | ST_TT | ST_SC | ST_FF |
-| settle: integrator 1 and integrator 2 to 1% | 52, 63 ns | 59, 122 ns | 50, 55 ns |
-| settle: tail VSD in integrator 1 and 2 | 303, 303 mV | 126, 126 mV | 506, 506 mV |
+| stability: worst phase margin, codes 0 and 31, both integrators | 104.2° | 102.4° | 107.1° |
+| settle: integrator 1 and integrator 2 to 1%, ordered loop_switches | 89.6, 62.8 ns | 79.4, 122.9 ns | 85.5, 54.4 ns |
+| settle: tail VSD in integrator 1 and 2 | 304, 303 mV | 126, 126 mV | 507, 506 mV |
+| supply: code shift across the 60 mV step, code 12 loaded | 0.125 LSB | 0.125 LSB | not run |
+| supply: static gain change at code 12 across the same step | −0.12% | +0.12% | not run |
+| power: analog supply and references while converting | 14.2 µW | | |
+
+The supply and power runs were made before the target cap was redrawn and before loop_switches built its switch order, on Magic's extracted loop_core.
 
 ## Crossings of the ranges
 
