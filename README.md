@@ -23,16 +23,16 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | convert_tt, convert: worst code error at ±1/4 FS | ≤ 4 LSB | 0 LSB | 0.94 LSB | 0 LSB | `signoff sim … convert` at each corner before the switch-order and extraction changes, schematic loop_core |
 | shaping: in-band NTF from the fitted loop | ≤ −29 dB | −32.5 dB | | | `signoff sim … shaping --corner tt`, extracted, before the switch-order change |
 | shaping_fit: worst recursion residual | ≤ 5% | 0.23% | | | the same run |
-| cal_cycles | ≤ 120 | 94 | | | `signoff sim … cal --corner tt`, extracted |
-| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | CAL_SC | CAL_FH | the same, at each corner |
-| cal_untrimmed: gain error at code 12 | printed | −2.1% | | | the same |
+| cal_cycles | ≤ 120 | 94 | | 94 | `signoff sim … cal` at tt and fast_hot, extracted |
+| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | not run | 0.73% (code 26) | the same runs |
+| cal_untrimmed: gain error at code 12 | printed | −2.1% | | −17.8% | the same runs |
 | cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% | `signoff sim … cal_noise` at each corner, extracted |
 | settle: integrator 1 and 2 to 1% after enable | ≤ 300 ns | 89.6, 62.8 ns | 79.4, 122.9 ns | 85.5, 54.4 ns | `signoff sim … settle` at each corner, extracted |
 | stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | `signoff sim … stability` at each corner, extracted |
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | not run | `signoff sim … supply` at tt and slow_cold, extracted, before the switch-order change |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | `signoff sim … power --corner tt`, extracted, before the switch-order change |
 
-cal_gain_mismatch (5 draws at tt) has no figure on this revision outside CI. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet. cal_noise misses its budget at fast_hot and stands in signoff/pending, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet.
+The cal runs were made on loop_switches before its switch order was built, which leaves the search's switching as it was. cal at slow_cold, cal_gain_mismatch (5 draws at tt) and supply at fast_hot have no figure on this revision outside CI. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet. cal_noise misses its budget at fast_hot and stands in signoff/pending, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
