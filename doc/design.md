@@ -174,7 +174,7 @@ The null moves by 0.4% between the corners. The first cut's step reached X1 as c
 
 The cal bench runs the whole converter from reset release through the search. Later analyses of the same run, which keep its mismatch, load the found code, the search's last trial code, code 12 and both ends through the bypass path, and stop the clock after the falling edge of cycle 10 of the first conversion. The amplifier is then on in integrator 1 with X1 on Cs1 alone, and bench sources drive X1 through 1 kΩ by +1 mV and then −1 mV differential. These sources name the flattened nodes xdut.x1p and xdut.x1n and exist only in the later analyses (a `.if` on a parameter that `alterparam` sets). At tt the gain read this way at code 13, 7.980 V/V, equals the loop filter bench's static gain at that code to four digits, which shows that ngspice joins them to the converter's nodes.
 
-| Cal bench (`signoff sim ... cal`) | tt | slow_cold | fast_hot |
+| Cal bench (`signoff sim ... cal`), schematic loop_core, Ctgt 27 fF | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | cycles to CAL_DONE | 94 | 94 | 94 |
 | code found | 13 | 6 | 27 |
@@ -185,6 +185,8 @@ The cal bench runs the whole converter from reset release through the search. La
 | response of the last trial against its static gain | −0.45% (code 13) | −0.54% (code 7) | −0.17% (code 27) |
 | largest second-pair input during the search | 8.0 mV | 18.1 mV | 10.7 mV |
 | main-pair input at the first decision of each conversion | 0.17 mV | 0.21 mV | 0.09 mV |
+
+On the extracted loop_core the routes of FP and TP add about 1 fF to Ctgt, and the search at tt found code 15 (3.2%). Ctgt is therefore drawn at 26.0 fF. On the extracted core with it, `signoff sim ... cal` found code 13 at tt (0.29%, gain 7.98 V/V, untrimmed −2.1%) and code 26 at fast_hot (0.73%, gain 8.06 V/V, untrimmed −17.8%, code 31 at 8.40 V/V), both in 94 cycles, with the largest second-pair input 9.7 and 11.2 mV. slow_cold and the mismatch draws were not run on the extracted core before the sign-off run.
 
 With mismatch (`signoff sim ... cal --samples 5`, five draws at tt) the search found codes 12, 15, 14, 11 and 14, with gain errors of 0.55, 0.41, 0.04, 0.10 and 0.54%, against untrimmed errors of +0.55, −5.49, −3.69, +1.84 and −4.24%. In every draw the response of the last trial lies 0.43 to 0.45% below its static gain, as it does without mismatch, which shows that the later analyses keep the run's mismatch. The fifth run stopped with "timestep too small" at a falling clock edge of a decision cycle in its code-0 gain analysis, after the search, so sign-off voided it. Its figures come from its analyses that completed.
 
