@@ -18,21 +18,22 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 Every figure below is a simulation of transistors with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined) wherever a row says extracted; the other blocks are schematic. Each figure names the run that made it. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| convert_tt, convert: worst code error at ±1/4 FS | ≤ 4 LSB | 0 LSB | 0.94 LSB | 0 LSB | `signoff sim … convert` at each corner before the switch-order and extraction changes, schematic loop_core |
-| shaping: in-band NTF from the fitted loop | ≤ −29 dB | −32.5 dB | | | `signoff sim … shaping --corner tt`, extracted, before the switch-order change |
-| shaping_fit: worst recursion residual | ≤ 5% | 0.23% | | | the same run |
-| cal_cycles | ≤ 120 | 94 | | 94 | `signoff sim … cal` at tt and fast_hot, extracted |
-| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | not run | 0.73% (code 26) | the same runs |
-| cal_untrimmed: gain error at code 12 | printed | −2.1% | | −17.8% | the same runs |
-| cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% | `signoff sim … cal_noise` at each corner, extracted |
-| settle: integrator 1 and 2 to 1% after enable | ≤ 300 ns | 89.6, 62.8 ns | 79.4, 122.9 ns | 85.5, 54.4 ns | `signoff sim … settle` at each corner, extracted |
-| stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | `signoff sim … stability` at each corner, extracted |
-| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | not run | `signoff sim … supply` at tt and slow_cold, extracted, before the switch-order change |
-| power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | `signoff sim … power --corner tt`, extracted, before the switch-order change |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| convert_tt, convert: worst code error at ±1/4 FS, every valid code | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB |
+| shaping: in-band NTF from the fitted loop | ≤ −29 dB | −32.6 dB | | |
+| shaping_fit: worst recursion residual | ≤ 5% | 0.19% | | |
+| cal_cycles | ≤ 120 | 94 | 94 | 94 |
+| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) |
+| cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.55 to 1.89% in draws 2 to 5, draw 1 stopped | | |
+| cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% |
+| cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% |
+| settle: integrators to 1% after enable | ≤ 300 ns | | 122.9 ns worst | |
+| stability: worst phase margin, codes 0 and 31 | ≥ 60° | | 102.4° worst | |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
+| power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
 
-The cal runs were made on loop_switches before its switch order was built, which leaves the search's switching as it was. cal at slow_cold, cal_gain_mismatch (5 draws at tt) and supply at fast_hot have no figure on this revision outside CI. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet. cal_noise misses its budget at fast_hot and stands in signoff/pending, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet.
+Every figure comes from one `bash .ci/run` on a fresh clone (the sign-off run of the revision before this table was written, which differs from it only in documents and the pending list), with loop_core extracted and the other blocks schematic. ngspice stopped cal_gain_mismatch's first draw with "timestep too small" inside the search, so that row stands in signoff/pending. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
@@ -42,10 +43,11 @@ doc/design.md gives the loop filter, hold, comparator and calibration figures, a
 |---|---|
 | one conversion at tt, two-conversion deck, Magic's extracted loop_core, 4 to 7 runs sharing the machine | 173 s |
 | the same deck with loop_core's parallel fingers joined, as the benches now run | 131 s |
-| shaping bench at tt, 16 conversions, Magic's extracted loop_core, machine shared | 3,096 s elapsed |
-| the last whole `signoff run` on record, before this revision | 391 CPU minutes, 80 minutes on 8 cores, with convert stopped by its time-out |
+| one conversion in the sign-off run (`cpu_seconds_per_conversion`, 8 runs sharing the machine), tt, slow_cold, fast_hot | 151, 151, 149 s |
+| the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
+| the whole `signoff run signoff/bowsar.toml` | 677 CPU minutes, 100 minutes on 8 cores |
 
-A conversion costs about 130 CPU seconds against the plan's 20 to 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 80 CPU minutes, the longest single run. The `time` line after each `signoff run` in CI's log records the whole run.
+A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 80 CPU minutes, the longest single run.
 
 ## Getting started
 
