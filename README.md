@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-Every figure below is a simulation of transistors with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined) wherever a row says extracted; the other blocks are schematic. Each figure names the run that made it. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
+Every figure below is a simulation of transistors with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined), and the other blocks are schematic. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
