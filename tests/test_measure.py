@@ -212,14 +212,19 @@ def test_shaping_measure_prints_the_loop_and_counts_the_weight_run(tmp_path, mon
     assert f"cpu_seconds_per_conversion = {320 / (conversions + 3):.6g}" in out
 
 
-def test_shaping_measure_fails_without_the_weight_run(tmp_path, monkeypatch):
+def _shaping_exits(tmp_path, monkeypatch):
+    """The shaping bench's post script on tmp_path must stop with a non-zero code."""
     from bowsar import report
-    _shaped(tmp_path, name="shaping.dat")
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         report.run("shaping", shaping.measure)
     assert stop.value.code != 0
+
+
+def test_shaping_measure_fails_without_the_weight_run(tmp_path, monkeypatch):
+    _shaped(tmp_path, name="shaping.dat")
+    _shaping_exits(tmp_path, monkeypatch)
 
 
 def test_convert_without_cal_done_fails(tmp_path):
@@ -485,11 +490,6 @@ def test_convert_measure_needs_no_loop_nodes(tmp_path, monkeypatch, capsys):
 
 
 def test_shaping_measure_fails_without_loop_nodes(tmp_path, monkeypatch):
-    from bowsar import report
     synth.write(tmp_path / "shaping.dat", synth.frames([-64, 64], [-0.25, 0.25]))
     _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        report.run("shaping", shaping.measure)
-    assert stop.value.code != 0
+    _shaping_exits(tmp_path, monkeypatch)
