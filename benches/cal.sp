@@ -10,8 +10,18 @@ Bowsar gain-trim search from reset, then the converter's own loop amplifier at t
 .param bypass=0 trim_word=0 measure=0
 .include frame.inc
 
-* The search must end within 120 cycles of reset release, so the run stops at 125
+* The search must end within 120 cycles of reset release, so the run stops at 125, or about one clock
+* period after CAL_DONE rises: cal_done_late crosses 0.6 V 0.6 to 0.8 us after CAL_DONE over the corners'
+* supplies, and nothing after that enters a figure. The node must be saved for the stop to see it.
 .param t_stop={t_release+125*period}
+rlate cal_done cal_done_late 1meg
+clate cal_done_late 0 1p
+
+* The search drives the comparator towards balance, so many of its decisions start near metastability.
+* Through such a slow regeneration, at latch nodes of under 1 fC, a 1e-15 C charge tolerance let the
+* step reach about 0.7 of the latch's growth time constant, and Newton diverged at the next step
+* (mismatch draw 1 at tt, 49.34 us). A tolerance of 3e-16 C keeps those steps shorter in this bench.
+.option chgtol=3e-16
 vinp inp_s 0 0.5
 vinn inn_s 0 0.5
 vdda vdda 0 {vdd}
@@ -29,7 +39,7 @@ rxp xdut.x1p x1p_drive 1k
 rxn xdut.x1n x1n_drive 1k
 .endif
 
-.save v(clk) v(rst_n) v(cal_done) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
+.save v(clk) v(rst_n) v(cal_done) v(cal_done_late) v(xdut.cmp_en) v(xdut.fp) v(xdut.fn) v(xdut.topp) v(xdut.topn)
 + v(trim_out4) v(trim_out3) v(trim_out2) v(trim_out1) v(trim_out0) v(xdut.outp) v(xdut.outn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.hold_trk) v(xdut.tgt_neg) v(xdut.amp_en) v(xdut.sel1) v(xdut.sel2)
 + v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
@@ -40,7 +50,9 @@ rxn xdut.x1n x1n_drive 1k
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(cal_done_late) > 0.6
 run
+delete all
 rusage
 
 * Clock of the first analysis, for the later ones, which stop it after cycle 10 of the first conversion:

@@ -128,7 +128,7 @@ The first cut (whole converter at tt, one sign-off run at each corner) was read 
      - serious
      - ngspice stopped with "timestep too small" 0.3 ns into a falling clock edge of a decision cycle: the first Newton attempt diverged and the PSP models never recovered.
      - A 10 ns maximum step, with the floating hold network removed as well.
-     - chgtol = 1e-15 with the 10 ns maximum step. In the sign-off run every bench completed at every corner, but ngspice still stopped the first mismatch draw of cal at tt inside the search, with no node named, so cal_gain_mismatch stands in signoff/pending.
+     - chgtol = 1e-15 with the 10 ns maximum step. In the sign-off run every bench completed at every corner, but ngspice still stopped the first mismatch draw of cal at tt inside the search, in a slow regeneration of the latch. The cal bench, whose search drives the comparator towards balance, now runs at chgtol = 3e-16, and `signoff sim ... cal` ran every corner and draw through.
 
 Cases from a second review of the plan
 --------------------------------------

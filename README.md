@@ -25,7 +25,7 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | shaping_fit: worst recursion residual | ≤ 5% | 0.19% | | |
 | cal_cycles | ≤ 120 | 94 | 94 | 94 |
 | cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) |
-| cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.55 to 1.89% in draws 2 to 5, draw 1 stopped | | |
+| cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (codes 11 to 14) | | |
 | cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% |
 | cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% |
 | settle: integrators to 1% after enable | ≤ 300 ns | | 122.9 ns worst | |
@@ -33,7 +33,7 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
 
-Every figure comes from one `bash .ci/run` on a fresh clone (the sign-off run of the revision before this table was written, which differs from it only in documents and the pending list), with loop_core extracted and the other blocks schematic. ngspice stopped cal_gain_mismatch's first draw with "timestep too small" inside the search, so that row stands in signoff/pending. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
@@ -47,7 +47,7 @@ doc/design.md gives the loop filter, hold, comparator and calibration figures, a
 | the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
 | the whole `signoff run signoff/bowsar.toml` | 677 CPU minutes, 100 minutes on 8 cores |
 
-A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 80 CPU minutes, the longest single run.
+A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run.
 
 ## Getting started
 
