@@ -33,7 +33,19 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
 
-The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, its DAC-weight fault and the logic flow, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+
+### Sequencer
+
+The sequencer's rows are RTL simulations with no corner. `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` gave these figures at this revision.
+
+| Row | Limit | RTL |
+|---|---|---|
+| logic_bench: failed checks of the self-checking bench (`make logic-tb`) | 0 | 0 |
+| logic_checks: checks made by that bench | ≥ 100 | 216,600 |
+| reset_unknown: output bits unknown after reset (`make reset-x`) | 0 | 0 |
+
+The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change. The planted fault tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign, and `signoff run signoff/bowsar.toml --only faults` caught it by logic_bench with 13,213 failed checks.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
@@ -89,7 +101,7 @@ bash .ci/setup && make test
 |---|---|
 | cells/ | the blocks, one subcircuit a file, and the macro `bowsar` that joins them |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | sign-off decks and block benches |
+| benches/ | sign-off decks, block benches and the sequencer's RTL benches |
 | char/ | the gm/ID, delay and switch tables the blocks were sized from |
 | bowsar/ | Python that reads figures out of the benches' runs |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
@@ -98,5 +110,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
 

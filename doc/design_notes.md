@@ -56,6 +56,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - d_cosim takes each vector MSB first, so the instance lists run from the top bit down.
 - If the library does not load, d_cosim prints a message and runs on with every output at 0. The smoke test fails on that message and on CAL_DONE.
 - Five lines (dac_trk, dac_rst, hold_trk, hold_con and dac_bit) rise on one clock edge and fall on the other, so each is the XOR of a rising-edge and a falling-edge register that never change in the same half cycle. The output cannot glitch, and synthesis finds no latch.
+- The logic bench's reference sequencer first applied each +Δ decision to the trim bit of the measurement that followed it, and expected trim 20 where the RTL held 8 after the first bit. The RTL was right. The reference now takes the bit of the cycle before the edge.
+- With the plan's gain law scaled by 1.32, the code nearest 8 V/V is 1 (8.09 V/V), but the search ends on 0 (7.87 V/V). The target cap puts the null half a nominal step (1.06%) above 8 V/V, while the step at that scale is 2.9%. The +Δ compare is also made against D− rounded down, which lowers the null by up to one LSB at the comparator, 0.8% of gain in the plan. The logic bench therefore counts a failure for any scenario whose nearest code is not certain to read low or whose next code is not certain to read high, and its scenarios keep clear of both cases.
 
 ## Whole converter
 
