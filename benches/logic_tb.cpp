@@ -260,11 +260,10 @@ class Reference {
     lines(1);
   }
 
-  int trim_bit = 4;  // bit under search
-
  private:
   bool in_reset = true, search = true, decision = false;
   int edges = 0, cycle = 0;
+  int trim_bit = 4;  // bit under search
   unsigned minus_code = 0;
   Segment segment = Segment::sync;
 
@@ -580,9 +579,10 @@ class Bench {
 
     const Lines now = read(*dut);
     const unsigned expected_trim = s.bypass ? s.trim_in : static_cast<unsigned>(s.law.nearest_code());
-    checks++;
-    if (!s.bypass && !s.law.settles_on_nearest())
-      fail("%s: the gain law leaves the search two codes to end on", s.name.c_str());
+    if (!s.bypass) {
+      checks++;
+      if (!s.law.settles_on_nearest()) fail("%s: the gain law leaves the search two codes to end on", s.name.c_str());
+    }
     checks++;
     if (now.trim_out != expected_trim)
       fail("%s: trim_out is %u, expected %u", s.name.c_str(), now.trim_out, expected_trim);

@@ -42,7 +42,7 @@ The sequencer's rows are RTL simulations with no corner. `signoff sim signoff/bo
 | Row | Limit | RTL |
 |---|---|---|
 | logic_bench: failed checks of the self-checking bench (`make logic-tb`) | 0 | 0 |
-| logic_checks: checks made by that bench | ≥ 100 | 216,600 |
+| logic_checks: checks made by that bench | ≥ 100 | 216,596 |
 | reset_unknown: output bits unknown after reset (`make reset-x`) | 0 | 0 |
 
 The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change. The planted fault tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign, and `signoff run signoff/bowsar.toml --only faults` caught it by logic_bench with 13,213 failed checks.
