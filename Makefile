@@ -4,7 +4,7 @@ PYTHON ?= python3
 BENCHES := convert shaping cal settle stability supply power
 HAND_DIR := build/hand
 
-.PHONY: all test signoff $(BENCHES) hand-% clean
+.PHONY: all test signoff $(BENCHES) flow hand-% clean
 
 all: cosim
 
@@ -16,6 +16,10 @@ $(BENCHES): cosim extracted
 
 signoff: cosim extracted
 	signoff run $(CONFIG)
+
+# LOGIC FLOW
+flow:
+	$(PYTHON) flow/run.py
 
 # PROJECT TESTS
 test: cosim

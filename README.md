@@ -33,9 +33,24 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
 
-The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test, the logic flow and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, with the behavioural model, the logic bench, the reset test and their faults, which are not built yet. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
+
+## Logic flow
+
+The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, sg13g2_stdcell) in one run of the `flow` bench or of `make flow`, on two threads. The flow repairs the slow and fast corners together. The figures then come from OpenSTA on the final database with its extracted parasitics, reading the slow and the fast Liberty one at a time with derates of 0.95 early and 1.05 late. The constraints give the comparator's decision 50 ns after the rising edge, require every switch line to settle within 10 ns of the edge that moves it, and give the data outputs half a period. Logic power is taken at the typical corner with every net toggling once in ten clock periods.
+
+| Row | Limit | Figure |
+|---|---|---|
+| route_violations: DRC violations after detailed routing | 0 | 0 |
+| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.41 ns (slow, dac_bit[2] against its 10 ns) |
+| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.128 ns (fast) |
+| logic_power: typical corner, activity 0.1 | printed | 9.84 µW |
+| output_skew_ns: spread of clock-to-output over the switch lines, slow (no row) | | 0.554 ns |
+| output_delay_ns: longest clock-to-output of a switch line, slow (no row) | | 1.40 ns |
+
+Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on this revision, and `make flow` printed the same ones. The die is 167 µm square. The 492 cells of synthesis grow to 602 with port, hold and clock buffers, which fill 53% of the core.
 
 ## CPU time
 
@@ -46,12 +61,13 @@ doc/design.md gives the loop filter, hold, comparator and calibration figures, a
 | one conversion in the sign-off run (`cpu_seconds_per_conversion`, 8 runs sharing the machine), tt, slow_cold, fast_hot | 151, 151, 149 s |
 | the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
 | the whole `signoff run signoff/bowsar.toml` | 677 CPU minutes, 100 minutes on 8 cores |
+| the logic flow (`signoff sim ... flow`, 2 threads) | 360 s, in 295 s of wall time |
 
 A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run.
 
 ## Getting started
 
-The project needs ngspice 45, Verilator with ngspice's vlnggen, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on the design machines, which also extracts loop_core. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. Every other verdict, and every figure printed on the way, is for information.
+The project needs ngspice 45, Verilator with ngspice's vlnggen, Icarus Verilog, KLayout, Magic and Netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command installed on the design machines, which also extracts loop_core. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. Every other verdict, and every figure printed on the way, is for information.
 
 One command sets up a fresh machine and runs the main job, a whole-converter conversion bench at the typical corner:
 

@@ -57,6 +57,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 - If the library does not load, d_cosim prints a message and runs on with every output at 0. The smoke test fails on that message and on CAL_DONE.
 - Five lines (dac_trk, dac_rst, hold_trk, hold_con and dac_bit) rise on one clock edge and fall on the other, so each is the XOR of a rising-edge and a falling-edge register that never change in the same half cycle. The output cannot glitch, and synthesis finds no latch.
 
+## Logic flow
+
+Figures in this section come from the kit's OpenROAD flow on bowsar_ctrl (`make flow`, or its stages run one at a time on one thread while the constraints were set up).
+
+- After clock tree synthesis with buffers every 100 µm, the root buffer drove all 16 leaf buffers, twice Liberty's fanout limit of 8 (report_check_types at the slow corner). A buffer every 50 µm adds a level to the tree, and no pin is over the limit now.
+- With a clock uncertainty of 0.2 ns on hold as well as setup, hold repair after the tree inserted 95 buffers (18% of the cell area). Jitter does not shorten a hold path, which launches and captures on the same edge, so the hold uncertainty is now 0.05 ns and the repair inserts 17.
+- check_setup reported rst_n without an input delay, because it had only the false path. It now has a placeholder delay of 0 under the false path, and the bench fails on any check_setup message.
+- The 15 registers on the falling edge are clocked through an inverter, which the flow copies beside each of them. The tree builder then warns once for each copy that its net has a single sink (CTS-0041). The warning is expected and nothing was changed.
+- In the bench's check for unannotated drivers, `get_nets -of_objects` on a pin without a net returned the string NULL and not an empty list, and the next command stopped the session. Both answers now count as no net, which covers the tree's dummy loads.
+
 ## Whole converter
 
 - The operating point of the whole converter does not converge, because the top plates, the virtual grounds and the hold nodes float at DC. The converter benches start from `uic` with the reset held, and the sequencer's reset and clear cycle set every floating node before the first judged code.
