@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from model import loop
+
 LSB = 2.0 / 512 * 0.95  # volts at the top plates
 
 # Loop filter at trim code 12 (loop_filter bench, schematic, tt)
@@ -10,22 +12,9 @@ CAP_RATIO = {"first": 377 / 400, "second": 540 / (306 + 242)}  # Ci over the cap
 
 
 def at_gain(coefficients, factor):
-    """The filter's coefficients with the amplifier gain scaled by factor.
-
-    A finite-gain integrator has 1 - p = 1/(A*Ci/Cs + k), where Cs is the capacitance dumped into it
-    and k gathers Ci, Cs and the virtual ground's own capacitance, and its input weights add up to
-    A*(1 - p) in the ratio of their sampling caps.
-    """
-    c = coefficients
-    gain1 = c["b1"] / (1 - c["p1"])
-    rest1 = 1 / (1 - c["p1"]) - gain1 * CAP_RATIO["first"]
-    total2 = c["b2a"] + c["b2b"]
-    gain2 = total2 / (1 - c["p2"])
-    rest2 = 1 / (1 - c["p2"]) - gain2 * CAP_RATIO["second"]
-    p1 = 1 - 1 / (factor * gain1 * CAP_RATIO["first"] + rest1)
-    p2 = 1 - 1 / (factor * gain2 * CAP_RATIO["second"] + rest2)
-    share = factor * gain2 * (1 - p2) / total2
-    return {"p1": p1, "b1": factor * gain1 * (1 - p1), "p2": p2, "b2a": share * c["b2a"], "b2b": share * c["b2b"]}
+    """The filter's coefficients with the amplifier gain scaled by factor, as the model scales them."""
+    scaled = loop.at_gain(loop.Filter(**coefficients), factor, (CAP_RATIO["first"], CAP_RATIO["second"]))
+    return {name: getattr(scaled, name) for name in coefficients}
 
 
 def run(inputs, coefficients=DESIGN, alpha=0.87, g=2.98, offset=0.0):

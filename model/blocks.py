@@ -1,0 +1,81 @@
+"""Figures of the block simulations that parameterise the model."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bowsar.waves import WaveError, read
+
+from .loop import Filter
+
+CLOCK_PERIOD = 1 / 1.3e6
+_FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I | re.M)
+
+
+def figures(log, names):
+    """The last value printed as 'name = value' for each name in an ngspice log."""
+    path = Path(log)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    found = {}
+    for name, value in _FIGURE.findall(path.read_text(errors="replace")):
+        found[name.lower()] = value
+    values = {}
+    for name in names:
+        if name not in found:
+            raise WaveError(f"{path} prints no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise WaveError(f"{path}: {name} = {found[name]!r} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise WaveError(f"{path}: {name} is not finite")
+    return values
+
+
+# LOOP FILTER FRAMES
+# Three conversion frames from a clear cycle: residues r1, none and r3 on the top plates, u1 read at
+# the end of each integrator 1 phase, u2 at the end of each integrator 2 phase, f after the flip.
+SAMPLES = {
+    "r1": 11.9, "r3": 37.9,
+    "u1_1": 12.95, "u1_2": 25.95, "u1_3": 38.95,
+    "u2_1": 13.95, "u2_2": 26.95, "u2_3": 39.95,
+    "u2_release": 13.5, "f_1": 14.9,
+}
+
+
+def _at(waves, name, cycles, period):
+    when = cycles * period
+    if not waves.time[0] <= when <= waves.time[-1]:
+        raise WaveError(f"the frames end before cycle {cycles}")
+    return float(np.interp(when, waves.time, waves[name]))
+
+
+def loop_frames(path, period=CLOCK_PERIOD):
+    """Filter coefficients from a frames run written with wrdata (time, topp, topn, outp, outn, fp, fn).
+
+    u = OUTN - OUTP is positive for a positive residue TOPN - TOPP. The second frame has no residue, so
+    it gives p1 from u1 alone, and the third separates b2a from b2b.
+    """
+    waves = read(path)
+    top = {key: _at(waves, "topn", cycles, period) - _at(waves, "topp", cycles, period)
+           for key, cycles in SAMPLES.items() if key.startswith("r")}
+    out = {key: _at(waves, "outn", cycles, period) - _at(waves, "outp", cycles, period)
+           for key, cycles in SAMPLES.items() if key.startswith("u")}
+    held = _at(waves, "fp", SAMPLES["f_1"], period) - _at(waves, "fn", SAMPLES["f_1"], period)
+    r1, r3 = top["r1"], top["r3"]
+    u1, u2 = [out[f"u1_{k}"] for k in (1, 2, 3)], [out[f"u2_{k}"] for k in (1, 2, 3)]
+    if abs(r1) < 1e-4 or abs(u1[0]) < 1e-5 or abs(u2[0]) < 1e-5:
+        raise WaveError(f"{path}: the frames carry no residue through the filter")
+
+    b1 = u1[0] / r1
+    p1 = u1[1] / u1[0]
+    b2a = (u2[2] - u2[1] ** 2 / u2[0] - u2[0] * r3 / r1) / (u1[2] - u1[1] * u2[1] / u2[0] - u1[0] * r3 / r1)
+    b2b = (u2[0] - b2a * u1[0]) / r1
+    p2 = (u2[1] - b2a * u1[1]) / u2[0]
+    alpha = held / out["u2_release"]
+    loop = Filter(p1=p1, b1=b1, p2=p2, b2a=b2a, b2b=b2b, alpha=alpha)
+    if not all(np.isfinite([p1, b1, p2, b2a, b2b, alpha])):
+        raise WaveError(f"{path}: the frames give a coefficient that is not finite")
+    return loop

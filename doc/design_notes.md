@@ -88,6 +88,14 @@ Figures in this section come from a two-conversion deck at tt: the convert bench
 - The 30-second target stays unmet after three attempts, each recorded above: the first cut's settings (xtrtol = 7 and Gear, 165 to 105 seconds), the sweep of simulator settings and the thinner DAC and comparator (96 seconds, before chgtol = 1e-15 added 39% of iterations), and the joined extraction of loop_core (173 to 131 seconds on the shared machine). The best figure is about 131 seconds a conversion at tt.
 - What remains is about 1,600 Newton iterations a clock cycle (20,500 for 13 cycles) over 395 transistors and the DAC's 1,024 unit caps, each cap with its own 55 mΩ series resistor and node. In the joined deck the matrix load took 82% of the analysis time, the factor and solve 11% and the truncation error 4%. perf, over the first 150 seconds of the same deck, put 49% of the CPU time in the PSP module and 14% in the maths library that it calls. About 23% of all time points are rejected and recomputed. The 30-second target needs more than four times fewer device evaluations, which the rules of the converter benches (reltol 1e-4, Gear, chgtol 1e-15, a 10 ns maximum step, every transistor and unit cap simulated) leave no room for.
 
+## Behavioural model
+
+Figures in this section come from the model alone (model/, `python3 -m pytest tests/test_model.py`).
+
+- The first SNDR routine windowed the record with a 4-term Blackman-Harris window and read 93.6 dB for a pure −3 dBFS sine with no noise at all, and 93.2 dB for the designed loop with an ideal quantizer. The window's sidelobes sit 92 dB below the tone and fall slowly, so their sum over the 327 bins of the band sets the floor. The record is now coherent (49 cycles in 16,384 conversions, 299.1 Hz) with no window, and the designed loop gives 103.0 dB, the plan's figure.
+- With the second pair's weight of the wrong sign the loop ran away, its states overflowed to NaN, every comparison then came out false and the record held one constant code, which the SNDR routine could only refuse as having no noise. A run whose states leave a 2.4 V differential swing now stops with an error that names the diverged loop.
+- A flat-floor test with lossless integrators and g = 0 ran into the same error, because an integrator with no feedback accumulates the residue's mean. That test now uses the designed leaky loop (p = 0.9) with g = 0.
+
 ## Switch skew
 
 Figures in this section come from copies of the loop_filter bench at tt on the extracted loop_core, with loop_switches as schematic, in which one control line is moved 3 ns late or early in the conversion frames and the calibration measurements. Each copy runs only the filter coefficients, or only the calibration responses at the found code 15, and is compared with its own run without skew.
