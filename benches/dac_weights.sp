@@ -41,6 +41,7 @@ ccmpn topn 0 10f
 * every bit by the same complex factor, which drops out of the weights.
 rleakp topp vcm 1g
 rleakn topn vcm 1g
+itop 0 topp dc 0 ac 0
 
 * The top plates float with RST low, so the AC response from VREFP is the
 * capacitive divider of the array with every parasitic of the netlist.
@@ -97,6 +98,14 @@ echo "weight_b1 = $&weight_b1"
 echo "weight_b0 = $&weight_b0"
 echo "weight_error_max_lsb = $&error_max"
 echo "top_plate_beta = $&beta"
+
+* TOP-PLATE CAPACITANCE
+* Everything that the P top plate samples against, for its kT/C
+alter vrefp acmag = 0
+alter @itop[acmag] = 1
+ac lin 1 100k 100k
+let c_top = imag(1/v(topp))/(2*pi*1e5)
+echo "top_plate_c = $&c_top"
 quit
 .endc
 .end

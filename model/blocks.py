@@ -35,13 +35,14 @@ def figures(log, names):
 
 
 # LOOP FILTER FRAMES
-# Three conversion frames from a clear cycle: residues r1, none and r3 on the top plates, u1 read at
-# the end of each integrator 1 phase, u2 at the end of each integrator 2 phase, f after the flip.
+# Three frames of four cycles from cycle 2, after a clear cycle: residues r1, none and r3 on the top
+# plates, u1 read at the end of integrator 1, u2 at the end of integrator 2 and at the hold's release,
+# and f after the flip. The times are in clock periods.
 SAMPLES = {
-    "r1": 11.9, "r3": 37.9,
-    "u1_1": 12.95, "u1_2": 25.95, "u1_3": 38.95,
-    "u2_1": 13.95, "u2_2": 26.95, "u2_3": 39.95,
-    "u2_release": 13.5, "f_1": 14.9,
+    "r1": 2.9, "r3": 10.9,
+    "u1_1": 3.95, "u1_2": 7.95, "u1_3": 11.95,
+    "u2_1": 4.95, "u2_2": 8.95, "u2_3": 12.95,
+    "u2_release": 4.5, "f_1": 5.9,
 }
 
 

@@ -41,7 +41,7 @@ class Converter:
     beta: float  # top-plate attenuation
     loop: Filter
     g: float  # second pair against main pair
-    ratios: tuple  # Ci1/Cs1 and Ci2/(Cs2a + Cs2b), for gain changes
+    ratios: tuple  # Ci1/Cs1 and Ci2/(Cs2a + Cs2b), for gain changes, None where none is modelled
     noise: Noise = field(default_factory=Noise)
     supply: Supply = field(default_factory=Supply)
     offset: float = 0.0  # comparator offset at the top plates, shaped by the loop like q

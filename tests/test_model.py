@@ -302,27 +302,28 @@ def test_supply_needs_one_value_a_conversion():
 
 # BLOCK FIGURES
 def _frames(coefficients, r1=8e-3, r3=-12e-3, step=5e-9):
-    """A frames table that follows the recursion exactly, as the loop filter's frames run writes it."""
+    """A table that follows the recursion exactly, laid out as the closed-up frames run writes it: frames
+    of four cycles from cycle 2, the residue from the middle of the first, u1 in the second, u2 in the
+    third and f from the hold's release in the middle of the third."""
     c = coefficients
-    residues = [r1, 0.0, r3]
     u1 = u2 = 0.0
     states = []
-    for r in residues:
+    for r in (r1, 0.0, r3):
         u1 = c.p1 * u1 + c.b1 * r
         u2 = c.p2 * u2 + c.b2a * u1 + c.b2b * r
         states.append((r, u1, u2, c.alpha * u2))
-    time = np.arange(0, 42 * blocks.CLOCK_PERIOD, step)
+    states = np.array(states)
+    time = np.arange(0, 13.5 * blocks.CLOCK_PERIOD, step)
     cycle = time / blocks.CLOCK_PERIOD - 2
-    frame = np.clip(np.floor(cycle / 13).astype(int), 0, 2)
-    phase = cycle - 13 * np.floor(cycle / 13)
     started = cycle >= 0
-    pick = lambda column: np.array([states[index][column] for index in frame])
-    top = np.where(started & (phase >= 9) & (phase < 10), pick(0), 0.0)
-    out = np.where(started & (phase >= 10) & (phase < 11), pick(1), np.where(started & (phase >= 11), pick(2), 0.0))
-    held_frame = np.where(phase >= 11.5, frame, frame - 1)
-    held = np.where(started & (held_frame >= 0), [states[max(index, 0)][3] for index in held_frame], 0.0)
+    frame = np.clip(np.floor(cycle / 4).astype(int), 0, 2)
+    phase = cycle - 4 * np.floor(cycle / 4)
+    top = np.where(started & (phase >= 0.5) & (phase < 1), states[frame, 0], 0.0)
+    out = np.where(started & (phase >= 1) & (phase < 2), states[frame, 1], np.where(started & (phase >= 2), states[frame, 2], 0.0))
+    held = np.where(phase >= 2.5, frame, frame - 1)
+    level = np.where(started & (held >= 0), states[np.clip(held, 0, 2), 3], 0.0)
     return {"time": time, "topp": 0.5 - top / 2, "topn": 0.5 + top / 2, "outp": 0.5 - out / 2,
-            "outn": 0.5 + out / 2, "fp": 0.5 + held / 2, "fn": 0.5 - held / 2}
+            "outn": 0.5 + out / 2, "fp": 0.5 + level / 2, "fn": 0.5 - level / 2}
 
 
 def test_loop_frames_known_answer(tmp_path):

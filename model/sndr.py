@@ -1,0 +1,173 @@
+"""The sndr bench: block simulations at one corner and sample, then the model's SNDR with their figures."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from bowsar.waves import WaveError
+
+from . import blocks, converter, noise as sources, trim as search
+from .converter import Converter, Noise
+from .loop import poles
+from .quantizer import BITS
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STOPS = re.compile(r"^Error|timestep too small|simulation\(s\) aborted|doAnalyses", re.I | re.M)
+WEIGHTS = [f"weight_b{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+# DECKS
+def deck(name, folder, params=None):
+    """A bench deck with the corner's header in place of its own models, the configuration's netlist in
+    place of the cells that it defines, its other includes made absolute, and parameter overrides last.
+
+    The netlist holds the bench's own cell only, so the other blocks come from their schematics, as
+    the configuration simulates them.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    given = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+    lines = []
+    for line in (BENCHES / name).read_text().splitlines():
+        if line.startswith(".include ../char/"):
+            continue
+        if line.startswith(".include ../cells/") and Path(line.split()[1]).stem.lower() in given:
+            continue
+        if line.startswith(".include "):
+            line = f".include {(BENCHES / line.split()[1]).resolve()}"
+        if line.strip().lower() == ".end":
+            lines += [f".include {header}", f".include {netlist}"]
+            lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+        lines.append(line)
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def spiceinit(folder):
+    """ngspice's start-up file for the runs: the kit's device libraries and a single thread."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise WaveError(f"{kit} is missing")
+    (Path(folder) / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+
+def _child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def simulate(name, folder, names, params=None, spent=None):
+    """Run one deck and return the figures it printed. Any ngspice error stops the bench. spent, a dict,
+    collects each deck's CPU seconds."""
+    began = _child_seconds()
+    path = deck(name, folder, params)
+    log = path.with_suffix(".log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment, check=False)
+    text = log.read_text(errors="replace")
+    stop = STOPS.search(text)
+    if done.returncode != 0 or stop:
+        raise WaveError(f"{name} failed ({stop.group(0) if stop else 'exit ' + str(done.returncode)}), see {log}")
+    if spent is not None:
+        spent[Path(name).stem] = _child_seconds() - began
+    return blocks.figures(log, names)
+
+
+# PARAMETERS
+def nearest_code(gains, target=search.TARGET_GAIN):
+    return int(np.argmin(np.abs(np.asarray(gains) - target)))
+
+
+def null_gain(static, swing, transfer, reference):
+    """Static gain at which a compare balances, from one -delta/+delta pair with the target step.
+
+    The target moves f by -2*transfer*reference between the two measurements, so the amplifier's own
+    share of the swing is swing + 2*transfer*reference, and the swing falls to zero at
+    static*(1 - swing/own).
+    """
+    own = swing + 2 * transfer * reference
+    if not own > 0:
+        raise ValueError(f"the amplifier's share of the calibration swing is {own:.3g} V, not positive")
+    return static * (1 - swing / own)
+
+
+def measure(folder, spent):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    rng = np.random.default_rng([seed, zlib.crc32(corner.encode())])
+    spiceinit(folder)
+
+    # DAC
+    dac = simulate("dac_weights.sp", folder, WEIGHTS + ["top_plate_beta", "top_plate_c"], spent=spent)
+    weights = tuple(dac[name] for name in WEIGHTS)
+
+    # TRIM
+    gains = simulate("sndr_gain.sp", folder, [f"gain_code_{code}" for code in range(32)], spent=spent)
+    gains = tuple(gains[f"gain_code_{code}"] for code in range(32))
+    start = nearest_code(gains)
+    balance = simulate("sndr_balance.sp", folder, ["cal_swing", "reference_v", "target_transfer", "flicker_1hz",
+                                                   "integrator1_rms", "cs1_sampled_rms"], {"code": start}, spent)
+    compare = simulate("cal_noise.sp", folder, ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight",
+                                                "c_fp_ff"], {"code": start}, spent)
+    null = null_gain(gains[start], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])
+    table = search.Trim(gains, null, compare["noise_3sigma_pct"] / 300)
+    code = int(search.search(table, rng)[0])
+
+    # LOOP FILTER AT THE FOUND CODE
+    simulate("sndr_frames.sp", folder, [], {"code": code}, spent)
+    loop = blocks.loop_frames(Path(folder) / "frames.dat")
+
+    # MODEL
+    noise = Noise(
+        dac=sources.ktc(dac["top_plate_c"], celsius),
+        residue=balance["cs1_sampled_rms"],
+        amplifier=balance["integrator1_rms"],
+        hold=sources.ktc(compare["c_fp_ff"] * 1e-15, celsius),
+        flicker=balance["flicker_1hz"],
+        comparator=compare["comparator_noise_uv"] * 1e-6,
+    )
+    built = Converter(weights=weights, beta=dac["top_plate_beta"], loop=loop, g=compare["second_pair_weight"],
+                      ratios=None, noise=noise)
+    sndr = converter.sndr_db(built, rng)
+
+    found = {"sndr_db": sndr, "trim_code": code, "trim_start_code": start,
+             "trim_gain_error_pct": 100 * (gains[code] / search.TARGET_GAIN - 1), "null_gain": null,
+             "compare_noise_pct": 100 * table.sigma, "g": built.g, "g_alpha": built.g * loop.alpha,
+             "pole_max": float(np.max(np.abs(poles(loop, loop.weight(built.g)))))}
+    found.update({name: getattr(loop, name) for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")})
+    found["weight_b8_error_lsb"] = weights[0] - 256
+    found.update({f"noise_{name}_uv": 1e6 * getattr(noise, name) for name in ("dac", "residue", "amplifier", "hold", "comparator")})
+    found["flicker_1hz_nv"] = 1e9 * noise.flicker
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        sys.exit("sndr: SIGNOFF_DIR is not a folder")
+    began = time.process_time()
+    spent = {}
+    try:
+        found = measure(folder, spent)
+    except (WaveError, ValueError, KeyError) as error:
+        sys.exit(f"sndr: {error}")
+    found.update({f"cpu_{name}_seconds": value for name, value in spent.items()})
+    found["cpu_model_seconds"] = time.process_time() - began
+    found["cpu_seconds"] = found["cpu_model_seconds"] + _child_seconds()
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
