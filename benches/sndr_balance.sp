@@ -52,15 +52,15 @@ alter @vrefn[acmag] = 0
 alter vtgt_step dc = 0
 
 * INTEGRATOR 1
-* Conversion cycle 10 with X1 let go. Estimate from .noise for a clocked circuit: the output noise from
-* 1 kHz up, which Cs2a freezes into u1 at the end of the phase.
-alter rxp = 1e12
-alter rxn = 1e12
-alter rfbp = 1e9
-alter rfbn = 1e9
+* Conversion cycle 10 with X1 let go. Estimate from .noise for a clocked circuit: the noise across Ci1
+* from half the conversion rate up, which the end of the phase freezes into u1. Slower noise is the
+* flicker's. The amplifier's output also carries noise that X1 shares at high frequency, and Ci1 does
+* not hold that.
+alter rxp = 1e10
+alter rxn = 1e10
 alter vcal_open dc = 0
 alter vhold_con dc = 0
-noise v(outp,outn) vtop dec 10 1k 10g
+noise v(statep,staten) vtop dec 10 50k 10g
 let integrator = onoise_total
 echo "integrator1_rms = $&integrator"
 

@@ -38,14 +38,14 @@ cgfn fn 0 60f
 * STATIC LINES
 * Every line is a plain source that the control script alters, starting as in a calibration decision
 * (amplifier on in integrator 1, Ci1 off the outputs, straight hold caps on the outputs). X1 and the
-* top plates sit on VCM through sources that also serve as noise inputs. X1 is let go by raising rxp and
-* rxn, and lowering rfbp and rfbn then gives the integrator a DC path across Ci1 for the operating point.
+* top plates sit on VCM through sources that also serve as noise inputs. Raising rxp and rxn lets X1 go,
+* on 10 GOhm to VCM. The probes read the voltage across each Ci1, which holds u1, and load nothing.
 vxp x1p xtp 0 ac 0
 vxn x1n xtn 0
 rxp xtp vcm 1
 rxn xtn vcm 1
-rfbp x1p o1p 1e15
-rfbn x1n o1n 1e15
+eprobep statep 0 o1p x1p 1
+eproben staten 0 o1n x1n 1
 vtop topp vcm 0 ac 0
 vton topn vcm 0
 vamp_en amp_en 0 {vdd}

@@ -299,6 +299,67 @@ The rows are `shaping: shaping.ntf_db ≤ −29 dB` and `shaping_fit: shaping.fi
 
 The check sees faults that leave the codes alone. Before loop_switches built its switch order, DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt, schematic) left all 32 codes as they were, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both rows failed (doc/design_notes.md, Switch skew). With the switch order built into loop_switches, `make shaping-skew` with the same three lines late gives −32.8 dB and a 0.05% residual, with p1 = 0.897.
 
+## Behavioural model
+
+The model (model/, numpy and scipy) follows the converter one conversion at a time with the loop's own equations. It runs the records that are too long for transistors, and the sndr row judges its SNDR.
+
+    top[n] = β·x[n] + e_dac[n]
+    D[n]   = SAR(top[n] + g·f[n−1] + V_os), on the DAC's own bit weights, with e_cmp drawn at every decision
+    r[n]   = top[n] − y(D[n])
+    u1[n]  = p1·u1[n−1] + b1·(r[n] + e_cs1[n] + e_flicker[n]) + e_u1[n]
+    u2[n]  = p2·u2[n−1] + b2a·u1[n] + b2b·r[n]
+    f[n]   = α·u2[n] + e_hold[n]
+
+y(D) is the DAC level of code D from the bit weights, so a weight error enters unshaped, while DOUT is read with the nominal binary weights. The comparator's offset V_os sits where the quantization error does, and the loop holds the mean code within |NTF(DC)| = 1% of it, so a static comparator offset barely moves the code. A shift of the top plates (the supply model's `shift`) moves it in full. The amplifier's gain enters through the filter coefficients, and `loop.at_gain` scales them for another gain with 1 − p = 1/(A·Ci/Cs + k).
+
+| Source | Enters at | How the sndr bench makes it |
+|---|---|---|
+| DAC sampling, e_dac | top plates, once a conversion | kT/C of the top-plate capacitance from an AC run of sar_dac |
+| Cs1 sampling, e_cs1 | integrator 1's input | .noise across Cs1 hanging on the top plates, every frequency |
+| amplifier and Cs1 transfer, e_u1 | u1 | .noise across Ci1 in conversion cycle 10, from 50 kHz up (estimate for a clocked circuit) |
+| amplifier flicker, e_flicker | integrator 1's input | .noise density at 1 Hz at X1, drawn as 1/f noise |
+| hold, e_hold | f | kT/C of C_FP from the cal_noise bench |
+| comparator, e_cmp | top plates, every decision | the cal_noise bench's estimate from .noise |
+
+Noise at u2 is not simulated. The first integrator's zero shapes it, and in the model the rms of e_u1 placed at u2 instead costs 10.7 dB less SNDR at tt (93.8 against 83.1 dB alone).
+
+The SNDR is taken on 16,384 conversions after 64 warm-up conversions, for a coherent −3 dBFS sine of 49 cycles (299.1 Hz), with no window. Signal is the tone's bin, and noise and distortion are every other bin from the first to 2 kHz (bins 1 to 327). A window's sidelobes would set a floor near 93 dB (doc/design_notes.md, Behavioural model).
+
+### Trim in the model
+
+The search is simulated with the noise of its compares. At every trial code the static gain is compared with the null, the gain at which a compare balances, times 1 + σ·z, and the bit is kept where the result says that the gain is low. σ is a third of the cal_noise bench's 3σ figure. `trim.code_odds` gives the chance of every code from the 32 paths through the five compares, and the tests compare it with 20,000 simulated resets. With a gain law of I^0.6 on the tail, the null at 8.07 V/V and 2.9% rms per compare, 1.7% of resets end outside 5%. At the budget's 0.5% rms none of 20,000 does.
+
+### The sndr bench
+
+`python3 -m model.sndr` runs once for each corner and sample. It simulates the blocks with the corner's header and the configuration's netlist, so every parameter comes from this corner and draw.
+
+| Run | Figures |
+|---|---|
+| dac_weights | the nine bit weights, β and the top-plate capacitance (AC of sar_dac, every unit cap its own instance) |
+| sndr_gain | loop amplifier gain at all 32 codes in one DC sweep (loop_core) |
+| sndr_balance, at the code nearest 8 V/V | the −Δ/+Δ swing with the target step (closed-up transient), the target's transfer to f, flicker, e_u1 and Cs1's noise |
+| cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP |
+| sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames |
+
+The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516).
+
+g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
+
+Figures of `python3 -m model.sndr` at the nominal corners, without mismatch, schematic loop_core (header as signoff writes it, run by hand):
+
+| | tt |
+|---|---|
+| sndr_db | 79.9 dB |
+| code found, gain error | 11, −3.9% |
+| null | 7.76 V/V |
+| p1, b1, p2, b2a, b2b, α | 0.895, 0.803, 0.897, 0.437, 0.346, 0.852 |
+| e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 |
+| comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz |
+| CPU seconds: dac_weights, sndr_gain, sndr_balance, cal_noise, sndr_frames, model | 5.8, 9.2, 43.8, 20.0, 47.2, 0.4 |
+| CPU seconds in all | 126 |
+
+On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
+
 ## Layout of loop_core
 
 loop_core is drawn by layout/loop_core.py, a gdstk script that places the kit's own device cells and wires them on a fixed pattern of rows and track channels. A short KLayout step (layout/pcells.py) runs the SG13_dev PCells (pmos, nmos, rppd, cmim) for every size the floorplan needs and writes them to build/layout/pcells.gds. `make layout` builds both, and `make layout-picture` redraws the figure below. The device table and the floorplan are in layout/plan.py. The table repeats the sizes, values and nets of cells/loop_core.sp, and tests/test_layout_plan.py fails when the two differ, so a schematic change is carried over by editing the table, running `make layout` and checking the match with `signoff extract signoff/loop_core.toml loop_core`, which takes seconds.

@@ -96,6 +96,15 @@ Figures in this section come from the model alone (model/, `python3 -m pytest te
 - With the second pair's weight of the wrong sign the loop ran away, its states overflowed to NaN, every comparison then came out false and the record held one constant code, which the SNDR routine could only refuse as having no noise. A run whose states leave a 2.4 V differential swing now stops with an error that names the diverged loop.
 - A flat-floor test with lossless integrators and g = 0 ran into the same error, because an integrator with no feedback accumulates the residue's mean. That test now uses the designed leaky loop (p = 0.9) with g = 0.
 
+- ngspice's control language has no floor(), so the first gain run could not set the trim lines bit by bit for each code, and every alter failed. The trim lines of the gain run are now B sources that follow a swept level on vcode, so one DC sweep steps through all 32 codes.
+- That sweep on loop_core with loop_switches took 64 CPU seconds, because the operating point of the switch network's floating plates needed gmin stepping at almost every point. loop_core alone gives the same gains within 0.02% (7.838 against 7.836 V/V at code 12, tt) in 7.8 seconds.
+- The first noise analyses of the balance run printed nothing. A .noise input source needs an AC value, and `destroy all` had also removed the vector that held the supply level. The sources now carry `ac 0`, and the level is kept in a control variable.
+- The DAC's top-plate capacitance came out as 0.12 F, from an inverted admittance. It is now Im(1/V)/ω for a 1 A AC injection, 20.6 pF at tt.
+- The first command run stopped at once on an unknown subcircuit sar_dac. For a command bench, sign-off's netlist holds the bench's own cell only (loop_core). The other blocks are now taken from their schematics, as the configuration simulates them.
+- The loop_filter bench's 13-cycle frames cost 67 CPU seconds. Frames closed up to four cycles give every coefficient within 0.4% and cost about 40 seconds. A 20 ns maximum step instead of 5 ns saved under 10%, because the switch edges set the step.
+- The first estimate of the amplifier's noise in u1 integrated the amplifier's output from 1 kHz to 10 GHz and gave 441 µV rms at tt, which alone held the model to 73 dB. Its density stays near 5 nV/√Hz up to 10 GHz, and X1 carries the same high-frequency noise, which Ci1 does not hold. A resistor across Ci1 that gave the integrator a DC path also pulled X1 to 0.37 V. The run now reads the voltage across each Ci1 through probes that load nothing, from 50 kHz up, with X1 on 10 GΩ to VCM (0.508 V): 144 µV rms at tt.
+- Every operating point of the balance run after its lines are altered fails gmin and source stepping and ends in a transient operating point, which costs several CPU seconds each. Not fixed.
+
 ## Switch skew
 
 Figures in this section come from copies of the loop_filter bench at tt on the extracted loop_core, with loop_switches as schematic, in which one control line is moved 3 ns late or early in the conversion frames and the calibration measurements. Each copy runs only the filter coefficients, or only the calibration responses at the found code 15, and is compared with its own run without skew.
