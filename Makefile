@@ -1,7 +1,7 @@
 CONFIG ?= signoff/bowsar.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := convert shaping cal settle stability supply power
+BENCHES := convert shaping cal settle stability supply power sndr
 HAND_DIR := build/hand
 
 .PHONY: all test signoff $(BENCHES) hand-% clean

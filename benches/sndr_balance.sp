@@ -30,6 +30,13 @@ set on = "$&level"
 let reference = v(vrefp) - v(vrefn)
 echo "reference_v = $&reference"
 
+* GAIN AT THIS CODE
+* The gain run draws the same mismatch for loop_core only if its instance takes the same random
+* numbers, so the bench compares the two.
+dc vxp -1m 1m 1m
+let gain = (v(outp)[2] - v(outn)[2] - v(outp)[0] + v(outn)[0])/2m
+echo "static_gain = $&gain"
+
 * FLICKER AT THE AMPLIFIER INPUT
 * Calibration decision with X1 held, so the density is referred to X1P. A band of 20 mHz at 1 Hz
 * gives the density from the integrated total.

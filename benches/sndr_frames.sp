@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save topp topn outp outn fp fn
-tran 1n 10.0u 0 5n
+tran 1n 20.8u 0 5n
 wrdata frames.dat v(topp) v(topn) v(outp) v(outn) v(fp) v(fn)
 .endc
 .end

@@ -4,6 +4,12 @@ Loop amplifier open-loop gain at every trim code, integrator 1 selected, for the
 
 .param vdd=1.2
 
+* LOOP FILTER
+* The instance comes first, as in the other decks of the sndr bench, so that it draws the same mismatch.
+* Ci1 and the hold caps on the outputs as in the second half of a conversion, idle plates on VCM
+xcore vdda 0 ibias amp_en t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n outn outp vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm outp outn vcm vcm vcm vcm vcm vcm vcm vcm loop_core
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vcm vcm 0 0.5
@@ -28,10 +34,6 @@ bt0 t0 0 v={vdd}*(floor(v(vcode) + 0.5) - 2*floor((v(vcode) + 0.5)/2))
 * INPUT
 vxp x1p vcm 0
 vxn x1n vcm 0
-
-* Ci1 and the hold caps on the outputs as in the second half of a conversion, idle plates on VCM
-xcore vdda 0 ibias amp_en t4 t3 t2 t1 t0 vcm s1on s2on outp outn x1p x1n outn outp vcm vcm vcm vcm
-+ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm outp outn vcm vcm vcm vcm vcm vcm vcm vcm loop_core
 
 .control
 set num_threads=1

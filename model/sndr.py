@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STOPS = re.compile(r"^Error|timestep too small|simulation\(s\) aborted|doAnalyses", re.I | re.M)
 WEIGHTS = [f"weight_b{bit}" for bit in range(BITS - 1, -1, -1)]
+SAME_DRAW = 2e-3  # largest gain difference between two runs of one draw
 
 
 # DECKS
@@ -116,8 +117,11 @@ def measure(folder, spent):
     gains = simulate("sndr_gain.sp", folder, [f"gain_code_{code}" for code in range(32)], spent=spent)
     gains = tuple(gains[f"gain_code_{code}"] for code in range(32))
     start = nearest_code(gains)
-    balance = simulate("sndr_balance.sp", folder, ["cal_swing", "reference_v", "target_transfer", "flicker_1hz",
-                                                   "integrator1_rms", "cs1_sampled_rms"], {"code": start}, spent)
+    balance = simulate("sndr_balance.sp", folder, ["cal_swing", "reference_v", "static_gain", "target_transfer",
+                                                   "flicker_1hz", "integrator1_rms", "cs1_sampled_rms"], {"code": start}, spent)
+    if abs(balance["static_gain"] / gains[start] - 1) > SAME_DRAW:
+        raise ValueError(f"the gain at code {start} is {gains[start]:.4f} V/V in the gain run and "
+                         f"{balance['static_gain']:.4f} V/V in the balance run, so the two runs drew different mismatch")
     compare = simulate("cal_noise.sp", folder, ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight",
                                                 "c_fp_ff"], {"code": start}, spent)
     null = null_gain(gains[start], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])

@@ -301,27 +301,36 @@ def test_supply_needs_one_value_a_conversion():
 
 
 # BLOCK FIGURES
-def _frames(coefficients, r1=8e-3, r3=-12e-3, step=5e-9):
-    """A table that follows the recursion exactly, laid out as the closed-up frames run writes it: frames
-    of four cycles from cycle 2, the residue from the middle of the first, u1 in the second, u2 in the
-    third and f from the hold's release in the middle of the third."""
+def _half(coefficients, sign, r1, r3):
     c = coefficients
     u1 = u2 = 0.0
     states = []
-    for r in (r1, 0.0, r3):
+    for r in (sign * r1, 0.0, sign * r3):
         u1 = c.p1 * u1 + c.b1 * r
         u2 = c.p2 * u2 + c.b2a * u1 + c.b2b * r
         states.append((r, u1, u2, c.alpha * u2))
-    states = np.array(states)
-    time = np.arange(0, 13.5 * blocks.CLOCK_PERIOD, step)
-    cycle = time / blocks.CLOCK_PERIOD - 2
-    started = cycle >= 0
-    frame = np.clip(np.floor(cycle / 4).astype(int), 0, 2)
-    phase = cycle - 4 * np.floor(cycle / 4)
-    top = np.where(started & (phase >= 0.5) & (phase < 1), states[frame, 0], 0.0)
-    out = np.where(started & (phase >= 1) & (phase < 2), states[frame, 1], np.where(started & (phase >= 2), states[frame, 2], 0.0))
+    return np.array(states)
+
+
+def _frames(coefficients, r1=8e-3, r3=-12e-3, offset=0.0, step=5e-9):
+    """A table that follows the recursion exactly, laid out as the closed-up frames run writes it: after a
+    clear cycle, frames of four cycles from cycle 2 with the residue from the middle of the first, u1 in
+    the second, u2 in the third and f from the hold's release in the middle of the third, and the same
+    again from cycle 16 with the residues reversed. offset is added to every state of both halves."""
+    halves = [_half(coefficients, 1, r1, r3), _half(coefficients, -1, r1, r3)]
+    time = np.arange(0, 27.5 * blocks.CLOCK_PERIOD, step)
+    cycle = time / blocks.CLOCK_PERIOD
+    second = cycle >= blocks.REVERSED
+    local = np.where(second, cycle - blocks.REVERSED, cycle) - 2
+    started = local >= 0
+    frame = np.clip(np.floor(local / 4).astype(int), 0, 2)
+    phase = local - 4 * np.floor(local / 4)
+    states = np.where(second[:, None, None], halves[1][None], halves[0][None])
+    pick = lambda index, column: np.take_along_axis(states[:, :, column], index[:, None], axis=1)[:, 0]
+    top = np.where(started & (phase >= 0.5) & (phase < 1), pick(frame, 0), 0.0) + offset
+    out = np.where(started & (phase >= 1) & (phase < 2), pick(frame, 1), np.where(started & (phase >= 2), pick(frame, 2), 0.0)) + offset
     held = np.where(phase >= 2.5, frame, frame - 1)
-    level = np.where(started & (held >= 0), states[np.clip(held, 0, 2), 3], 0.0)
+    level = np.where(started & (held >= 0), pick(np.clip(held, 0, 2), 3), 0.0) + offset
     return {"time": time, "topp": 0.5 - top / 2, "topn": 0.5 + top / 2, "outp": 0.5 - out / 2,
             "outn": 0.5 + out / 2, "fp": 0.5 + level / 2, "fn": 0.5 - level / 2}
 
@@ -331,6 +340,22 @@ def test_loop_frames_known_answer(tmp_path):
     found = blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth)))
     for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha"):
         assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6)
+
+
+def test_loop_frames_drop_offsets(tmp_path):
+    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
+    found = blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth, offset=2e-3)))
+    for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha"):
+        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6)
+
+
+def test_loop_frames_off_the_recursion_fail(tmp_path):
+    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
+    columns = _frames(truth)
+    late = (columns["time"] > 11 * blocks.CLOCK_PERIOD) & (columns["time"] < 12 * blocks.CLOCK_PERIOD)
+    columns["outn"] = np.where(late, columns["outn"] + 0.5e-3, columns["outn"])
+    with pytest.raises(WaveError):
+        blocks.loop_frames(synth.write(tmp_path / "frames.dat", columns))
 
 
 def test_loop_frames_read_a_reversed_hold(tmp_path):

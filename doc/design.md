@@ -341,22 +341,28 @@ The search is simulated with the noise of its compares. At every trial code the 
 | cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP |
 | sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames |
 
-The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516).
+The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516). The clear cycle and the three frames run a second time with the residues reversed, and every state is half the difference of the two, so the amplifier's and the switches' offsets drop out, which the loop_filter bench's solve has no term for. The third frame's u1 must follow the recursion of the first two within 2%. loop_core is the first instance of every deck, so that every run draws the same mismatch for it, and the balance run's gain at its code must agree with the gain run's within 0.2%.
 
 g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
 
-Figures of `python3 -m model.sndr` at the nominal corners, without mismatch, schematic loop_core (header as signoff writes it, run by hand):
+Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The CPU times were taken while another job held every core of the machine.
 
-| | tt |
-|---|---|
-| sndr_db | 79.9 dB |
-| code found, gain error | 11, −3.9% |
-| null | 7.76 V/V |
-| p1, b1, p2, b2a, b2b, α | 0.895, 0.803, 0.897, 0.437, 0.346, 0.852 |
-| e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 |
-| comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz |
-| CPU seconds: dac_weights, sndr_gain, sndr_balance, cal_noise, sndr_frames, model | 5.8, 9.2, 43.8, 20.0, 47.2, 0.4 |
-| CPU seconds in all | 126 |
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sndr_db | 79.9 dB | 81.5 dB | 78.8 dB |
+| code found, gain error | 11, −3.9% | 5, −3.0% | 23, −2.5% |
+| null | 7.76 V/V | 7.74 V/V | 7.81 V/V |
+| compare noise, rms | 0.47% | 0.46% | 0.53% |
+| p1, b1 | 0.895, 0.803 | 0.888, 0.808 | 0.895, 0.800 |
+| p2, b2a, b2b | 0.897, 0.437, 0.346 | 0.907, 0.427, 0.357 | 0.898, 0.435, 0.346 |
+| α, g·α | 0.852, 2.55 | 0.860, 2.58 | 0.842, 2.52 |
+| e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 | 18, 132, 133, 144 | 23, 167, 169, 178 |
+| comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz | 573 µV, 7.2 µV/√Hz | 706 µV, 8.2 µV/√Hz |
+| CPU seconds: dac_weights, sndr_gain, sndr_balance | 5.8, 9.2, 43.8 | 6.7, 9.4, 54.3 | 6.1, 9.8, 22.4 |
+| CPU seconds: cal_noise, sndr_frames, model | 20.0, 47.2, 0.4 | 31.8, 46.1, 0.5 | 20.0, 40.0, 0.4 |
+| CPU seconds in all | 126 | 149 | 99 |
+
+The sndr rows have not been run over their 20 draws at each corner. One run costs about 100 to 150 CPU seconds, so the rows would add 100 to 150 CPU minutes to a sign-off run. The two loop transients and cal_noise's comparator transient take about three quarters of it, and the switch edges of loop_switches, not the simulated time, set their cost.
 
 On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
 
