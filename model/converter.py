@@ -21,8 +21,8 @@ class Noise:
     """RMS of each source at the node where it enters, differential volts."""
 
     dac: float = 0.0  # top plates, at the track release
-    residue: float = 0.0  # integrator 1's input, Cs1's sampling and transfer
-    amplifier: float = 0.0  # u1, frozen at the end of integrator 1
+    residue: float = 0.0  # integrator 1's input, Cs1's sampling
+    amplifier: float = 0.0  # u1, frozen at the end of integrator 1 with Cs1's transfer
     second: float = 0.0  # u2, Cs2a, Cs2b and the amplifier in integrator 2
     hold: float = 0.0  # f, at the hold's release
     flicker: float = 0.0  # integrator 1's input, V/sqrt(Hz) at 1 Hz

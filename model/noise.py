@@ -24,7 +24,3 @@ def flicker(rng, count, density_1hz, rate):
     shape[1:] = density_1hz * np.sqrt(rate / 2 / frequency[1:])
     return np.fft.irfft(white * shape, count)
 
-
-def inband(sigma, band, rate):
-    """In-band part of white noise of the given rms."""
-    return sigma * np.sqrt(2 * band / rate)

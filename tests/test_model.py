@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bowsar.waves import WaveError
-from model import blocks, converter, loop, noise, quantizer, spectrum, trim
+from model import blocks, converter, loop, noise, quantizer, sndr, spectrum, trim
 from model.converter import Converter, Noise, Supply
 
 import synth
@@ -393,3 +393,52 @@ def test_figures_missing_or_garbled_fail(tmp_path, text):
 def test_figures_of_a_missing_log_fail(tmp_path):
     with pytest.raises(WaveError):
         blocks.figures(tmp_path / "run.log", ["weight_b8"])
+
+
+# SNDR BENCH
+def test_null_gain_known_answer_and_sign():
+    assert sndr.null_gain(8.0, 1e-3, 0.08, 1.0) == pytest.approx(8.0 * (1 - 1 / 161))
+    assert sndr.null_gain(8.0, -1e-3, 0.08, 1.0) == pytest.approx(8.0 * (1 + 1 / 159))
+
+
+def test_null_gain_needs_a_positive_amplifier_share():
+    with pytest.raises(ValueError):
+        sndr.null_gain(8.0, -0.2, 0.08, 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_in_both_orders(order):
+    gains = [7.2, 7.9, 8.3, 8.05][::order]
+    assert gains[sndr.nearest_code(gains)] == 8.05
+
+
+def test_deck_takes_the_header_and_the_netlist(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.08\n")
+    netlist.write_text(".subckt loop_core a b\n.ends loop_core\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines = sndr.deck("sndr_frames.sp", tmp_path, {"code": 7}).read_text().splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert not any("char/" in line or "loop_core.sp" in line for line in includes)
+    assert any(line.endswith("cells/loop_switches.sp") and line.split()[1].startswith("/") for line in includes)
+    assert lines[-4:] == [f".include {header}", f".include {netlist}", ".param code=7", ".end"]
+
+
+def test_deck_needs_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(KeyError):
+        sndr.deck("sndr_frames.sp", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["Error: unknown subckt: xdac\n", "doAnalyses: TRAN:  Timestep too small\n",
+                                  "run simulation(s) aborted\n"])
+def test_a_stopped_run_is_seen(text):
+    assert sndr.STOPS.search("Circuit: frames\n" + text)
+
+
+def test_bench_needs_its_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    with pytest.raises(SystemExit) as stopped:
+        sndr.main()
+    assert stopped.value.code != 0

@@ -345,7 +345,7 @@ The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is
 
 g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
 
-Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The CPU times were taken while another job held every core of the machine.
+Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames ran a reversed half, which at tt gives the same figures to four digits.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -358,11 +358,22 @@ Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on s
 | α, g·α | 0.852, 2.55 | 0.860, 2.58 | 0.842, 2.52 |
 | e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 | 18, 132, 133, 144 | 23, 167, 169, 178 |
 | comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz | 573 µV, 7.2 µV/√Hz | 706 µV, 8.2 µV/√Hz |
-| CPU seconds: dac_weights, sndr_gain, sndr_balance | 5.8, 9.2, 43.8 | 6.7, 9.4, 54.3 | 6.1, 9.8, 22.4 |
-| CPU seconds: cal_noise, sndr_frames, model | 20.0, 47.2, 0.4 | 31.8, 46.1, 0.5 | 20.0, 40.0, 0.4 |
-| CPU seconds in all | 126 | 149 | 99 |
 
-The sndr rows have not been run over their 20 draws at each corner. One run costs about 100 to 150 CPU seconds, so the rows would add 100 to 150 CPU minutes to a sign-off run. The two loop transients and cal_noise's comparator transient take about three quarters of it, and the switch edges of loop_switches, not the simulated time, set their cost.
+With mismatch, the first two draws at tt (`signoff sim`'s headers for samples 1 and 2, run by hand) give 79.6 and 80.3 dB, with the MSB 0.032 and 0.009 LSB light, the null at 7.76 and 7.77 V/V and the search on code 12 in both.
+
+| CPU seconds at tt, this revision | nominal | draw 1 | draw 2 |
+|---|---|---|---|
+| dac_weights | 5.1 | 5.6 | 4.1 |
+| sndr_gain | 6.8 | 8.9 | 6.8 |
+| sndr_balance | 30.3 | 34.7 | 37.4 |
+| cal_noise | 13.0 | 25.4 | 19.7 |
+| sndr_frames | 60.1 | 83.2 | 78.1 |
+| model | 0.4 | 0.4 | 0.3 |
+| in all | 116 | 158 | 147 |
+
+The times were taken while another job held every core of the machine, so they vary by about a third between runs.
+
+The sndr rows have not been run over their 20 draws at each corner. One run costs about 115 to 160 CPU seconds, so the rows would add about two to three CPU hours to a sign-off run. The two loop transients and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
 
 On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
 
