@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STOPS = re.compile(r"^Error|timestep too small|simulation\(s\) aborted|doAnalyses", re.I | re.M)
 WEIGHTS = [f"weight_b{bit}" for bit in range(BITS - 1, -1, -1)]
-SAME_DRAW = 2e-3  # largest gain difference between two runs of one draw
+SAME_DRAW = 0.03  # largest gain ratio of the gain run to the balance run in one draw
 
 
 # DECKS
@@ -114,17 +114,22 @@ def measure(folder, spent):
     weights = tuple(dac[name] for name in WEIGHTS)
 
     # TRIM
+    # The gain run has loop_core alone. loop_switches loads the amplifier's outputs by up to 1% at
+    # fast_hot, the same share at every code, so the table is scaled to the balance run's gain at its
+    # code. A larger difference means that the two runs drew different mismatch.
     gains = simulate("sndr_gain.sp", folder, [f"gain_code_{code}" for code in range(32)], spent=spent)
     gains = tuple(gains[f"gain_code_{code}"] for code in range(32))
     start = nearest_code(gains)
     balance = simulate("sndr_balance.sp", folder, ["cal_swing", "reference_v", "static_gain", "target_transfer",
                                                    "flicker_1hz", "integrator1_rms", "cs1_sampled_rms"], {"code": start}, spent)
-    if abs(balance["static_gain"] / gains[start] - 1) > SAME_DRAW:
+    loading = balance["static_gain"] / gains[start]
+    if abs(loading - 1) > SAME_DRAW:
         raise ValueError(f"the gain at code {start} is {gains[start]:.4f} V/V in the gain run and "
                          f"{balance['static_gain']:.4f} V/V in the balance run, so the two runs drew different mismatch")
+    gains = tuple(loading * gain for gain in gains)
     compare = simulate("cal_noise.sp", folder, ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight",
                                                 "c_fp_ff"], {"code": start}, spent)
-    null = null_gain(gains[start], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])
+    null = null_gain(balance["static_gain"], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])
     table = search.Trim(gains, null, compare["noise_3sigma_pct"] / 300)
     code = int(search.search(table, rng)[0])
 
@@ -147,6 +152,7 @@ def measure(folder, spent):
 
     found = {"sndr_db": sndr, "trim_code": code, "trim_start_code": start,
              "trim_gain_error_pct": 100 * (gains[code] / search.TARGET_GAIN - 1), "null_gain": null,
+             "switch_load": loading,
              "compare_noise_pct": 100 * table.sigma, "g": built.g, "g_alpha": built.g * loop.alpha,
              "pole_max": float(np.max(np.abs(poles(loop, loop.weight(built.g)))))}
     found.update({name: getattr(loop, name) for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")})
