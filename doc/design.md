@@ -359,7 +359,14 @@ Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on s
 | e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 | 18, 132, 133, 144 | 23, 167, 169, 178 |
 | comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz | 573 µV, 7.2 µV/√Hz | 706 µV, 8.2 µV/√Hz |
 
-With mismatch, the first two draws at tt (`signoff sim`'s headers for samples 1 and 2, run by hand) give 79.6 and 80.3 dB, with the MSB 0.032 and 0.009 LSB light, the null at 7.76 and 7.77 V/V and the search on code 12 in both.
+With mismatch, schematic loop_core, the first two draws at each corner give:
+
+| Draw | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 | 79.6 dB (code 12, −3.2%) | stopped: the frames' third u1 35% off the recursion | 79.0 dB |
+| 2 | 80.3 dB (code 12, −3.5%) | 80.9 dB (code 6, −2.9%) | 78.7 dB |
+
+The tt draws were run by hand with `signoff sim`'s headers for samples 1 and 2, before the gain table was scaled to the balance run, which at tt moves it by under 0.1%. The other corners come from `signoff sim signoff/bowsar.toml sndr --corner CORNER --samples 2 --schematic`. At fast_hot both draws found code 23 (−4.8 and −4.2%) with the null at 7.72 and 7.74 V/V, and loop_switches' load on the amplifier was 1.1%. The slow_cold draw that stopped has its amplifier outputs 5 to 13 mV off in both halves of the frames, at a common mode of 0.24 V, and half their difference still misses the recursion, so its integrators do not respond alike to ±8 mV there. That draw is not understood yet.
 
 | CPU seconds at tt, this revision | nominal | draw 1 | draw 2 |
 |---|---|---|---|
