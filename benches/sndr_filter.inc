@@ -2,7 +2,7 @@
 .param code=12 part=1
 .param tc=769.23n tr=100p
 .param dlsb=3.90625m delta={4*dlsb}
-.param r1=8m r3=-12m
+.param r1=8m r3=-12m sign=1
 .func bit(k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 * The floating plates need a DC path for the operating point. 10 TOhm moves them by under 50 uV
 * over the run.
@@ -115,85 +115,51 @@ vtop_rst top_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {3.5*tc} 0 {3.5*tc+tr} {
 * first half of the frame's first cycle and take the residue from its falling edge, integrator 1 runs
 * in the second cycle and integrator 2 in the third, with the hold tracking in its first half, and the
 * amplifier is off in the fourth. The nine decision cycles of a conversion are left out, because the
-* filter only holds its state through them. From cycle 14 the same clear and frames run again with the
-* residues reversed, and half the difference of the two halves is free of every offset.
+* filter only holds its state through them. sign reverses the residues for the second run.
 vbotp botp_src 0 pwl(0 0.5
-+ {2.5*tc} 0.5 {2.5*tc+tr} {0.5-(r1)/2} {6.2*tc} {0.5-(r1)/2} {6.2*tc+tr} 0.5
-+ {10.5*tc} 0.5 {10.5*tc+tr} {0.5-(r3)/2} {14.2*tc} {0.5-(r3)/2} {14.2*tc+tr} 0.5
-+ {16.5*tc} 0.5 {16.5*tc+tr} {0.5-(-r1)/2} {20.2*tc} {0.5-(-r1)/2} {20.2*tc+tr} 0.5
-+ {24.5*tc} 0.5 {24.5*tc+tr} {0.5-(-r3)/2} {28.2*tc} {0.5-(-r3)/2} {28.2*tc+tr} 0.5)
++ {2.5*tc} 0.5 {2.5*tc+tr} {0.5-sign*r1/2} {6.2*tc} {0.5-sign*r1/2} {6.2*tc+tr} 0.5
++ {10.5*tc} 0.5 {10.5*tc+tr} {0.5-sign*r3/2})
 vbotn botn_src 0 pwl(0 0.5
-+ {2.5*tc} 0.5 {2.5*tc+tr} {0.5+(r1)/2} {6.2*tc} {0.5+(r1)/2} {6.2*tc+tr} 0.5
-+ {10.5*tc} 0.5 {10.5*tc+tr} {0.5+(r3)/2} {14.2*tc} {0.5+(r3)/2} {14.2*tc+tr} 0.5
-+ {16.5*tc} 0.5 {16.5*tc+tr} {0.5+(-r1)/2} {20.2*tc} {0.5+(-r1)/2} {20.2*tc+tr} 0.5
-+ {24.5*tc} 0.5 {24.5*tc+tr} {0.5+(-r3)/2} {28.2*tc} {0.5+(-r3)/2} {28.2*tc+tr} 0.5)
++ {2.5*tc} 0.5 {2.5*tc+tr} {0.5+sign*r1/2} {6.2*tc} {0.5+sign*r1/2} {6.2*tc+tr} 0.5
++ {10.5*tc} 0.5 {10.5*tc+tr} {0.5+sign*r3/2})
 vamp_en amp_en 0 pwl(0 0
 + {1*tc} 0 {1*tc+tr} {vdd} {2*tc} {vdd} {2*tc+tr} 0
 + {3*tc} 0 {3*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0
 + {7*tc} 0 {7*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
-+ {11*tc} 0 {11*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
-+ {17*tc} 0 {17*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0
-+ {21*tc} 0 {21*tc+tr} {vdd} {23*tc} {vdd} {23*tc+tr} 0
-+ {25*tc} 0 {25*tc+tr} {vdd} {27*tc} {vdd} {27*tc+tr} 0)
++ {11*tc} 0 {11*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
 vsel1 sel1 0 pwl(0 0
 + {1*tc} 0 {1*tc+tr} {vdd} {2*tc} {vdd} {2*tc+tr} 0
 + {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
 + {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0
-+ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
-+ {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0
-+ {21*tc} 0 {21*tc+tr} {vdd} {22*tc} {vdd} {22*tc+tr} 0
-+ {25*tc} 0 {25*tc+tr} {vdd} {26*tc} {vdd} {26*tc+tr} 0)
++ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0)
 vsel2 sel2 0 pwl(0 0
 + {1*tc} 0 {1*tc+tr} {vdd} {2*tc} {vdd} {2*tc+tr} 0
 + {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0
 + {8*tc} 0 {8*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0
-+ {18*tc} 0 {18*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0
-+ {22*tc} 0 {22*tc+tr} {vdd} {23*tc} {vdd} {23*tc+tr} 0
-+ {26*tc} 0 {26*tc+tr} {vdd} {27*tc} {vdd} {27*tc+tr} 0)
++ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
 vdump1 dump1 0 pwl(0 0
 + {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
 + {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0
-+ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0
-+ {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0
-+ {21*tc} 0 {21*tc+tr} {vdd} {22*tc} {vdd} {22*tc+tr} 0
-+ {25*tc} 0 {25*tc+tr} {vdd} {26*tc} {vdd} {26*tc+tr} 0)
++ {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr} 0)
 vdump2 dump2 0 pwl(0 0
 + {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0
 + {8*tc} 0 {8*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0
-+ {18*tc} 0 {18*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0
-+ {22*tc} 0 {22*tc+tr} {vdd} {23*tc} {vdd} {23*tc+tr} 0
-+ {26*tc} 0 {26*tc+tr} {vdd} {27*tc} {vdd} {27*tc+tr} 0)
-vvg_rst vg_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {14*tc} 0 {14*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0)
++ {12*tc} 0 {12*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr} 0)
+vvg_rst vg_rst 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0)
 vhold_con hold_con 0 pwl(0 0
 + {1*tc} 0 {1*tc+tr} {vdd} {1.5*tc} {vdd} {1.5*tc+tr} 0
 + {4*tc} 0 {4*tc+tr} {vdd} {4.5*tc} {vdd} {4.5*tc+tr} 0
 + {8*tc} 0 {8*tc+tr} {vdd} {8.5*tc} {vdd} {8.5*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {12.5*tc} {vdd} {12.5*tc+tr} 0
-+ {15*tc} 0 {15*tc+tr} {vdd} {15.5*tc} {vdd} {15.5*tc+tr} 0
-+ {18*tc} 0 {18*tc+tr} {vdd} {18.5*tc} {vdd} {18.5*tc+tr} 0
-+ {22*tc} 0 {22*tc+tr} {vdd} {22.5*tc} {vdd} {22.5*tc+tr} 0
-+ {26*tc} 0 {26*tc+tr} {vdd} {26.5*tc} {vdd} {26.5*tc+tr} 0)
++ {12*tc} 0 {12*tc+tr} {vdd} {12.5*tc} {vdd} {12.5*tc+tr} 0)
 vhold_trk hold_trk 0 pwl(0 {vdd} {1.5*tc} {vdd} {1.5*tc+tr} 0
 + {4*tc} 0 {4*tc+tr} {vdd} {4.5*tc} {vdd} {4.5*tc+tr} 0
 + {8*tc} 0 {8*tc+tr} {vdd} {8.5*tc} {vdd} {8.5*tc+tr} 0
-+ {12*tc} 0 {12*tc+tr} {vdd} {12.5*tc} {vdd} {12.5*tc+tr} 0
-+ {14*tc} 0 {14*tc+tr} {vdd} {15.5*tc} {vdd} {15.5*tc+tr} 0
-+ {18*tc} 0 {18*tc+tr} {vdd} {18.5*tc} {vdd} {18.5*tc+tr} 0
-+ {22*tc} 0 {22*tc+tr} {vdd} {22.5*tc} {vdd} {22.5*tc+tr} 0
-+ {26*tc} 0 {26*tc+tr} {vdd} {26.5*tc} {vdd} {26.5*tc+tr} 0)
++ {12*tc} 0 {12*tc+tr} {vdd} {12.5*tc} {vdd} {12.5*tc+tr} 0)
 vcal_tie cal_tie 0 0
 vcal_open cal_open 0 0
 vtgt_step tgt_step 0 0
 vtgt_neg tgt_neg 0 0
 vtop_rst top_rst 0 pwl(0 {vdd} {2.4*tc} {vdd} {2.4*tc+tr} 0
 + {6*tc} 0 {6*tc+tr} {vdd} {6.4*tc} {vdd} {6.4*tc+tr} 0
-+ {10*tc} 0 {10*tc+tr} {vdd} {10.4*tc} {vdd} {10.4*tc+tr} 0
-+ {14*tc} 0 {14*tc+tr} {vdd} {16.4*tc} {vdd} {16.4*tc+tr} 0
-+ {20*tc} 0 {20*tc+tr} {vdd} {20.4*tc} {vdd} {20.4*tc+tr} 0
-+ {24*tc} 0 {24*tc+tr} {vdd} {24.4*tc} {vdd} {24.4*tc+tr} 0)
++ {10*tc} 0 {10*tc+tr} {vdd} {10.4*tc} {vdd} {10.4*tc+tr} 0)
 .endif

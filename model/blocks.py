@@ -37,15 +37,13 @@ def figures(log, names):
 # LOOP FILTER FRAMES
 # After a clear cycle, three frames of four cycles from cycle 2: residues r1, none and r3 on the top
 # plates, u1 read at the end of integrator 1, u2 at the end of integrator 2 and at the hold's release,
-# and f after the flip. The same clear and frames follow from cycle 14 with the residues reversed.
-# Times are in clock periods.
+# and f after the flip. A second run repeats them with the residues reversed. Times are in clock periods.
 SAMPLES = {
     "r1": 2.9, "r3": 10.9,
     "u1_1": 3.95, "u1_2": 7.95, "u1_3": 11.95,
     "u2_1": 4.95, "u2_2": 8.95, "u2_3": 12.95,
     "u2_release": 4.5, "f_1": 5.9,
 }
-REVERSED = 14  # clock periods from the first half to the second
 LEAST_RESIDUE = 1e-4  # V
 RECURSION_TOLERANCE = 0.02  # of u1 in the third frame
 
@@ -57,25 +55,25 @@ def _at(waves, name, cycles, period):
     return float(np.interp(when, waves.time, waves[name]))
 
 
-def _difference(waves, positive, negative, cycles, period):
-    """Half the difference of the two halves of positive - negative at a sampling time of the first."""
-    first = _at(waves, positive, cycles, period) - _at(waves, negative, cycles, period)
-    second = _at(waves, positive, cycles + REVERSED, period) - _at(waves, negative, cycles + REVERSED, period)
+def _difference(runs, positive, negative, cycles, period):
+    """Half the difference of positive - negative between the run and the reversed run."""
+    first, second = (_at(waves, positive, cycles, period) - _at(waves, negative, cycles, period) for waves in runs)
     return (first - second) / 2
 
 
-def loop_frames(path, period=CLOCK_PERIOD):
-    """Filter coefficients from a frames run written with wrdata (time, topp, topn, outp, outn, fp, fn).
+def loop_frames(path, reversed_path, period=CLOCK_PERIOD):
+    """Filter coefficients from the two frames runs, each written with wrdata (time, topp, topn, outp,
+    outn, fp, fn).
 
     u = OUTN - OUTP is positive for a positive residue TOPN - TOPP. Every state is half the difference
-    of the two halves, so offsets of the amplifier, the switches and the hold drop out. The second frame
-    has no residue, so it gives p1 from u1 alone, and the third separates b2a from b2b and checks
-    integrator 1's recursion.
+    of the two runs, which start from the same operating point, so offsets of the amplifier, the
+    switches and the hold drop out. The second frame has no residue, so it gives p1 from u1 alone, and
+    the third separates b2a from b2b and checks integrator 1's recursion.
     """
-    waves = read(path)
-    state = {key: _difference(waves, "topn", "topp", cycles, period) if key.startswith("r")
-             else _difference(waves, "outn", "outp", cycles, period) for key, cycles in SAMPLES.items() if key != "f_1"}
-    held = _difference(waves, "fp", "fn", SAMPLES["f_1"], period)
+    runs = (read(path), read(reversed_path))
+    state = {key: _difference(runs, "topn", "topp", cycles, period) if key.startswith("r")
+             else _difference(runs, "outn", "outp", cycles, period) for key, cycles in SAMPLES.items() if key != "f_1"}
+    held = _difference(runs, "fp", "fn", SAMPLES["f_1"], period)
     r1, r3 = state["r1"], state["r3"]
     u1, u2 = [state[f"u1_{k}"] for k in (1, 2, 3)], [state[f"u2_{k}"] for k in (1, 2, 3)]
     if min(abs(r1), abs(r3)) < LEAST_RESIDUE or abs(u1[0]) < LEAST_RESIDUE / 10 or abs(u2[0]) < LEAST_RESIDUE / 10:

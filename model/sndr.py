@@ -135,7 +135,7 @@ def measure(folder, spent):
 
     # LOOP FILTER AT THE FOUND CODE
     simulate("sndr_frames.sp", folder, [], {"code": code}, spent)
-    loop = blocks.loop_frames(Path(folder) / "frames.dat")
+    loop = blocks.loop_frames(Path(folder) / "frames.dat", Path(folder) / "frames_reversed.dat")
 
     # MODEL
     noise = Noise(

@@ -301,7 +301,11 @@ def test_supply_needs_one_value_a_conversion():
 
 
 # BLOCK FIGURES
-def _half(coefficients, sign, r1, r3):
+def _frames(coefficients, sign=1, r1=8e-3, r3=-12e-3, offset=0.0, step=5e-9):
+    """A table that follows the recursion exactly, laid out as a frames run writes it: after a clear
+    cycle, frames of four cycles from cycle 2 with the residue from the middle of the first, u1 in the
+    second, u2 in the third and f from the hold's release in the middle of the third. sign reverses the
+    residues, and offset is added to every state."""
     c = coefficients
     u1 = u2 = 0.0
     states = []
@@ -309,71 +313,63 @@ def _half(coefficients, sign, r1, r3):
         u1 = c.p1 * u1 + c.b1 * r
         u2 = c.p2 * u2 + c.b2a * u1 + c.b2b * r
         states.append((r, u1, u2, c.alpha * u2))
-    return np.array(states)
-
-
-def _frames(coefficients, r1=8e-3, r3=-12e-3, offset=0.0, step=5e-9):
-    """A table that follows the recursion exactly, laid out as the closed-up frames run writes it: after a
-    clear cycle, frames of four cycles from cycle 2 with the residue from the middle of the first, u1 in
-    the second, u2 in the third and f from the hold's release in the middle of the third, and the same
-    again from cycle 16 with the residues reversed. offset is added to every state of both halves."""
-    halves = [_half(coefficients, 1, r1, r3), _half(coefficients, -1, r1, r3)]
-    time = np.arange(0, 27.5 * blocks.CLOCK_PERIOD, step)
-    cycle = time / blocks.CLOCK_PERIOD
-    second = cycle >= blocks.REVERSED
-    local = np.where(second, cycle - blocks.REVERSED, cycle) - 2
-    started = local >= 0
-    frame = np.clip(np.floor(local / 4).astype(int), 0, 2)
-    phase = local - 4 * np.floor(local / 4)
-    states = np.where(second[:, None, None], halves[1][None], halves[0][None])
-    pick = lambda index, column: np.take_along_axis(states[:, :, column], index[:, None], axis=1)[:, 0]
-    top = np.where(started & (phase >= 0.5) & (phase < 1), pick(frame, 0), 0.0) + offset
-    out = np.where(started & (phase >= 1) & (phase < 2), pick(frame, 1), np.where(started & (phase >= 2), pick(frame, 2), 0.0)) + offset
+    states = np.array(states)
+    time = np.arange(0, 13.5 * blocks.CLOCK_PERIOD, step)
+    cycle = time / blocks.CLOCK_PERIOD - 2
+    started = cycle >= 0
+    frame = np.clip(np.floor(cycle / 4).astype(int), 0, 2)
+    phase = cycle - 4 * np.floor(cycle / 4)
+    top = np.where(started & (phase >= 0.5) & (phase < 1), states[frame, 0], 0.0) + offset
+    out = np.where(started & (phase >= 1) & (phase < 2), states[frame, 1], np.where(started & (phase >= 2), states[frame, 2], 0.0)) + offset
     held = np.where(phase >= 2.5, frame, frame - 1)
-    level = np.where(started & (held >= 0), pick(np.clip(held, 0, 2), 3), 0.0) + offset
+    level = np.where(started & (held >= 0), states[np.clip(held, 0, 2), 3], 0.0) + offset
     return {"time": time, "topp": 0.5 - top / 2, "topn": 0.5 + top / 2, "outp": 0.5 - out / 2,
             "outn": 0.5 + out / 2, "fp": 0.5 + level / 2, "fn": 0.5 - level / 2}
 
 
-def test_loop_frames_known_answer(tmp_path):
-    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
-    found = blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth)))
-    for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha"):
-        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6)
+def _runs(tmp_path, coefficients, **changes):
+    forward = synth.write(tmp_path / "frames.dat", _frames(coefficients, 1, **changes))
+    backward = synth.write(tmp_path / "frames_reversed.dat", _frames(coefficients, -1, **changes))
+    return forward, backward
 
 
-def test_loop_frames_drop_offsets(tmp_path):
-    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
-    found = blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth, offset=2e-3)))
+TRUTH = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
+
+
+@pytest.mark.parametrize("offset", [0.0, 2e-3])
+def test_loop_frames_known_answer_with_offsets(tmp_path, offset):
+    found = blocks.loop_frames(*_runs(tmp_path, TRUTH, offset=offset))
     for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha"):
-        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6)
+        assert getattr(found, name) == pytest.approx(getattr(TRUTH, name), rel=1e-6)
 
 
 def test_loop_frames_off_the_recursion_fail(tmp_path):
-    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
-    columns = _frames(truth)
+    forward, backward = _runs(tmp_path, TRUTH)
+    columns = _frames(TRUTH)
     late = (columns["time"] > 11 * blocks.CLOCK_PERIOD) & (columns["time"] < 12 * blocks.CLOCK_PERIOD)
     columns["outn"] = np.where(late, columns["outn"] + 0.5e-3, columns["outn"])
     with pytest.raises(WaveError):
-        blocks.loop_frames(synth.write(tmp_path / "frames.dat", columns))
+        blocks.loop_frames(synth.write(tmp_path / "frames.dat", columns), backward)
 
 
 def test_loop_frames_read_a_reversed_hold(tmp_path):
-    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=-0.891)
-    assert blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth))).alpha == pytest.approx(-0.891)
+    flipped = replace(TRUTH, alpha=-0.891)
+    assert blocks.loop_frames(*_runs(tmp_path, flipped)).alpha == pytest.approx(-0.891)
 
 
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat", "frames_cut.dat", "absent.dat"])
-def test_garbled_or_missing_frames_fail(name):
-    """A table that is not a frames run, one that ends early, and one that was never written."""
+def test_garbled_or_missing_frames_fail(name, tmp_path):
+    """A table that is not a frames run, one that ends early, and one that was never written, as either run."""
+    _, backward = _runs(tmp_path, TRUTH)
     with pytest.raises(WaveError):
-        blocks.loop_frames(CASES / name)
+        blocks.loop_frames(CASES / name, backward)
+    with pytest.raises(WaveError):
+        blocks.loop_frames(backward, CASES / name)
 
 
 def test_frames_without_a_residue_fail(tmp_path):
-    truth = loop.Filter(p1=0.907, b1=0.830, p2=0.889, b2a=0.457, b2b=0.358, alpha=0.891)
     with pytest.raises(WaveError):
-        blocks.loop_frames(synth.write(tmp_path / "frames.dat", _frames(truth, r1=0.0)))
+        blocks.loop_frames(*_runs(tmp_path, TRUTH, r1=0.0))
 
 
 def test_figures_read_the_last_value(tmp_path):

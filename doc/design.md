@@ -341,7 +341,7 @@ The search is simulated with the noise of its compares. At every trial code the 
 | cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP |
 | sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames |
 
-The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516). The clear cycle and the three frames run a second time with the residues reversed, and every state is half the difference of the two, so the amplifier's and the switches' offsets drop out, which the loop_filter bench's solve has no term for. The third frame's u1 must follow the recursion of the first two within 2%. loop_core is the first instance of every deck, so that every run draws the same mismatch for it. The gain run has loop_core alone, whose outputs loop_switches loads by 0.9% at fast_hot (6.58 against 6.52 V/V at code 12), so the gain table is scaled to the balance run's gain at its code, and a ratio more than 3% from one stops the bench.
+The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516). The frames run a second time from the same operating point with the residues reversed, and every state is half the difference of the two runs, so the amplifier's and the switches' offsets drop out, which the loop_filter bench's solve has no term for. The third frame's u1 must follow the recursion of the first two within 2%. loop_core is the first instance of every deck, so that every run draws the same mismatch for it. The gain run has loop_core alone, whose outputs loop_switches loads by 0.9% at fast_hot (6.58 against 6.52 V/V at code 12), so the gain table is scaled to the balance run's gain at its code, and a ratio more than 3% from one stops the bench.
 
 g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
 

@@ -103,9 +103,9 @@ Figures in this section come from the model alone (model/, `python3 -m pytest te
 - The first command run stopped at once on an unknown subcircuit sar_dac. For a command bench, sign-off's netlist holds the bench's own cell only (loop_core). The other blocks are now taken from their schematics, as the configuration simulates them.
 - The loop_filter bench's 13-cycle frames cost 67 CPU seconds. Frames closed up to four cycles give every coefficient within 0.4% and cost about 40 seconds. A 20 ns maximum step instead of 5 ns saved under 10%, because the switch edges set the step.
 - The first estimate of the amplifier's noise in u1 integrated the amplifier's output from 1 kHz to 10 GHz and gave 441 µV rms at tt, which alone held the model to 73 dB. Its density stays near 5 nV/√Hz up to 10 GHz, and X1 carries the same high-frequency noise, which Ci1 does not hold. A resistor across Ci1 that gave the integrator a DC path also pulled X1 to 0.37 V. The run now reads the voltage across each Ci1 through probes that load nothing, from 50 kHz up, with X1 on 10 GΩ to VCM (0.508 V): 144 µV rms at tt.
-- With mismatch the three frames gave nonsense. In the second draw at tt the amplifier and its output clamps left offsets of 1.6 to 4 mV on u against 6 to 12 mV of signal, the solve gave p2 = −3.16 and b2a = 6.4, and the model's loop ran away. In the first draw the loop stayed stable but p2 came out 0.58 and b2b 0.07, and the bench printed 78.8 dB from them. The frames now run twice from the same clear cycle, the second time with the residues reversed, and every state is half the difference of the two, so offsets drop out. The third frame's u1 must also follow the recursion of the first two within 2%, which the two draws missed by −13% and +204%.
+- With mismatch the three frames gave nonsense. In the second draw at tt the amplifier and its output clamps left offsets of 1.6 to 4 mV on u against 6 to 12 mV of signal, the solve gave p2 = −3.16 and b2a = 6.4, and the model's loop ran away. In the first draw the loop stayed stable but p2 came out 0.58 and b2b 0.07, and the bench printed 78.8 dB from them. The frames then ran a second time within the same transient, after a second clear cycle, with the residues reversed, and every state was half the difference of the two halves, so offsets drop out. The third frame's u1 must also follow the recursion of the first two within 2%, which the two draws missed by −13% and +204%.
 - In the same draws the gain run and the balance run put the null at 7.47 V/V where the nominal run had 7.76, because each ngspice run draws mismatch for its instances in the order of the deck, and loop_core came after other devices in one deck and first in the other. loop_core now comes first in every deck of the bench, and the balance run measures the gain at its own code. A limit of 0.2% on the two gains then stopped both draws at fast_hot (8.030 against 7.943 V/V), because loop_switches loads the amplifier's outputs, which the gain run leaves out: at fast_hot without mismatch the gain run reads 0.4 to 0.9% above the loop_filter bench at codes 0, 12 and 31, and at tt and slow_cold within 0.1%. The gain table is now scaled to the balance run's gain at its code, and only a ratio more than 3% from one stops the bench. That limit does not catch every draw that differs, since two instances of the amplifier differ by about 4% rms.
-- Draw 1 at slow_cold stops on the recursion check even with the reversed half: the third frame's u1 is 35% off. Its outputs sit 5 to 13 mV off in both halves, at a common mode of 0.24 V, and the two halves do not mirror each other (u1 of the first frame 0.73 and −13.28 mV for ±7.65 mV of residue). The gain run and the balance run agree there within 0.01%, so the draws match. Not fixed.
+- Draw 1 at slow_cold still stopped on the recursion check with the reversed half: the third frame's u1 was 35% off. The second clear cycle did not reset the loop as the first had: at its end the outputs were −6.93 mV apart against −4.69 mV after the first, and f −11.46 against −5.91 mV, so the two halves started from different states, which the half difference keeps. The reversed frames are now a second transient from the same operating point, after `alterparam` and `reset`.
 - Every operating point of the balance run after its lines are altered fails gmin and source stepping and ends in a transient operating point, which costs several CPU seconds each. Not fixed.
 
 ## Switch skew
