@@ -345,7 +345,7 @@ The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is
 
 g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
 
-Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames ran a reversed half, which at tt gives the same figures to four digits.
+Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames had a reversed run, which at tt gives the same figures to four digits, and before the gain table was scaled to the balance run, which at fast_hot moves the table by 1.1% and the null by about 1%. The mismatch draws below have both.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -359,28 +359,29 @@ Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on s
 | e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 | 18, 132, 133, 144 | 23, 167, 169, 178 |
 | comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz | 573 µV, 7.2 µV/√Hz | 706 µV, 8.2 µV/√Hz |
 
-With mismatch, schematic loop_core, the first two draws at each corner give:
+With mismatch, `signoff sim signoff/bowsar.toml sndr --corner tt,slow_cold,fast_hot --samples 2 --schematic` gives, on schematic loop_core:
 
 | Draw | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 1 | 79.6 dB (code 12, −3.2%) | stopped: the frames' third u1 35% off the recursion | 79.0 dB |
-| 2 | 80.3 dB (code 12, −3.5%) | 80.9 dB (code 6, −2.9%) | 78.7 dB |
+| sndr_db, draw 1 | 79.6 dB | 80.7 dB | 79.0 dB |
+| sndr_db, draw 2 | 80.2 dB | 81.0 dB | 78.7 dB |
+| code found, gain error | 12, −3.2% and −3.5% | 5 and 6, −4.3% and −2.9% | 23, −4.2% and −4.8% |
+| null | 7.75, 7.77 V/V | 7.73, 7.75 V/V | 7.72, 7.74 V/V |
+| MSB weight error | −0.032, −0.009 LSB | −0.032, −0.010 LSB | −0.031, −0.009 LSB |
+| gain run against balance run | 0.9998 | 1.0000 | 0.989 |
 
-The tt draws were run by hand with `signoff sim`'s headers for samples 1 and 2, before the gain table was scaled to the balance run, which at tt moves it by under 0.1%. The other corners come from `signoff sim signoff/bowsar.toml sndr --corner CORNER --samples 2 --schematic`. At fast_hot both draws found code 23 (−4.8 and −4.2%) with the null at 7.72 and 7.74 V/V, and loop_switches' load on the amplifier was 1.1%. The slow_cold draw that stopped has its amplifier outputs 5 to 13 mV off in both halves of the frames, at a common mode of 0.24 V, and half their difference still misses the recursion, so its integrators do not respond alike to ±8 mV there. That draw is not understood yet.
-
-| CPU seconds at tt, this revision | nominal | draw 1 | draw 2 |
+| CPU seconds, draw 1 and 2 | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_weights | 5.1 | 5.6 | 4.1 |
-| sndr_gain | 6.8 | 8.9 | 6.8 |
-| sndr_balance | 30.3 | 34.7 | 37.4 |
-| cal_noise | 13.0 | 25.4 | 19.7 |
-| sndr_frames | 60.1 | 83.2 | 78.1 |
-| model | 0.4 | 0.4 | 0.3 |
-| in all | 116 | 158 | 147 |
+| dac_weights | 4.6, 4.2 | 4.3, 3.9 | 4.9, 4.0 |
+| sndr_gain | 8.6, 8.8 | 5.8, 7.7 | 6.9, 8.5 |
+| sndr_balance | 31.9, 39.6 | 40.2, 36.6 | 24.0, 18.4 |
+| cal_noise | 20.3, 16.7 | 23.7, 17.5 | 13.3, 15.9 |
+| sndr_frames | 82.2, 73.9 | 59.6, 60.1 | 59.6, 70.5 |
+| in all, model included | 148, 144 | 134, 126 | 109, 118 |
 
-The times were taken while another job held every core of the machine, so they vary by about a third between runs.
+The runs shared the machine with another job that held every core, so their times vary by about a third.
 
-The sndr rows have not been run over their 20 draws at each corner. One run costs about 115 to 160 CPU seconds, so the rows would add about two to three CPU hours to a sign-off run. The two loop transients and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
+The sndr rows have not been run over their 20 draws at each corner. One run costs about 110 to 150 CPU seconds, so the rows would add about two to two and a half CPU hours to a sign-off run. The loop transients (frames and balance) and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
 
 On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
 
