@@ -381,7 +381,20 @@ With mismatch, `signoff sim signoff/bowsar.toml sndr --corner tt,slow_cold,fast_
 
 The runs shared the machine with another job that held every core, so their times vary by about a third.
 
-The sndr rows have not been run over their 20 draws at each corner. One run costs about 110 to 150 CPU seconds, so the rows would add about two to two and a half CPU hours to a sign-off run. The loop transients (frames and balance) and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
+On the configuration as sign-off simulates it, with loop_core's extraction (`make layout extracted`, then `signoff sim signoff/bowsar.toml sndr --corner tt,fast_hot --samples 2`), the null moves to where the target cap was drawn for, and the search in the model lands where the cal bench's search on transistors does:
+
+| Extracted loop_core | tt | fast_hot |
+|---|---|---|
+| sndr_db, draws 1 and 2 | 79.8, 80.4 dB | 79.2, 79.1 dB |
+| code found, gain error | 13 and 14, +0.8% and −0.4% | 27, +1.6% and −0.5% |
+| null | 8.05, 8.04 V/V | 8.03, 8.02 V/V |
+| p1, b1, p2 | 0.900, 0.823, 0.890 | 0.900, 0.822, 0.891 |
+| b2a, b2b, α | 0.455, 0.357, 0.844 | 0.454, 0.358, 0.833 |
+| CPU seconds in all (frames, balance, cal_noise) | 173, 178 (90, 43, 23) | 128, 118 (70, 29, 16) |
+
+slow_cold was not run on the extracted core.
+
+The sndr rows have not been run over their 20 draws at each corner. One run costs about 110 to 180 CPU seconds, so the rows would add about two to three CPU hours to a sign-off run. The loop transients (frames and balance) and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
 
 On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
 
