@@ -34,7 +34,7 @@ def deck(name, folder, params=None):
     the configuration simulates them.
     """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    given = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+    given = {cell.lower() for cell in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
     lines = []
     for line in (BENCHES / name).read_text().splitlines():
         if line.startswith(".include ../char/"):

@@ -90,12 +90,11 @@ Figures in this section come from a two-conversion deck at tt: the convert bench
 
 ## Behavioural model
 
-Figures in this section come from the model alone (model/, `python3 -m pytest tests/test_model.py`).
+Figures in this section come from the model (model/, `python3 -m pytest tests/test_model.py`) and from the sndr bench's block runs on schematic loop_core at tt, unless an entry says otherwise.
 
 - The first SNDR routine windowed the record with a 4-term Blackman-Harris window and read 93.6 dB for a pure −3 dBFS sine with no noise at all, and 93.2 dB for the designed loop with an ideal quantizer. The window's sidelobes sit 92 dB below the tone and fall slowly, so their sum over the 327 bins of the band sets the floor. The record is now coherent (49 cycles in 16,384 conversions, 299.1 Hz) with no window, and the designed loop gives 103.0 dB, the plan's figure.
 - With the second pair's weight of the wrong sign the loop ran away, its states overflowed to NaN, every comparison then came out false and the record held one constant code, which the SNDR routine could only refuse as having no noise. A run whose states leave a 2.4 V differential swing now stops with an error that names the diverged loop.
 - A flat-floor test with lossless integrators and g = 0 ran into the same error, because an integrator with no feedback accumulates the residue's mean. That test now uses the designed leaky loop (p = 0.9) with g = 0.
-
 - ngspice's control language has no floor(), so the first gain run could not set the trim lines bit by bit for each code, and every alter failed. The trim lines of the gain run are now B sources that follow a swept level on vcode, so one DC sweep steps through all 32 codes.
 - That sweep on loop_core with loop_switches took 64 CPU seconds, because the operating point of the switch network's floating plates needed gmin stepping at almost every point. loop_core alone gives the same gains within 0.02% (7.838 against 7.836 V/V at code 12, tt) in 7.8 seconds.
 - The first noise analyses of the balance run printed nothing. A .noise input source needs an AC value, and `destroy all` had also removed the vector that held the supply level. The sources now carry `ac 0`, and the level is kept in a control variable.
@@ -104,7 +103,7 @@ Figures in this section come from the model alone (model/, `python3 -m pytest te
 - The loop_filter bench's 13-cycle frames cost 67 CPU seconds. Frames closed up to four cycles give every coefficient within 0.4% and cost about 40 seconds. A 20 ns maximum step instead of 5 ns saved under 10%, because the switch edges set the step.
 - The first estimate of the amplifier's noise in u1 integrated the amplifier's output from 1 kHz to 10 GHz and gave 441 µV rms at tt, which alone held the model to 73 dB. Its density stays near 5 nV/√Hz up to 10 GHz, and X1 carries the same high-frequency noise, which Ci1 does not hold. A resistor across Ci1 that gave the integrator a DC path also pulled X1 to 0.37 V. The run now reads the voltage across each Ci1 through probes that load nothing, from 50 kHz up, with X1 on 10 GΩ to VCM (0.508 V): 144 µV rms at tt.
 - With mismatch the three frames gave nonsense. In the second draw at tt the amplifier and its output clamps left offsets of 1.6 to 4 mV on u against 6 to 12 mV of signal, the solve gave p2 = −3.16 and b2a = 6.4, and the model's loop ran away. In the first draw the loop stayed stable but p2 came out 0.58 and b2b 0.07, and the bench printed 78.8 dB from them. The frames then ran a second time within the same transient, after a second clear cycle, with the residues reversed, and every state was half the difference of the two halves, so offsets drop out. The third frame's u1 must also follow the recursion of the first two within 2%, which the two draws missed by −13% and +204%.
-- In the same draws the gain run and the balance run put the null at 7.47 V/V where the nominal run had 7.76, because each ngspice run draws mismatch for its instances in the order of the deck, and loop_core came after other devices in one deck and first in the other. loop_core now comes first in every deck of the bench, and the balance run measures the gain at its own code. A limit of 0.2% on the two gains then stopped both draws at fast_hot (8.030 against 7.943 V/V), because loop_switches loads the amplifier's outputs, which the gain run leaves out: at fast_hot without mismatch the gain run reads 0.4 to 0.9% above the loop_filter bench at codes 0, 12 and 31, and at tt and slow_cold within 0.1%. The gain table is now scaled to the balance run's gain at its code, and only a ratio more than 3% from one stops the bench. That limit does not catch every draw that differs, since two instances of the amplifier differ by about 4% rms.
+- In the first draw the gain run and the balance run put the null at 7.47 V/V where the nominal run had 7.76, because each ngspice run draws mismatch for its instances in the order of the deck, and loop_core came after other devices in one deck and first in the other. loop_core now comes first in every deck of the bench, and the balance run measures the gain at its own code. A limit of 0.2% on the two gains then stopped both draws at fast_hot (8.030 against 7.943 V/V), because loop_switches loads the amplifier's outputs, which the gain run leaves out: at fast_hot without mismatch the gain run reads 0.4 to 0.9% above the loop_filter bench at codes 0, 12 and 31, and at tt and slow_cold within 0.1%. The gain table is now scaled to the balance run's gain at its code, and only a ratio more than 3% from one stops the bench. That limit does not catch every draw that differs, since two instances of the amplifier differ by about 4% rms.
 - Draw 1 at slow_cold still stopped on the recursion check with the reversed half: the third frame's u1 was 35% off. The second clear cycle did not reset the loop as the first had: at its end the outputs were −6.93 mV apart against −4.69 mV after the first, and f −11.46 against −5.91 mV, so the two halves started from different states, which the half difference keeps. The reversed frames are now a second transient from the same operating point, after `alterparam` and `reset`.
 - Every operating point of the balance run after its lines are altered fails gmin and source stepping and ends in a transient operating point, which costs several CPU seconds each. Not fixed.
 
