@@ -47,6 +47,8 @@ The sequencer's rows are RTL simulations with no corner. `signoff sim signoff/bo
 
 The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change. The planted fault tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign, and `signoff run signoff/bowsar.toml --only faults` caught it by logic_bench with 13,213 failed checks.
 
+The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction the first two draws give 79.8 and 80.4 dB at tt and 79.2 and 79.1 dB at fast_hot, with the model's search on codes 13, 14 and 27. One run costs 110 to 180 CPU seconds. The sndr rows have not been run over their 20 draws, and they stay pending.
+
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
 ## Logic flow

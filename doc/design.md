@@ -299,6 +299,105 @@ The rows are `shaping: shaping.ntf_db ≤ −29 dB` and `shaping_fit: shaping.fi
 
 The check sees faults that leave the codes alone. Before loop_switches built its switch order, DUMP1, DAC_TRK and HOLD_TRK 3 ns late (`make convert-skew`, tt, schematic) left all 32 codes as they were, while the fit gave p1 = 0.51 with a 10.5% residual and an in-band NTF of −24.8 dB, so both rows failed (doc/design_notes.md, Switch skew). With the switch order built into loop_switches, `make shaping-skew` with the same three lines late gives −32.8 dB and a 0.05% residual, with p1 = 0.897.
 
+## Behavioural model
+
+The model (model/, numpy and scipy) follows the converter one conversion at a time with the loop's own equations. It runs the records that are too long for transistors, and the sndr row judges its SNDR.
+
+    top[n] = β·x[n] + e_dac[n]
+    D[n]   = SAR(top[n] + g·f[n−1] + V_os), on the DAC's own bit weights, with e_cmp drawn at every decision
+    r[n]   = top[n] − y(D[n])
+    u1[n]  = p1·u1[n−1] + b1·(r[n] + e_cs1[n] + e_flicker[n]) + e_u1[n]
+    u2[n]  = p2·u2[n−1] + b2a·u1[n] + b2b·r[n]
+    f[n]   = α·u2[n] + e_hold[n]
+
+y(D) is the DAC level of code D from the bit weights, so a weight error enters unshaped, while DOUT is read with the nominal binary weights. The comparator's offset V_os sits where the quantization error does, and the loop holds the mean code within |NTF(DC)| = 1% of it, so a static comparator offset barely moves the code. A shift of the top plates (the supply model's `shift`) moves it in full. The amplifier's gain enters through the filter coefficients, and `loop.at_gain` scales them for another gain with 1 − p = 1/(A·Ci/Cs + k).
+
+| Source | Enters at | How the sndr bench makes it |
+|---|---|---|
+| DAC sampling, e_dac | top plates, once a conversion | kT/C of the top-plate capacitance from an AC run of sar_dac |
+| Cs1 sampling, e_cs1 | integrator 1's input | .noise across Cs1 hanging on the top plates, every frequency |
+| amplifier and Cs1 transfer, e_u1 | u1 | .noise across Ci1 in conversion cycle 10, from 50 kHz up (estimate for a clocked circuit) |
+| amplifier flicker, e_flicker | integrator 1's input | .noise density at 1 Hz at X1, drawn as 1/f noise |
+| hold, e_hold | f | kT/C of C_FP from the cal_noise bench |
+| comparator, e_cmp | top plates, every decision | the cal_noise bench's estimate from .noise |
+
+Noise at u2 is not simulated. The first integrator's zero shapes it, and in the model the rms of e_u1 placed at u2 instead costs 10.7 dB less SNDR at tt (93.8 against 83.1 dB alone).
+
+The SNDR is taken on 16,384 conversions after 64 warm-up conversions, for a coherent −3 dBFS sine of 49 cycles (299.1 Hz), with no window. Signal is the tone's bin, and noise and distortion are every other bin from the first to 2 kHz (bins 1 to 327). A window's sidelobes would set a floor near 93 dB (doc/design_notes.md, Behavioural model).
+
+### Trim in the model
+
+The search is simulated with the noise of its compares. At every trial code the static gain is compared with the null, the gain at which a compare balances, times 1 + σ·z, and the bit is kept where the result says that the gain is low. σ is a third of the cal_noise bench's 3σ figure. `trim.code_odds` gives the chance of every code from the 32 paths through the five compares, and the tests compare it with 20,000 simulated resets. With a gain law of I^0.6 on the tail, the null at 8.07 V/V and 2.9% rms per compare, 1.7% of resets end outside 5%. At the budget's 0.5% rms none of 20,000 does.
+
+### The sndr bench
+
+`python3 -m model.sndr` runs once for each corner and sample. It simulates the blocks with the corner's header and the configuration's netlist, so every parameter comes from this corner and draw.
+
+| Run | Figures |
+|---|---|
+| dac_weights | the nine bit weights, β and the top-plate capacitance (AC of sar_dac, every unit cap its own instance) |
+| sndr_gain | loop amplifier gain at all 32 codes in one DC sweep (loop_core) |
+| sndr_balance, at the code nearest 8 V/V | the −Δ/+Δ swing with the target step (closed-up transient), the target's transfer to f, flicker, e_u1 and Cs1's noise |
+| cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP |
+| sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames |
+
+The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516). The frames run a second time from the same operating point with the residues reversed, and every state is half the difference of the two runs, so the amplifier's and the switches' offsets drop out, which the loop_filter bench's solve has no term for. The third frame's u1 must follow the recursion of the first two within 2%. loop_core is the first instance of every deck, so that every run draws the same mismatch for it. The gain run has loop_core alone, whose outputs loop_switches loads by 0.9% at fast_hot (6.58 against 6.52 V/V at code 12), so the gain table is scaled to the balance run's gain at its code, and a ratio more than 3% from one stops the bench.
+
+g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
+
+Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames had a reversed run, which at tt gives the same figures to four digits, and before the gain table was scaled to the balance run, which at fast_hot moves the table by 1.1% and the null by about 1%. The mismatch draws below have both.
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sndr_db | 79.9 dB | 81.5 dB | 78.8 dB |
+| code found, gain error | 11, −3.9% | 5, −3.0% | 23, −2.5% |
+| null | 7.76 V/V | 7.74 V/V | 7.81 V/V |
+| compare noise, rms | 0.47% | 0.46% | 0.53% |
+| p1, b1 | 0.895, 0.803 | 0.888, 0.808 | 0.895, 0.800 |
+| p2, b2a, b2b | 0.897, 0.437, 0.346 | 0.907, 0.427, 0.357 | 0.898, 0.435, 0.346 |
+| α, g·α | 0.852, 2.55 | 0.860, 2.58 | 0.842, 2.52 |
+| e_dac, e_cs1, e_u1, e_hold (µV rms) | 20, 145, 144, 157 | 18, 132, 133, 144 | 23, 167, 169, 178 |
+| comparator, flicker at 1 Hz | 614 µV, 7.5 µV/√Hz | 573 µV, 7.2 µV/√Hz | 706 µV, 8.2 µV/√Hz |
+
+With mismatch, `signoff sim signoff/bowsar.toml sndr --corner tt,slow_cold,fast_hot --samples 2 --schematic` gives, on schematic loop_core:
+
+| Draw | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sndr_db, draw 1 | 79.6 dB | 80.7 dB | 79.0 dB |
+| sndr_db, draw 2 | 80.2 dB | 81.0 dB | 78.7 dB |
+| code found, gain error | 12, −3.2% and −3.5% | 5 and 6, −4.3% and −2.9% | 23, −4.2% and −4.8% |
+| null | 7.75, 7.77 V/V | 7.73, 7.75 V/V | 7.72, 7.74 V/V |
+| MSB weight error | −0.032, −0.009 LSB | −0.032, −0.010 LSB | −0.031, −0.009 LSB |
+| gain run against balance run | 0.9998 | 1.0000 | 0.989 |
+
+| CPU seconds, draw 1 and 2 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dac_weights | 4.6, 4.2 | 4.3, 3.9 | 4.9, 4.0 |
+| sndr_gain | 8.6, 8.8 | 5.8, 7.7 | 6.9, 8.5 |
+| sndr_balance | 31.9, 39.6 | 40.2, 36.6 | 24.0, 18.4 |
+| cal_noise | 20.3, 16.7 | 23.7, 17.5 | 13.3, 15.9 |
+| sndr_frames | 82.2, 73.9 | 59.6, 60.1 | 59.6, 70.5 |
+| in all, model included | 148, 144 | 134, 126 | 109, 118 |
+
+The runs shared the machine with another job that held every core, so their times vary by about a third.
+
+On the configuration as sign-off simulates it, with loop_core's extraction (`make layout extracted`, then `signoff sim signoff/bowsar.toml sndr --corner tt,fast_hot --samples 2`), the null moves to where the target cap was drawn for, and the search in the model lands where the cal bench's search on transistors does:
+
+| Extracted loop_core | tt | fast_hot |
+|---|---|---|
+| sndr_db, draws 1 and 2 | 79.8, 80.4 dB | 79.2, 79.1 dB |
+| code found, gain error | 13 and 14, +0.8% and −0.4% | 27, +1.6% and −0.5% |
+| null | 8.05, 8.04 V/V | 8.03, 8.02 V/V |
+| p1, b1, p2 | 0.900, 0.823, 0.890 | 0.900, 0.822, 0.891 |
+| b2a, b2b, α | 0.455, 0.357, 0.844 | 0.454, 0.358, 0.833 |
+| CPU seconds in all (frames, balance, cal_noise) | 173, 178 (90, 43, 23) | 128, 118 (70, 29, 16) |
+
+slow_cold was not run on the extracted core.
+
+The sndr rows have not been run over their 20 draws at each corner. One run costs about 110 to 180 CPU seconds, so the rows would add about two to three CPU hours to a sign-off run. The loop transients (frames and balance) and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
+
+On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
+
 ## Layout of loop_core
 
 loop_core is drawn by layout/loop_core.py, a gdstk script that places the kit's own device cells and wires them on a fixed pattern of rows and track channels. A short KLayout step (layout/pcells.py) runs the SG13_dev PCells (pmos, nmos, rppd, cmim) for every size the floorplan needs and writes them to build/layout/pcells.gds. `make layout` builds both, and `make layout-picture` redraws the figure below. The device table and the floorplan are in layout/plan.py. The table repeats the sizes, values and nets of cells/loop_core.sp, and tests/test_layout_plan.py fails when the two differ, so a schematic change is carried over by editing the table, running `make layout` and checking the match with `signoff extract signoff/loop_core.toml loop_core`, which takes seconds.
