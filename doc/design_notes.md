@@ -47,6 +47,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - In the sign-off run of a fresh clone, ngspice stopped mismatch draw 1 of the cal bench at tt with "timestep too small" at 49.336 us (step 1.25e-20 s, no node named), 4.9 ns after a rising clock edge inside the search. A copy of the run stops at the same point. A trace of the comparator there shows a decision that starts near balance (top plates equal, FP − FN = −2.0 mV): the latch nodes stay under 0.5 V for about 4 ns, and the step through that slow regeneration grows to about 0.2 ns while the difference of outa and outb doubles in 0.2 to 0.3 ns, so the step reaches about 0.7 of the growth time constant. Newton diverged at the next step. At under 1 fC on those nodes the 1e-15 C charge tolerance sets their truncation limit. With 3e-16 C the same run passed the point, at 20% more CPU time to 52 us. A copy with 1 fF of wire load on each latch node also passed, but that raises the nodes' charge and so loosens their tolerance, and it was not kept. The search drives the comparator towards balance by design, so the cal bench alone now runs at chgtol = 3e-16, and its search analysis stops about one clock period after CAL_DONE rises instead of at 125 cycles, which saves the conversions that followed the search. With both, `signoff sim signoff/bowsar.toml cal` ran the three corners and the five draws through, with the codes of before at the corners and in draws 2 to 5, and draw 1 found code 12 (0.06%).
 - On the extracted loop_core the search at tt ended on code 15 (3.2%) where the schematic's ended on 13, and the loop_filter bench balanced at 8.36 V/V against 8.07. The routes of FP and TP run side by side to the target cap and add 0.97 fF on P and 1.05 fF on N, 3.6% of its 27 fF, while the wiring on the amplifier's side moves the balance by only about 0.2%. Ctgt is now drawn at 26.0 fF, and the cal bench on the extracted core finds code 13 at tt (0.29%) and code 26 at fast_hot (0.73%). A run on the schematic alone, which has no wire loads on FP and TP, now puts the null 3.7% low.
 - The frozen noise of one search decision stays above its 1.5% share of the error budget at fast_hot after three attempts. The first estimate, with the step charged into the amplifier's input, gave 1.64 to 1.89% (3 sigma, estimate from .noise and kT/C). Tying X1 to the top plates with 2 pF of Ccal on it and 500 fF on each hold plate cut the X1 and hold terms, and the comparator with long separate tails cut its own term from 0.98 to 0.54% at tt. The cal_noise bench on the extracted core now gives 1.41% at tt, 1.36% at slow_cold and 1.58% at fast_hot, where X1's kT/C (0.99%) and the amplifier's noise at f (0.96%) are the largest terms. With the other budget terms as measured (rounding 1.15%, truncation 0.4%, drift 0.4%, offset point 0.2%) the total stays near 3.7% at fast_hot, inside 5%, but the row stands in signoff/pending with its best figure of 1.58%.
+- The amplifier's term at f integrates the .noise spectrum flat from 100 kHz to 10 GHz. Weighted instead by the comparator's integration over t_int (|sinc(f·t_int)|², t_int = 2.77 ns) and by the difference against the reference 1.9 µs earlier (1 − cos 2πfT), the same spectrum at fast_hot gives 241 µV against 260 µV, because 214 µV of it lies below 10 MHz. The total would be 1.54%, still above 1.5%, so the bench keeps the flat estimate. The three attempts are recorded in doc/records/, which the cal_noise row names.
 
 ## Sequencer and co-simulation
 
