@@ -253,17 +253,17 @@ Every block works at both crossings. The trim range is tightest at slow_hot, whe
 | frozen noise of one search decision, 3σ (kT/C on X1 and on the hold, amplifier noise at the reference and at each decision, comparator noise) | ±1.5% |
 | Total | ±4.1%, against 5% |
 
-The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs. The cal_noise bench (`signoff sim ... cal_noise`, schematic) makes it for one decision at the code that the search finds at each corner. Every term enters twice, from the −Δ conversion and from the +Δ compare, against a signal of 2·k·β·Δ at X1. The amplifier's noise reaches f through the hold switches and is taken from 100 kHz up, since slower noise is common to a measurement's reference and its decision. The comparator's noise is its input stage's density over a bandwidth of 1/(2·t_int), as in the comparator bench.
+The frozen noise is an estimate from .noise and kT/C, since devices are silent in transient runs. The cal_noise bench (`signoff sim ... cal_noise`) makes it for one decision at the code that the search finds at each corner. Every term enters twice, from the −Δ conversion and from the +Δ compare, against a signal of 2·k·β·Δ at X1. The amplifier's noise reaches f through the hold switches and is taken from 100 kHz up, since slower noise is common to a measurement's reference and its decision. The comparator's noise is its input stage's density over a bandwidth of 1/(2·t_int), as in the comparator bench.
 
 | 3σ, % of gain | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| kT/C on X1 (2.55, 2.79, 2.32 pF) | 0.87 | 0.81 | 0.99 |
-| kT/C on the hold (C_FP 354, 381, 326 fF) | 0.42 | 0.38 | 0.47 |
-| amplifier and hold switches, at f | 0.89 | 0.93 | 0.99 |
-| comparator (1.17, 0.95, 1.44 mV at the main pair) | 0.98 | 0.79 | 1.19 |
-| total | 1.64 | 1.51 | 1.89 |
+| kT/C on X1 (2.57, 2.81, 2.34 pF) | 0.87 | 0.80 | 0.99 |
+| kT/C on the hold (C_FP 346, 374, 319 fF) | 0.41 | 0.38 | 0.46 |
+| amplifier and hold switches, at f (233, 242, 260 µV) | 0.87 | 0.90 | 0.96 |
+| comparator (614, 573, 706 µV at the main pair) | 0.54 | 0.51 | 0.62 |
+| total | 1.41 | 1.36 | 1.58 |
 
-The total is above its 1.5% budget at every corner, and the comparator's share is the largest at tt and fast_hot. The other measured terms are below theirs: the null moves by 0.4% between the corners against ±0.7%, and the largest step next to a found code is 2.3% (±1.15%) against ±1.25%.
+The figures come from `signoff sim signoff/bowsar.toml cal_noise` at each corner with loop_core extracted and the comparator and loop_switches schematic, at the codes that the cal bench finds (13, 6 and 26). The total is above its 1.5% budget at fast_hot, where the X1 and amplifier terms are the largest. Three attempts to close it are recorded in doc/records/ and in the design notes. The other measured terms are below theirs: the null moves by 0.4% between the corners against ±0.7%, and the largest step next to a found code is 2.3% (±1.15%) against ±1.25%.
 
 ## Noise shaping on transistors
 
