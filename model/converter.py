@@ -1,6 +1,8 @@
 """The converter: SAR quantizer, error-feedback loop, noise, trim and supply, one conversion at a time."""
 
-from dataclasses import dataclass, field, replace
+import json
+from dataclasses import asdict, dataclass, field, fields, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -130,3 +132,60 @@ def sndr_db(converter, rng, count=RECORD, cycles=CYCLES, level_db=LEVEL_DB):
     codes = run(converter, sine(count + WARM_UP, frequency, level_db), rng)
     return spectrum.sndr_db(codes[WARM_UP:] * LSB, frequency)
 
+
+
+# PARAMETER FILES
+def save(path, converter, trim=None, **figures):
+    """Write the converter's fields, the trim table and any other figures as JSON."""
+    record = {"converter": asdict(converter), **figures}
+    if trim is not None:
+        record["trim"] = {"gains": list(trim.gains), "null": trim.null, "sigma": trim.sigma}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def _built(kind, values):
+    names = {item.name for item in fields(kind)}
+    if not isinstance(values, dict) or not set(values) <= names:
+        raise ValueError(f"{kind.__name__} fields {values!r} are not {sorted(names)}")
+    try:
+        return kind(**values)
+    except TypeError as error:
+        raise ValueError(f"{kind.__name__}: {error}") from None
+
+
+def _record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path} is not a parameter file: {error}") from None
+    if not isinstance(record, dict):
+        raise ValueError(f"{path} is not a parameter file")
+    return record
+
+
+def load(path):
+    """The Converter of a parameter file written by save()."""
+    values = _record(path).get("converter")
+    if not isinstance(values, dict):
+        raise ValueError(f"{path} holds no converter")
+    parts = {"loop": Filter, "noise": Noise, "supply": Supply}
+    values = {**values, **{name: _built(kind, values.get(name, {})) for name, kind in parts.items()}}
+    values["weights"] = tuple(values.get("weights") or ())
+    if values.get("ratios") is not None:
+        values["ratios"] = tuple(values["ratios"])
+    built = _built(Converter, values)
+    Sar(built.weights, built.beta)
+    numbers = [built.beta, built.g, built.offset, *asdict(built.loop).values(), *asdict(built.noise).values()]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in numbers):
+        raise ValueError(f"{path} holds a converter field that is not a finite number")
+    return built
+
+
+def load_trim(path):
+    """The trim table of a parameter file, or None where it has none."""
+    table = _record(path).get("trim")
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: the trim table is garbled")
+    return _built(search.Trim, {**table, "gains": tuple(table.get("gains", ()))})

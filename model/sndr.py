@@ -23,17 +23,19 @@ BENCHES = ROOT / "benches"
 STOPS = re.compile(r"^Error|timestep too small|simulation\(s\) aborted|doAnalyses", re.I | re.M)
 WEIGHTS = [f"weight_b{bit}" for bit in range(BITS - 1, -1, -1)]
 SAME_DRAW = 0.03  # largest gain ratio of the gain run to the balance run in one draw
+PARAMETERS = "parameters.json"
 
 
 # DECKS
-def deck(name, folder, params=None):
+def deck(name, folder, params=None, header=None, netlist=None):
     """A bench deck with the corner's header in place of its own models, the configuration's netlist in
     place of the cells that it defines, its other includes made absolute, and parameter overrides last.
 
-    The netlist holds the bench's own cell only, so the other blocks come from their schematics, as
-    the configuration simulates them.
+    A command bench's netlist holds its own cell only, so the other blocks come from their schematics,
+    as the configuration simulates them. header and netlist default to sign-off's.
     """
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     given = {cell.lower() for cell in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
     lines = []
     for line in (BENCHES / name).read_text().splitlines():
@@ -65,11 +67,11 @@ def _child_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def simulate(name, folder, names, params=None, spent=None):
+def simulate(name, folder, names, params=None, spent=None, spice=None):
     """Run one deck and return the figures it printed. Any ngspice error stops the bench. spent, a dict,
-    collects each deck's CPU seconds."""
+    collects each deck's CPU seconds, and spice is (header, netlist) where they are not sign-off's."""
     began = _child_seconds()
-    path = deck(name, folder, params)
+    path = deck(name, folder, params, *(spice or ()))
     log = path.with_suffix(".log")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     with open(log, "w") as stream:
@@ -102,39 +104,54 @@ def null_gain(static, swing, transfer, reference):
     return static * (1 - swing / own)
 
 
-def measure(folder, spent):
+def draw_rng():
+    """The model's random numbers for this corner and sample."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    return np.random.default_rng([seed, zlib.crc32(corner.encode())])
+
+
+def _blocks(folder, spent, code, rng, spice):
     celsius = float(os.environ["SIGNOFF_TEMP"])
-    rng = np.random.default_rng([seed, zlib.crc32(corner.encode())])
     spiceinit(folder)
 
+    def run(name, names, params=None):
+        return simulate(name, folder, names, params, spent, spice)
+
     # DAC
-    dac = simulate("dac_weights.sp", folder, WEIGHTS + ["top_plate_beta", "top_plate_c"], spent=spent)
+    dac = run("dac_weights.sp", WEIGHTS + ["top_plate_beta", "top_plate_c"])
     weights = tuple(dac[name] for name in WEIGHTS)
 
     # TRIM
     # The gain run has loop_core alone. loop_switches loads the amplifier's outputs by up to 1% at
     # fast_hot, the same share at every code, so the table is scaled to the balance run's gain at its
-    # code. A larger difference means that the two runs drew different mismatch.
-    gains = simulate("sndr_gain.sp", folder, [f"gain_code_{code}" for code in range(32)], spent=spent)
-    gains = tuple(gains[f"gain_code_{code}"] for code in range(32))
-    start = nearest_code(gains)
-    balance = simulate("sndr_balance.sp", folder, ["cal_swing", "reference_v", "static_gain", "target_transfer",
-                                                   "flicker_1hz", "integrator1_rms", "cs1_sampled_rms"], {"code": start}, spent)
-    loading = balance["static_gain"] / gains[start]
-    if abs(loading - 1) > SAME_DRAW:
-        raise ValueError(f"the gain at code {start} is {gains[start]:.4f} V/V in the gain run and "
-                         f"{balance['static_gain']:.4f} V/V in the balance run, so the two runs drew different mismatch")
-    gains = tuple(loading * gain for gain in gains)
-    compare = simulate("cal_noise.sp", folder, ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight",
-                                                "c_fp_ff"], {"code": start}, spent)
+    # code. A larger difference means that the two runs drew different mismatch. A given code needs
+    # no table, and the balance and compare runs take place at that code.
+    gains = None
+    start = code
+    if code is None:
+        gains = run("sndr_gain.sp", [f"gain_code_{trial}" for trial in range(32)])
+        gains = tuple(gains[f"gain_code_{trial}"] for trial in range(32))
+        start = nearest_code(gains)
+    balance = run("sndr_balance.sp", ["cal_swing", "reference_v", "static_gain", "target_transfer",
+                                      "flicker_1hz", "integrator1_rms", "cs1_sampled_rms"], {"code": start})
+    loading = 1.0
+    if gains is not None:
+        loading = balance["static_gain"] / gains[start]
+        if abs(loading - 1) > SAME_DRAW:
+            raise ValueError(f"the gain at code {start} is {gains[start]:.4f} V/V in the gain run and "
+                             f"{balance['static_gain']:.4f} V/V in the balance run, so the two runs drew different mismatch")
+        gains = tuple(loading * gain for gain in gains)
+    compare = run("cal_noise.sp", ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight", "c_fp_ff"],
+                  {"code": start})
     null = null_gain(balance["static_gain"], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])
-    table = search.Trim(gains, null, compare["noise_3sigma_pct"] / 300)
-    code = int(search.search(table, rng)[0])
+    table = None
+    if code is None:
+        table = search.Trim(gains, null, compare["noise_3sigma_pct"] / 300)
+        code = int(search.search(table, rng)[0])
 
-    # LOOP FILTER AT THE FOUND CODE
-    simulate("sndr_frames.sp", folder, [], {"code": code}, spent)
+    # LOOP FILTER AT THE CODE
+    run("sndr_frames.sp", [], {"code": code})
     loop = blocks.loop_frames(Path(folder) / "frames.dat", Path(folder) / "frames_reversed.dat")
 
     # MODEL
@@ -148,17 +165,38 @@ def measure(folder, spent):
     )
     built = Converter(weights=weights, beta=dac["top_plate_beta"], loop=loop, g=compare["second_pair_weight"],
                       ratios=None, noise=noise)
-    sndr = converter.sndr_db(built, rng)
 
-    found = {"sndr_db": sndr, "trim_code": code, "trim_start_code": start,
-             "trim_gain_error_pct": 100 * (gains[code] / search.TARGET_GAIN - 1), "null_gain": null,
-             "switch_load": loading,
-             "compare_noise_pct": 100 * table.sigma, "g": built.g, "g_alpha": built.g * loop.alpha,
+    found = {"trim_code": code, "trim_start_code": start, "null_gain": null, "switch_load": loading,
+             "compare_noise_pct": compare["noise_3sigma_pct"] / 3, "g": built.g, "g_alpha": built.g * loop.alpha,
              "pole_max": float(np.max(np.abs(poles(loop, loop.weight(built.g)))))}
+    if table is not None:
+        found["trim_gain_error_pct"] = 100 * (table.gains[code] / search.TARGET_GAIN - 1)
+    else:
+        found["static_gain"] = balance["static_gain"]
     found.update({name: getattr(loop, name) for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")})
     found["weight_b8_error_lsb"] = weights[0] - 256
     found.update({f"noise_{name}_uv": 1e6 * getattr(noise, name) for name in ("dac", "residue", "amplifier", "hold", "comparator")})
     found["flicker_1hz_nv"] = 1e9 * noise.flicker
+    return built, table, found
+
+
+def converter_at(folder, spent, code=None, rng=None, spice=None):
+    """(converter, figures) from the block runs in folder at the current corner and sample.
+
+    code None runs the model's trim search, drawing its compare noise from rng. A trim code skips the
+    search, and the loop filter is simulated at that code. spice is (header, netlist) where they are
+    not sign-off's own.
+    """
+    built, _, found = _blocks(folder, spent, code, rng if rng is not None else draw_rng(), spice)
+    return built, found
+
+
+def measure(folder, spent):
+    rng = draw_rng()
+    built, table, found = _blocks(folder, spent, None, rng, None)
+    found = {"sndr_db": converter.sndr_db(built, rng), **found}
+    converter.save(Path(folder) / PARAMETERS, built, trim=table, code=found["trim_code"], sndr_db=found["sndr_db"],
+                   corner=os.environ.get("SIGNOFF_CORNER", "tt"), seed=int(os.environ.get("SIGNOFF_SEED") or 0))
     return found
 
 

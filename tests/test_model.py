@@ -438,3 +438,126 @@ def test_bench_needs_its_folder(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as stopped:
         sndr.main()
     assert stopped.value.code != 0
+
+
+# PARAMETER FILES
+def _stored(tmp_path, built, **figures):
+    path = tmp_path / "parameters.json"
+    table = trim.Trim(tuple(np.linspace(5.9, 10.1, 32)), 8.07, 0.0047)
+    converter.save(path, built, trim=table, code=13, sndr_db=80.2, **figures)
+    return path, table
+
+
+def test_parameters_load_back_into_the_same_converter(tmp_path):
+    built = _converter(weights=(256.03, 127.98, 64.01, 32.0, 15.99, 8.0, 4.0, 2.0, 1.0), beta=0.9499,
+                       loop=loop.Filter(p1=0.900, b1=0.823, p2=0.890, b2a=0.455, b2b=0.357, alpha=0.844), g=3.01,
+                       ratios=None, noise=Noise(dac=20e-6, residue=145e-6, amplifier=144e-6, hold=157e-6,
+                                                flicker=7.5e-6, comparator=614e-6), offset=-1e-4)
+    path, table = _stored(tmp_path, built)
+    loaded = converter.load(path)
+    assert loaded == built
+    assert converter.load_trim(path) == table
+    assert converter.sndr_db(loaded, np.random.default_rng(5)) == converter.sndr_db(built, np.random.default_rng(5))
+
+
+def test_parameters_without_a_trim_table(tmp_path):
+    path = tmp_path / "parameters.json"
+    converter.save(path, _converter())
+    assert converter.load(path) == _converter()
+    assert converter.load_trim(path) is None
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("converter"),
+    lambda record: record["converter"]["loop"].pop("b2a"),
+    lambda record: record["converter"]["noise"].update(hum=1e-6),
+    lambda record: record["converter"]["weights"].pop(),
+    lambda record: record["converter"].update(g="three"),
+    lambda record: record["converter"].update(beta=float("nan")),
+])
+def test_garbled_parameters_fail(tmp_path, change):
+    import json
+
+    path, _ = _stored(tmp_path, _converter())
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        converter.load(path)
+
+
+@pytest.mark.parametrize("text", [None, "", "{\"converter\": ", "[1, 2]"])
+def test_missing_or_unreadable_parameters_fail(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError):
+        converter.load(path)
+
+
+def test_garbled_trim_table_fails(tmp_path):
+    import json
+
+    path, _ = _stored(tmp_path, _converter())
+    record = json.loads(path.read_text())
+    record["trim"]["gains"] = record["trim"]["gains"][:31]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        converter.load_trim(path)
+
+
+# SNDR BENCH RUNS
+def _canned_blocks(monkeypatch, tmp_path):
+    """simulate() and the frames' solve replaced by fixed figures, recording each deck's parameters."""
+    asked = []
+    gains = {f"gain_code_{code}": 6.0 + 0.135 * code for code in range(32)}
+    printed = {
+        "dac_weights.sp": {**{name: 2.0 ** (8 - bit) for bit, name in enumerate(sndr.WEIGHTS)},
+                           "top_plate_beta": 0.95, "top_plate_c": 20.6e-12},
+        "sndr_gain.sp": gains,
+        "sndr_balance.sp": {"cal_swing": -1e-3, "reference_v": 1.0, "static_gain": 8.01, "target_transfer": 0.07,
+                            "flicker_1hz": 7.5e-6, "integrator1_rms": 144e-6, "cs1_sampled_rms": 145e-6},
+        "cal_noise.sp": {"noise_3sigma_pct": 1.41, "comparator_noise_uv": 614.0, "second_pair_weight": 3.0,
+                         "c_fp_ff": 354.0},
+        "sndr_frames.sp": {},
+    }
+
+    def simulate(name, folder, names, params=None, spent=None, spice=None):
+        asked.append((name, dict(params or {}), spice))
+        return {key: printed[name][key] for key in names}
+
+    monkeypatch.setattr(sndr, "simulate", simulate)
+    monkeypatch.setattr(sndr, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(sndr.blocks, "loop_frames", lambda *paths: TRUTH)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    return asked
+
+
+def test_a_given_trim_code_skips_the_gain_run_and_the_search(monkeypatch, tmp_path):
+    asked = _canned_blocks(monkeypatch, tmp_path)
+    built, figures = sndr.converter_at(tmp_path, {}, code=20, spice=("h.spice", "n.spice"))
+    assert [name for name, _, _ in asked] == ["dac_weights.sp", "sndr_balance.sp", "cal_noise.sp", "sndr_frames.sp"]
+    assert all(params.get("code", 20) == 20 and spice == ("h.spice", "n.spice") for _, params, spice in asked)
+    assert figures["trim_code"] == 20 and built.loop == TRUTH and built.g == 3.0
+    assert built.noise.comparator == pytest.approx(614e-6)
+
+
+def test_the_search_picks_the_frames_code(monkeypatch, tmp_path):
+    asked = _canned_blocks(monkeypatch, tmp_path)
+    _, figures = sndr.converter_at(tmp_path, {}, rng=np.random.default_rng(0))
+    codes = {name: params.get("code") for name, params, _ in asked}
+    assert codes["sndr_balance.sp"] == 15  # 8.025 V/V, the nearest to 8
+    assert codes["sndr_frames.sp"] == figures["trim_code"]
+    assert figures["switch_load"] == pytest.approx(8.01 / 8.025)
+
+
+def test_every_sndr_run_writes_its_parameters(monkeypatch, tmp_path):
+    _canned_blocks(monkeypatch, tmp_path)
+    monkeypatch.setattr(converter, "sndr_db", lambda built, rng: 79.5)
+    figures = sndr.measure(tmp_path, {})
+    stored = __import__("json").loads((tmp_path / sndr.PARAMETERS).read_text())
+    assert converter.load(tmp_path / sndr.PARAMETERS).loop == TRUTH
+    assert stored["code"] == figures["trim_code"] and stored["sndr_db"] == 79.5 and stored["seed"] == 3
+    assert converter.load_trim(tmp_path / sndr.PARAMETERS).gains[15] == pytest.approx(8.01)
