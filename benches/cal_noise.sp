@@ -8,6 +8,8 @@ Frozen noise of one calibration decision, in percent of the loop amplifier's gai
 * The code that the search finds at each corner in the loop filter bench
 .param code={vdd < 1.1 ? 6 : (vdd > 1.3 ? 26 : 13)}
 .param delta={4*3.90625m}
+.param comparator_step=1n
+.csparam comparator_step={comparator_step}
 .func bit(k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * SUPPLIES AND REFERENCES
@@ -118,7 +120,7 @@ noise v(nouta,noutb) vrtp lin 2 9.5meg 10.5meg
 let density = inoise_total/1e3
 set density = "$&density"
 save clk xcmp.evb xcmp.outa
-tran 50p 1.2u 0 1n
+tran 50p 1.2u 0 $&comparator_step
 meas tran t_int trig v(xcmp.evb) val=0.6 td=869n fall=1 targ v(xcmp.outa) val=0.05 td=869n rise=1
 
 * ONE DECISION

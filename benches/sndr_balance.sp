@@ -12,7 +12,7 @@ set tc = 769.23e-9
 
 * CALIBRATION BALANCE
 save fp fn
-tran 1n 7.0u 0 5n
+tran 1n 7.0u 0 20n
 let f = v(fp) - v(fn)
 let at = 4.98*$tc
 meas tran f_minus find f at=$&at

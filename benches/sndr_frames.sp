@@ -14,12 +14,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save topp topn outp outn fp fn
-tran 1n 10.0u 0 5n
+tran 1n 10.0u 0 100n
 wrdata frames.dat v(topp) v(topn) v(outp) v(outn) v(fp) v(fn)
 alterparam sign=-1
 reset
 save topp topn outp outn fp fn
-tran 1n 10.0u 0 5n
+tran 1n 10.0u 0 100n
 wrdata frames_reversed.dat v(topp) v(topn) v(outp) v(outn) v(fp) v(fn)
 .endc
 .end

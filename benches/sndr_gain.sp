@@ -37,11 +37,12 @@ vxn x1n vcm 0
 
 .control
 set num_threads=1
-dc vcode 0 31 1 vxp -1m 1m 2m
+* Both inputs at each code before the next, so that every point starts from a near neighbour
+dc vxp -1m 1m 2m vcode 0 31 1
 let out = v(outp) - v(outn)
 let index = 0
 repeat 32
-  let gain = (out[index + 32] - out[index])/2m
+  let gain = (out[2*index + 1] - out[2*index])/2m
   echo "gain_code_$&index = $&gain"
   let index = index + 1
 end

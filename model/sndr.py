@@ -25,11 +25,23 @@ WEIGHTS = [f"weight_b{bit}" for bit in range(BITS - 1, -1, -1)]
 SAME_DRAW = 0.03  # largest gain ratio of the gain run to the balance run in one draw
 PARAMETERS = "parameters.json"
 
+# The loop decks make no comparator decision, so they need less than the header's reltol of 1e-4,
+# which the latch's regeneration needs. chgtol stays, because the switches' small nodes move the
+# coefficients (1e-14 moved b2a by 1.2%). Every op of cal_noise fails its direct iterations and then
+# converges by gmin stepping, so it skips them.
+OPTIONS = {
+    "sndr_balance.sp": "reltol=1e-3",
+    "sndr_frames.sp": "reltol=3e-3",
+    "cal_noise.sp": "noopiter",
+}
+COMPARATOR_STEP = "10n"  # cal_noise's timing of the latch, the same t_int to 4 digits as its own 1n
+
 
 # DECKS
-def deck(name, folder, params=None, header=None, netlist=None):
+def deck(name, folder, params=None, header=None, netlist=None, options=None):
     """A bench deck with the corner's header in place of its own models, the configuration's netlist in
-    place of the cells that it defines, its other includes made absolute, and parameter overrides last.
+    place of the cells that it defines, its other includes made absolute, and options and parameter
+    overrides last, where they win over the header's.
 
     A command bench's netlist holds its own cell only, so the other blocks come from their schematics,
     as the configuration simulates them. header and netlist default to sign-off's.
@@ -47,6 +59,7 @@ def deck(name, folder, params=None, header=None, netlist=None):
             line = f".include {(BENCHES / line.split()[1]).resolve()}"
         if line.strip().lower() == ".end":
             lines += [f".include {header}", f".include {netlist}"]
+            lines += [f".option {options}"] if options else []
             lines += [f".param {key}={value}" for key, value in (params or {}).items()]
         lines.append(line)
     path = Path(folder) / name
@@ -71,7 +84,7 @@ def simulate(name, folder, names, params=None, spent=None, spice=None):
     """Run one deck and return the figures it printed. Any ngspice error stops the bench. spent, a dict,
     collects each deck's CPU seconds, and spice is (header, netlist) where they are not sign-off's."""
     began = _child_seconds()
-    path = deck(name, folder, params, *(spice or ()))
+    path = deck(name, folder, params, *(spice or (None, None)), OPTIONS.get(name))
     log = path.with_suffix(".log")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     with open(log, "w") as stream:
@@ -143,7 +156,7 @@ def _blocks(folder, spent, code, rng, spice):
                              f"{balance['static_gain']:.4f} V/V in the balance run, so the two runs drew different mismatch")
         gains = tuple(loading * gain for gain in gains)
     compare = run("cal_noise.sp", ["noise_3sigma_pct", "comparator_noise_uv", "second_pair_weight", "c_fp_ff"],
-                  {"code": start})
+                  {"code": start, "comparator_step": COMPARATOR_STEP})
     null = null_gain(balance["static_gain"], balance["cal_swing"], balance["target_transfer"], balance["reference_v"])
     table = None
     if code is None:

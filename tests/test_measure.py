@@ -183,8 +183,16 @@ def test_second_pair_weight_needs_both_signs_and_a_step(tmp_path, held):
         shaping.second_pair_weight(table, synth.HIGH)
 
 
+def _modelled(monkeypatch, shift=0):
+    """convert's model run replaced by one that returns the transistors' own codes plus shift."""
+    def model_run(folder, inputs):
+        return np.round(np.asarray(inputs) / codes.LSB).astype(int) + shift, 12, 30.0
+    monkeypatch.setattr(convert, "model_run", model_run)
+
+
 def test_convert_measure_prints_codes_and_cpu(tmp_path, monkeypatch, capsys):
     from bowsar import report
+    _modelled(monkeypatch)
     _shaped(tmp_path, name="convert.dat")
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 320\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -479,6 +487,7 @@ def test_report_fails_on_a_missing_run(tmp_path, monkeypatch):
 
 def test_convert_measure_needs_no_loop_nodes(tmp_path, monkeypatch, capsys):
     from bowsar import report
+    _modelled(monkeypatch, shift=1)
     synth.write(tmp_path / "convert.dat", synth.frames([-64, 64], [-0.25, 0.25]))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -487,9 +496,75 @@ def test_convert_measure_needs_no_loop_nodes(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "code_error_lsb = 0" in out
     assert "cpu_seconds_per_conversion = 60" in out
+    assert "model codes: -63 65\n" in out and "model_delta_lsb = 1\n" in out
 
 
 def test_shaping_measure_fails_without_loop_nodes(tmp_path, monkeypatch):
     synth.write(tmp_path / "shaping.dat", synth.frames([-64, 64], [-0.25, 0.25]))
     _weighed(tmp_path, (-0.035, 0.035), weight=2.98)
     _shaping_exits(tmp_path, monkeypatch)
+
+
+# MODEL AGAINST TRANSISTORS
+RUN_DECK = """* run at tt, 1.2 V, 27 C
+.lib /pdk/cornerMOSlv.lib mos_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.include cells.spice
+.param bypass=1 trim_word=12
+vtrim0 trim_in0 0 {vddd*trim_word}
+.param trim_word=13
+.end
+"""
+
+
+def test_run_sources_read_the_header_and_the_last_trim_word(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(RUN_DECK)
+    header, word = convert.run_sources(deck)
+    assert header.splitlines() == RUN_DECK.splitlines()[:4]
+    assert word == 13
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".include cells.spice\n", ""),
+    lambda text: text.replace(".param trim_word=13\n", "").replace(" trim_word=12", ""),
+    lambda text: text.replace("bypass=1", "bypass=0"),
+    lambda text: text.replace("trim_word=13", "trim_word=13.5"),
+    lambda text: text.replace("trim_word=13", "trim_word=32"),
+    lambda text: text.replace("trim_word=13", "trim_word=word"),
+    None,
+])
+def test_run_sources_of_a_missing_or_garbled_deck_fail(tmp_path, change):
+    deck = tmp_path / "run.sp"
+    if change is not None:
+        deck.write_text(change(RUN_DECK))
+    with pytest.raises(waves.WaveError):
+        convert.run_sources(deck)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_delta_known_answer(order):
+    inputs = np.array([-0.25] * 8 + [0.25] * 16)
+    transistors = np.array([-64] * 8 + [64] * 15 + [65])
+    model = np.array([-70] * 8 + [63] * 8 + [64] * 8)
+    found = convert.model_delta(model[::order], transistors[::order], inputs[::order])
+    assert found == pytest.approx(64 + 1 / 16 - 63.5)
+    assert convert.model_delta(transistors, model, inputs) == found
+
+
+@pytest.mark.parametrize("model, inputs", [([64] * 3, [0.25] * 4), ([64] * 4, [-0.25] * 4)])
+def test_model_delta_needs_matching_codes_and_a_positive_input(model, inputs):
+    with pytest.raises(ValueError):
+        convert.model_delta(model, [64] * 4, inputs)
+
+
+def test_convert_fails_when_the_model_cannot_run(tmp_path, monkeypatch):
+    from bowsar import report
+    synth.write(tmp_path / "convert.dat", synth.frames([-64, 64], [-0.25, 0.25]))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 120\n")
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        report.run("convert", convert.measure)
+    assert stop.value.code != 0 and "cells.spice" in str(stop.value.code)

@@ -421,6 +421,14 @@ def test_deck_takes_the_header_and_the_netlist(tmp_path, monkeypatch):
     assert lines[-4:] == [f".include {header}", f".include {netlist}", ".param code=7", ".end"]
 
 
+def test_deck_options_follow_the_header(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".option reltol=1e-4 chgtol=1e-15\n")
+    netlist.write_text(".subckt loop_core a b\n.ends loop_core\n")
+    lines = sndr.deck("sndr_frames.sp", tmp_path, {"code": 7}, header, netlist, "reltol=3e-3").read_text().splitlines()
+    assert lines[-5:] == [f".include {header}", f".include {netlist}", ".option reltol=3e-3", ".param code=7", ".end"]
+
+
 def test_deck_needs_the_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
