@@ -27,12 +27,14 @@ PARAMETERS = "parameters.json"
 
 # The loop decks make no comparator decision, so they need less than the header's reltol of 1e-4,
 # which the latch's regeneration needs. chgtol stays, because the switches' small nodes move the
-# coefficients (1e-14 moved b2a by 1.2%). Every op of cal_noise fails its direct iterations and then
-# converges by gmin stepping, so it skips them.
+# coefficients (1e-14 moved b2a by 1.2%). The other decks' operating points fail their direct
+# iterations and then converge by gmin stepping, so they skip them.
 OPTIONS = {
-    "sndr_balance.sp": "reltol=1e-3",
-    "sndr_frames.sp": "reltol=3e-3",
+    "dac_weights.sp": "noopiter",
+    "sndr_gain.sp": "noopiter",
+    "sndr_balance.sp": "reltol=3e-3",
     "cal_noise.sp": "noopiter",
+    "sndr_frames.sp": "reltol=3e-3",
 }
 COMPARATOR_STEP = "10n"  # cal_noise's timing of the latch, the same t_int to 4 digits as its own 1n
 
