@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model import converter, sndr
+from model.converter import Noise
+
 from . import codes, cputime, report
 from .waves import WaveError, run_file
 
@@ -80,9 +83,6 @@ def model_run(folder, inputs):
     the header comes from the run's own deck and the cells from its cells.spice. The transient run is
     noiseless, so the model runs without its noise sources.
     """
-    from model import converter, sndr
-    from model.converter import Noise
-
     began = time.process_time()
     spent = {}
     header, word = run_sources(folder / "run.sp")

@@ -333,13 +333,15 @@ The search is simulated with the noise of its compares. At every trial code the 
 
 `python3 -m model.sndr` runs once for each corner and sample. It simulates the blocks with the corner's header and the configuration's netlist, so every parameter comes from this corner and draw.
 
-| Run | Figures |
-|---|---|
-| dac_weights | the nine bit weights, β and the top-plate capacitance (AC of sar_dac, every unit cap its own instance) |
-| sndr_gain | loop amplifier gain at all 32 codes in one DC sweep (loop_core) |
-| sndr_balance, at the code nearest 8 V/V | the −Δ/+Δ swing with the target step (closed-up transient), the target's transfer to f, flicker, e_u1 and Cs1's noise |
-| cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP |
-| sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames |
+| Run | Figures | Settings beyond the header's |
+|---|---|---|
+| dac_weights | the nine bit weights, β and the top-plate capacitance (AC of sar_dac, every unit cap its own instance) | noopiter |
+| sndr_gain | loop amplifier gain at all 32 codes in one DC sweep (loop_core) | noopiter |
+| sndr_balance, at the code nearest 8 V/V | the −Δ/+Δ swing with the target step (closed-up transient), the target's transfer to f, flicker, e_u1 and Cs1's noise | reltol 3e-3, 20 ns maximum step |
+| cal_noise, at the same code | frozen noise of a compare, comparator noise, the pairs' gm ratio as g, C_FP | noopiter, latch timed at a 10 ns maximum step |
+| sndr_frames, at the code the search found | p1, b1, p2, b2a, b2b and α from three closed-up frames | reltol 3e-3, 100 ns maximum step |
+
+The balance and the frames make no comparator decision, so they run at reltol 3e-3 instead of the header's 1e-4, which the latch's regeneration needs. chgtol stays at 1e-15, because the small nodes of the switches move b2a and b2b by more than 1% at 1e-14. On the decks of tt draw 1 these settings leave every coefficient within 0.06% and the null within 0.01% of the header's settings (doc/design_notes.md, CPU time of the sndr bench). cal_noise keeps its own settings apart from the latch's maximum step (the comparator_step parameter), which moves t_int by 0.01%. The other decks skip the direct iterations of their operating points, which always fail there before gmin stepping converges.
 
 The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is the swing with the target and T its transfer to f. The search then runs in the model with a seed drawn from the corner and sample, and the frames are simulated at the code that it found. The frames are four cycles long (a clear cycle, then track and residue, integrator 1, integrator 2 with the hold, amplifier off), because the filter only holds its state through the nine decisions. At tt they give coefficients within 0.4% of the 13-cycle frames of the loop_filter bench (b1 0.806 against 0.810, α 0.8516 against 0.8516). The frames run a second time from the same operating point with the residues reversed, and every state is half the difference of the two runs, so the amplifier's and the switches' offsets drop out, which the loop_filter bench's solve has no term for. The third frame's u1 must follow the recursion of the first two within 2%. loop_core is the first instance of every deck, so that every run draws the same mismatch for it. The gain run has loop_core alone, whose outputs loop_switches loads by 0.9% at fast_hot (6.58 against 6.52 V/V at code 12), so the gain table is scaled to the balance run's gain at its code, and a ratio more than 3% from one stops the bench.
 
@@ -370,33 +372,64 @@ With mismatch, `signoff sim signoff/bowsar.toml sndr --corner tt,slow_cold,fast_
 | MSB weight error | −0.032, −0.009 LSB | −0.032, −0.010 LSB | −0.031, −0.009 LSB |
 | gain run against balance run | 0.9998 | 1.0000 | 0.989 |
 
-| CPU seconds, draw 1 and 2 | tt | slow_cold | fast_hot |
+These schematic runs were made with the header's settings in every deck, before the loop decks were loosened, and each cost 109 to 148 CPU seconds.
+
+On the configuration as sign-off simulates it, with loop_core's extraction, the null moves to where the target cap was drawn for, and the search in the model lands where the cal bench's search on transistors does. The figures below come from `signoff sim signoff/bowsar.toml sndr -j 3`, all three corners and 20 draws each, after `make layout extracted`.
+
+| Extracted loop_core, draws 1 and 2 | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_weights | 4.6, 4.2 | 4.3, 3.9 | 4.9, 4.0 |
-| sndr_gain | 8.6, 8.8 | 5.8, 7.7 | 6.9, 8.5 |
-| sndr_balance | 31.9, 39.6 | 40.2, 36.6 | 24.0, 18.4 |
-| cal_noise | 20.3, 16.7 | 23.7, 17.5 | 13.3, 15.9 |
-| sndr_frames | 82.2, 73.9 | 59.6, 60.1 | 59.6, 70.5 |
-| in all, model included | 148, 144 | 134, 126 | 109, 118 |
+| sndr_db | 79.85, 80.37 dB | 80.67, 80.96 dB | 79.19, 79.05 dB |
+| code found, gain error | 13 and 14, +0.84% and −0.44% | 5 and 7, −2.21% and −1.07% | 27, +1.55% and −0.45% |
+| null | 8.052, 8.045 V/V | 8.004, 7.998 V/V | 8.032, 8.023 V/V |
+| p1, b1, p2 | 0.900, 0.823, 0.890 | 0.895, 0.819, 0.892 | 0.901, 0.822, 0.891 |
+| b2a, b2b, α | 0.455, 0.357, 0.843 | 0.447, 0.358, 0.852 | 0.453, 0.358, 0.833 |
 
-The runs shared the machine with another job that held every core, so their times vary by about a third.
+| CPU seconds, draws 1 and 2 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dac_weights | 4.0, 3.4 | 3.1, 3.6 | 4.0, 3.7 |
+| sndr_gain | 4.5, 4.8 | 5.0, 4.2 | 3.2, 2.8 |
+| sndr_balance | 13.9, 14.3 | 12.3, 11.2 | 14.6, 12.0 |
+| cal_noise | 9.2, 11.0 | 13.0, 15.5 | 16.9, 14.2 |
+| sndr_frames | 22.8, 21.0 | 18.9, 16.5 | 23.5, 19.1 |
+| in all, model included | 55.0, 55.0 | 52.8, 51.3 | 62.8, 52.2 |
 
-On the configuration as sign-off simulates it, with loop_core's extraction (`make layout extracted`, then `signoff sim signoff/bowsar.toml sndr --corner tt,fast_hot --samples 2`), the null moves to where the target cap was drawn for, and the search in the model lands where the cal bench's search on transistors does:
+Three runs of the bench and two other ngspice jobs shared the machine, so a deck's CPU time varies by about a third from run to run. With the header's settings in every deck, the same draws at tt and fast_hot had cost 114 to 155 CPU seconds, and they gave the same sndr_db within 0.01 dB, the same codes, the null within 0.01%, every coefficient within 0.21% (b2a at fast_hot) and the amplifier's noise in u1 within 0.7%.
 
-| Extracted loop_core | tt | fast_hot |
-|---|---|---|
-| sndr_db, draws 1 and 2 | 79.8, 80.4 dB | 79.2, 79.1 dB |
-| code found, gain error | 13 and 14, +0.8% and −0.4% | 27, +1.6% and −0.5% |
-| null | 8.05, 8.04 V/V | 8.03, 8.02 V/V |
-| p1, b1, p2 | 0.900, 0.823, 0.890 | 0.900, 0.822, 0.891 |
-| b2a, b2b, α | 0.455, 0.357, 0.844 | 0.454, 0.358, 0.833 |
-| CPU seconds in all (frames, balance, cal_noise) | 173, 178 (90, 43, 23) | 128, 118 (70, 29, 16) |
+| 20 draws | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sndr_db, worst | 75.95 dB (draw 6) | 76.26 dB (draw 6) | 75.63 dB (draw 6) |
+| sndr_db, best | 81.29 dB | 81.28 dB | 79.89 dB |
+| draws below the 78 dB stretch goal | 6 | 4 | 7 |
+| codes found | 11 to 15 | 4 to 7 | 23 to 29 |
+| CPU seconds a run | 46.4 to 60.9, mean 54.8 | 46.5 to 76.2, mean 63.5 | 48.2 to 65.6, mean 56.8 |
 
-slow_cold was not run on the extracted core.
-
-The sndr rows have not been run over their 20 draws at each corner. One run costs about 110 to 180 CPU seconds, so the rows would add about two to three CPU hours to a sign-off run. The loop transients (frames and balance) and cal_noise's comparator transient take about four fifths of it, and the switch edges of loop_switches, not the simulated time, set their cost.
+Every one of the 60 draws meets the 70 dB limit. The whole run took 58 CPU minutes in 20 minutes on three cores. Each seed draws the same mismatch at every corner, so draws 6, 8 and 5 are among the lowest four at all three. The spread between draws has not been traced to its sources. The loop transients (frames and balance) and cal_noise take about four fifths of a run, and the switch edges of loop_switches, not the simulated time, set their cost. A run costs 46 to 76 CPU seconds against the 40 seconds that were aimed for (doc/design_notes.md, CPU time of the sndr bench).
 
 On schematic loop_core the null sits 3.7% low, because Ctgt is drawn for the extracted routes (Calibration), so the search ends two codes low. Each source alone gives 84.8 dB (Cs1), 83.1 dB (e_u1), 87.2 dB (flicker), 99.2 dB (DAC), 99.6 dB (hold) and 101.4 dB (comparator) at tt.
+
+### Parameter files
+
+Every run of the sndr bench writes parameters.json in its own folder, and `model.converter.load(path)` reads it back into the Converter that gave the run's sndr_db. `model.converter.load_trim(path)` returns the trim table, and a file without one gives None.
+
+| Key | Contents |
+|---|---|
+| converter | weights (LSB, MSB first), beta, loop (p1, b1, p2, b2a, b2b, alpha), g, ratios, noise (dac, residue, amplifier, second, hold, comparator in V rms, flicker in V/√Hz at 1 Hz), supply (shift, gain), offset |
+| trim | gains at every code (V/V, scaled to the balance run), null (V/V), sigma (rms of one compare as a fraction of the gain) |
+| code | trim code that the model's search found |
+| sndr_db | the run's SNDR |
+| corner, seed | sign-off's corner and mismatch seed |
+
+`model.sndr.converter_at(folder, spent, code=None, rng=None)` runs the block decks in a folder and returns the Converter with the run's figures. With a trim code it skips the gain sweep and the search, and the balance, cal_noise and frames runs take place at that code.
+
+### Model against transistors
+
+The convert bench's post runs the model on the bench's own input sequence, eight conversions at −1/4 FS and then sixteen at +1/4 FS, with the inputs read at each track release in convert.dat. The blocks are simulated at the run's corner with the trim code that the deck loads through the bypass (the last trim_word of run.sp), and the model runs without its noise sources, because the transient is noiseless. A deck bench's post sees SIGNOFF_HEADER, but sign-off writes that file only for command benches, so the post takes the header from the top of run.sp and the cells from the run's cells.spice, loop_core's extraction included. The post prints the model's codes and model_delta_lsb, the difference of the mean codes at +1/4 FS, and any failure of the model stops it.
+
+The post was run by hand on a copy of the convert run at tt from a sign-off run of an earlier revision (its convert.dat, run.sp and cells.spice, trim code 12). The transistors gave 64 at all sixteen conversions, and the model gave 63, 64 and 65 with a mean of 64.0, so model_delta_lsb is 0. The model's block runs took 41 CPU seconds. slow_cold and fast_hot have not been run.
+
+### DAC-weight fault
+
+tests/faults/dac_weight.patch deletes the last unit capacitor of bit 4 on the P side of cells/sar_dac.sp, a slip that a hand edit of the generated lines could make. The weight run then gives bit 4 −0.48 LSB and the MSB +0.22 to +0.24 LSB, and `signoff sim signoff/bowsar.toml sndr --corner tt --samples 2` on a patched copy gives 67.8 and 68.8 dB, so the sndr row fails. A deleted unit is the smallest slip of the array, since it moves one bit by half a unit across the two sides. With the other parameters of tt draw 1, the model gives 55.6 to 68.3 dB for a unit deleted from bit 1, 4, 5, 6 or 7 and 52.6 to 66.1 dB for a unit of bit 3 to 8 moved to the next bit down, but 69.9 dB for a unit deleted from bit 2, too close to the limit to fail every draw. The fault reruns the row's 60 runs in `signoff run --only faults`, which has not been run.
 
 ## Layout of loop_core
 
