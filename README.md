@@ -33,7 +33,7 @@ Every figure below is a simulation of transistors with junction areas and wire l
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
 
-The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too, and so does model_agree, whose convert post has only been tried at tt. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
 
 ### Sequencer
 
@@ -47,7 +47,7 @@ The sequencer's rows are RTL simulations with no corner. `signoff sim signoff/bo
 
 The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change. The planted fault tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign, and `signoff run signoff/bowsar.toml --only faults` caught it by logic_bench with 13,213 failed checks.
 
-The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction, `signoff sim signoff/bowsar.toml sndr -j 3` gives 75.95 to 81.29 dB at tt, 76.26 to 81.28 dB at slow_cold and 75.63 to 79.89 dB at fast_hot over the 20 draws, so every draw meets 70 dB and 17 of the 60 miss the 78 dB stretch goal. One run costs 46 to 76 CPU seconds, and the 60 took 58 CPU minutes. Every run writes its model's parameters to parameters.json, which `model.converter.load` reads back. The convert bench's post runs the model at the loaded trim code on the bench's own inputs and prints model_delta_lsb, which was 0 LSB at tt on a copy of an earlier revision's convert run. The planted fault tests/faults/dac_weight.patch deletes one unit cap of bit 4, and the sndr bench on a patched copy gave 67.8 and 68.8 dB for the first two draws at tt.
+The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction, `signoff sim signoff/bowsar.toml sndr -j 3` gives 75.95 to 81.29 dB at tt, 76.26 to 81.28 dB at slow_cold and 75.63 to 79.89 dB at fast_hot over the 20 draws, so every draw meets 70 dB and 17 of the 60 miss the 78 dB stretch goal. One run costs 46 to 76 CPU seconds, and the 60 took 58 CPU minutes. Every run writes its model's parameters to parameters.json, which `model.converter.load` reads back. The convert bench's post runs the model at the loaded trim code on the bench's own inputs and prints model_delta_lsb, which came out 0, 0.125 and 0.0625 LSB at tt, slow_cold and fast_hot when the post was run by hand on copies of an earlier revision's convert runs. The planted fault tests/faults/dac_weight.patch deletes one unit cap of bit 4, and the sndr bench on a patched copy gave 67.8 and 68.8 dB for the first two draws at tt.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 

@@ -425,7 +425,17 @@ Every run of the sndr bench writes parameters.json in its own folder, and `model
 
 The convert bench's post runs the model on the bench's own input sequence, eight conversions at −1/4 FS and then sixteen at +1/4 FS, with the inputs read at each track release in convert.dat. The blocks are simulated at the run's corner with the trim code that the deck loads through the bypass (the last trim_word of run.sp), and the model runs without its noise sources, because the transient is noiseless. A deck bench's post sees SIGNOFF_HEADER, but sign-off writes that file only for command benches, so the post takes the header from the top of run.sp and the cells from the run's cells.spice, loop_core's extraction included. The post prints the model's codes and model_delta_lsb, the difference of the mean codes at +1/4 FS, and any failure of the model stops it.
 
-The post was run by hand on a copy of the convert run at tt from a sign-off run of an earlier revision (its convert.dat, run.sp and cells.spice, trim code 12). The transistors gave 64 at all sixteen conversions, and the model gave 63, 64 and 65 with a mean of 64.0, so model_delta_lsb is 0. The model's block runs took 41 CPU seconds. slow_cold and fast_hot have not been run.
+The post was run by hand with this revision's model on copies of the three convert runs of a sign-off run of an earlier revision, whose benches and cells are the same as this one's (convert.dat, run.sp and cells.spice, trim code 12 at every corner). The convert bench itself was not run again.
+
+| Model against transistors, +1/4 FS | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| mean code, transistors | 64.0 | 63.875 | 64.0 |
+| mean code, model | 64.0 | 64.0 | 64.0625 |
+| model_delta_lsb (limit 1 LSB) | 0 | 0.125 | 0.0625 |
+| model codes at +1/4 FS | 63 to 65 | 63 to 65 | 63 to 65 |
+| CPU seconds of the model's block runs | 46 | 65 | 54 |
+
+The noiseless model dithers between 63 and 65 at a code centre, while the transistors hold 64 at tt and fast_hot, so single codes differ by one and the means agree within 0.125 LSB.
 
 ### DAC-weight fault
 
