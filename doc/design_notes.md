@@ -117,7 +117,7 @@ Figures in this section come from the model (model/, `python3 -m pytest tests/te
 - With mismatch the three frames gave nonsense. In the second draw at tt the amplifier and its output clamps left offsets of 1.6 to 4 mV on u against 6 to 12 mV of signal, the solve gave p2 = −3.16 and b2a = 6.4, and the model's loop ran away. In the first draw the loop stayed stable but p2 came out 0.58 and b2b 0.07, and the bench printed 78.8 dB from them. The frames then ran a second time within the same transient, after a second clear cycle, with the residues reversed, and every state was half the difference of the two halves, so offsets drop out. The third frame's u1 must also follow the recursion of the first two within 2%, which the two draws missed by −13% and +204%.
 - In the first draw the gain run and the balance run put the null at 7.47 V/V where the nominal run had 7.76, because each ngspice run draws mismatch for its instances in the order of the deck, and loop_core came after other devices in one deck and first in the other. loop_core now comes first in every deck of the bench, and the balance run measures the gain at its own code. A limit of 0.2% on the two gains then stopped both draws at fast_hot (8.030 against 7.943 V/V), because loop_switches loads the amplifier's outputs, which the gain run leaves out: at fast_hot without mismatch the gain run reads 0.4 to 0.9% above the loop_filter bench at codes 0, 12 and 31, and at tt and slow_cold within 0.1%. The gain table is now scaled to the balance run's gain at its code, and only a ratio more than 3% from one stops the bench. That limit does not catch every draw that differs, since two instances of the amplifier differ by about 4% rms.
 - Draw 1 at slow_cold still stopped on the recursion check with the reversed half: the third frame's u1 was 35% off. The second clear cycle did not reset the loop as the first had: at its end the outputs were −6.93 mV apart against −4.69 mV after the first, and f −11.46 against −5.91 mV, so the two halves started from different states, which the half difference keeps. The reversed frames are now a second transient from the same operating point, after `alterparam` and `reset`.
-- Every operating point of the balance run after its lines are altered failed gmin and source stepping at reltol 1e-4 and ended in a transient operating point, which cost several CPU seconds each. At reltol 3e-3 (below) every one of them converges by gmin stepping at tt, slow_cold and fast_hot. The amplifier's noise in u1 then comes out 0.6% higher at tt (140.65 against 139.83 µV), since the transient operating point had left the 10 GΩ nodes short of their DC levels.
+- Every operating point of the balance run after its lines are altered failed gmin and source stepping at reltol 1e-4 and ended in a transient operating point, which cost several CPU seconds each. At reltol 3e-3 (below) every one of them converges by gmin stepping, and no deck of the 60 runs at tt, slow_cold and fast_hot fell back to a transient operating point. The amplifier's noise in u1 then comes out 0.6% higher at tt (140.65 against 139.83 µV), since the transient operating point had left the 10 GΩ nodes short of their DC levels.
 
 - The convert post's model run needs the corner's header and the configuration's cells. A deck bench's post gets SIGNOFF_HEADER and SIGNOFF_NETLIST in its environment, but in a trial on a copy of the configuration with a two-resistor deck and a post that printed its environment, the header file named there did not exist in the run's folder. The post now takes the header from the lines of run.sp above its `.include cells.spice` and the cells from the run's cells.spice.
 
@@ -127,7 +127,7 @@ One run of the bench cost 110 to 180 CPU seconds, so its 60 runs (three corners,
 
 - The frames and the balance make no comparator decision, so they do not need the header's reltol of 1e-4. At reltol 1e-3 with chgtol 1e-14 the frames took 32.9 s, but p2 moved by +0.4%, b2a by −1.3% and b2b by +1.2%. With chgtol kept at 1e-15 they took 36.2 s and every coefficient stayed within 0.17%. chgtol 3e-15 at reltol 3e-3 moved b2a by −1.6%. chgtol therefore stays at 1e-15.
 - A 20 ns maximum step cut the frames at reltol 1e-3 to 25.3 s with the same coefficients to four digits, and 100 ns at reltol 3e-3 to 17 to 22 s, within 0.06% of the reference (p1 0.89986, b1 0.82256, p2 0.89029, b2a 0.45476, b2b 0.35716, α 0.8434). At reltol 1e-4 a 100 ns step saved nothing (78.9 s), since the truncation error sets the step there. reltol 1e-2 took 11.7 s but moved b2a by −0.9% and b2b by +0.9%, and 5e-3 was no faster than 3e-3. The frames now run at reltol 3e-3 and a 100 ns maximum step. Each of the two runs still has about 1,000 accepted time points, 45 to 75 in every half cycle with a switch edge and 3 to 5 in a quiet one, so the edges of loop_switches set what is left.
-- The balance at reltol 1e-3 with a 100 ns step read a swing 11 to 24% high (337 to 377 µV), which moves the null by only 0.05% but was not kept. With a 20 ns step it read 303.95 µV in 13.5 s. At slow_cold reltol 1e-3 still let the first operating point and the one for Cs1's noise fail every stepping, and the run took 35.3 s. At reltol 3e-3 every operating point converged, and the balance took 11.9 s at tt (swing 302.6 µV) and 18.5 s at slow_cold, with the same figures within 0.3%. The balance now runs at reltol 3e-3 and a 20 ns step.
+- With a 100 ns step the balance read a swing 11 to 24% high (337 µV at reltol 1e-3, 377 µV at 3e-3), which moves the null by only 0.05% but was not kept. With a 20 ns step it read 303.95 µV in 13.5 s. At slow_cold reltol 1e-3 still let the first operating point and the one for Cs1's noise fail every stepping, and the run took 35.3 s. At reltol 3e-3 every operating point converged, and the balance took 11.9 s at tt (swing 302.6 µV) and 18.5 s at slow_cold, with the same figures within 0.3%. The balance now runs at reltol 3e-3 and a 20 ns step.
 - `.option noopiter` made the balance slower (15.0 against 11.2 s), because one later operating point then took 1,654 iterations, and in the frames it saved nothing and moved b2a by 0.26%. Initial guesses at VCM for every loop net (.nodeset) left the slow_cold operating points as they were. Going straight to a transient operating point (`optran 0 0 0`) at reltol 1e-4 took 79.6 s, and its DC sweep failed. None of these was kept.
 - Every operating point of the DAC weight, gain and cal_noise decks spent its first 100 iterations failing and then converged by gmin stepping (288 iterations for each of cal_noise's seven). With noopiter the DAC weights took 3.3 s against 5.5 s with the same weights, and cal_noise's operating points 187 iterations. These decks now skip the direct iterations.
 - The gain sweep stepped the input outside the code sweep, so each of its 64 points started from the previous code's operating point. With both inputs inside each code it took 4.3 s against 8.4 s, with the same gains within 0.001%. reltol 1e-3 saved nothing there.
@@ -135,7 +135,7 @@ One run of the bench cost 110 to 180 CPU seconds, so its 60 runs (three corners,
 - An ngspice start with the header and netlist costs 0.4 s, so joining decks would save little beside their operating points.
 - An `.option` line in a deck is overridden by the corner's header, which the bench appends near the end of the deck. It set reltol back to 1e-4 and made the frames take 78.9 s. The bench now writes each deck's own options after the header.
 
-With all of these, `signoff sim signoff/bowsar.toml sndr -j 3` ran the 60 draws in 58 CPU minutes, and draws 1 and 2 at tt and fast_hot gave the same sndr_db as the bench before, within 0.01 dB (79.852 and 80.366 against 79.849 and 80.375 dB at tt, 79.194 and 79.051 against 79.193 and 79.059 dB at fast_hot), with the same codes, the null within 0.01% and every coefficient within 0.21%. A run took 46 to 61 CPU seconds at tt, 47 to 76 at slow_cold and 48 to 66 at fast_hot, against 114 to 155 before. The 40-second goal is not met. What remains is about 2,000 accepted time points in the two frames runs, the balance's closed-up calibration and the cal_noise latch beside them, and about 20 operating points of 200 to 600 iterations each, at 2 to 3 ms an iteration.
+With all of these, `signoff sim signoff/bowsar.toml sndr -j 3` ran the 60 draws in 58 CPU minutes, and draws 1 and 2 at tt and fast_hot gave the same sndr_db as the bench before, within 0.01 dB (79.852 and 80.366 against 79.849 and 80.375 dB at tt, 79.194 and 79.051 against 79.193 and 79.059 dB at fast_hot), with the same codes, the null within 0.01% and every coefficient within 0.21%. A run took 46 to 61 CPU seconds at tt, 47 to 76 at slow_cold and 48 to 66 at fast_hot, against 114 to 155 before. Draws 1 and 2 at tt run one at a time (`-j 1`) took 54 and 63 seconds, so the spread is not only the machine's load. The 40-second goal is not met. What remains is about 2,000 accepted time points in the two frames runs, the balance's closed-up calibration and the cal_noise latch beside them, and about 20 operating points of 200 to 600 iterations each, at 2 to 3 ms an iteration.
 
 ## Switch skew
 
