@@ -49,7 +49,7 @@ The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and run
 
 The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction the first two draws give 79.8 and 80.4 dB at tt and 79.2 and 79.1 dB at fast_hot, with the model's search on codes 13, 14 and 27. One run costs 110 to 180 CPU seconds. The sndr rows have not been run over their 20 draws, and they stay pending.
 
-doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
+doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way. doc/datasheet.md describes the macro for integration into an SoC.
 
 ## Logic flow
 
@@ -128,5 +128,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off. `make plots` redraws the datasheet's plots in doc/plots from the cal and sndr runs of a sign-off folder (`SIGNOFF_SPEC`, by default build/signoff/bowsar/spec).
 

@@ -118,6 +118,7 @@ Figures in this section come from the model (model/, `python3 -m pytest tests/te
 - In the first draw the gain run and the balance run put the null at 7.47 V/V where the nominal run had 7.76, because each ngspice run draws mismatch for its instances in the order of the deck, and loop_core came after other devices in one deck and first in the other. loop_core now comes first in every deck of the bench, and the balance run measures the gain at its own code. A limit of 0.2% on the two gains then stopped both draws at fast_hot (8.030 against 7.943 V/V), because loop_switches loads the amplifier's outputs, which the gain run leaves out: at fast_hot without mismatch the gain run reads 0.4 to 0.9% above the loop_filter bench at codes 0, 12 and 31, and at tt and slow_cold within 0.1%. The gain table is now scaled to the balance run's gain at its code, and only a ratio more than 3% from one stops the bench. That limit does not catch every draw that differs, since two instances of the amplifier differ by about 4% rms.
 - Draw 1 at slow_cold still stopped on the recursion check with the reversed half: the third frame's u1 was 35% off. The second clear cycle did not reset the loop as the first had: at its end the outputs were −6.93 mV apart against −4.69 mV after the first, and f −11.46 against −5.91 mV, so the two halves started from different states, which the half difference keeps. The reversed frames are now a second transient from the same operating point, after `alterparam` and `reset`.
 - Every operating point of the balance run after its lines are altered fails gmin and source stepping and ends in a transient operating point, which costs several CPU seconds each. Not fixed.
+- The SNDR against input level of draw 1 at tt on the extracted core (`signoff sim signoff/bowsar.toml sndr --corner tt --samples 2`, then `make plots`) leaves the line of 1 dB per dB near −14 dBFS and reaches only 67.6 dB at −11 dBFS, against 80.1 dB at −3 dBFS. The record at −11 dBFS holds a third harmonic at −80 dBFS. The same converter with binary bit weights gives 72.5 dB there, so the harmonic comes from the simulated weights of the draw (MSB 0.032 LSB light). The rows judge −3 dBFS only. Not fixed.
 
 ## Switch skew
 
