@@ -49,7 +49,7 @@ The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and run
 
 The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction, `signoff sim signoff/bowsar.toml sndr -j 3` gives 75.95 to 81.29 dB at tt, 76.26 to 81.28 dB at slow_cold and 75.63 to 79.89 dB at fast_hot over the 20 draws, so every draw meets 70 dB and 17 of the 60 miss the 78 dB stretch goal. One run costs 46 to 76 CPU seconds, and the 60 took 58 CPU minutes. Every run writes its model's parameters to parameters.json, which `model.converter.load` reads back. The convert bench's post runs the model at the loaded trim code on the bench's own inputs and prints model_delta_lsb, which came out 0, 0.125 and 0.0625 LSB at tt, slow_cold and fast_hot when the post was run by hand on copies of an earlier revision's convert runs. The planted fault tests/faults/dac_weight.patch deletes one unit cap of bit 4, and the sndr bench on a patched copy gave 67.8 and 68.8 dB for the first two draws at tt.
 
-doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
+doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way. doc/datasheet.md describes the macro for integration into an SoC.
 
 ## Logic flow
 
@@ -128,5 +128,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off. `make plots` redraws the datasheet's plots in doc/plots from the cal and sndr runs of a sign-off folder (`SIGNOFF_SPEC`, by default build/signoff/bowsar/spec).
 
