@@ -13,6 +13,7 @@ from .waves import WaveError, run_file
 
 TRIM_BITS = 5
 HEADER_END = ".include cells.spice"
+MODEL_FIGURES = ("p1", "b1", "p2", "b2a", "b2b", "alpha", "g", "static_gain")
 
 
 def trim_code(waves, when, high):
@@ -34,8 +35,8 @@ def differences(measured, predicted):
             "mean_difference_lsb": float(np.mean(delta))}
 
 
-def run_header(folder):
-    """A header for the model's block runs: the lines of the transistor run's deck ahead of its cells.
+def run_header(folder, into):
+    """A header in 'into' for the model's block runs: the lines of the transistor run's deck ahead of its cells.
 
     sign-off writes no header file for a deck bench, so the block runs take the models, options,
     temperature and supply that the transistor run had.
@@ -46,19 +47,19 @@ def run_header(folder):
     lines = deck.read_text(errors="replace").splitlines()
     if HEADER_END not in lines:
         raise WaveError(f"{deck} has no '{HEADER_END}' line")
-    header = Path(folder) / "model" / "header.spice"
-    header.parent.mkdir(exist_ok=True)
+    header = Path(into) / "header.spice"
     header.write_text("\n".join(lines[1:lines.index(HEADER_END)]) + "\n")
     return header
 
 
-def predicted(volts, code, folder, spent):
-    """The model's codes for the sampled inputs, at the trim code, without noise as in the transient."""
+def predicted(volts, code, folder, spent, spice=None):
+    """The model's codes for the sampled inputs and its figures, with its blocks simulated at the trim code
+    and no noise, as in the transient. spice is (header, netlist) for the block runs."""
     from model import sndr
     from model.converter import Noise, run
 
-    converter = sndr.converter_at(folder, spent, code)
-    return run(replace(converter, noise=Noise()), volts, np.random.default_rng(0))
+    converter, found = sndr.converter_at(folder, spent, code, spice=spice)
+    return run(replace(converter, noise=Noise()), volts, np.random.default_rng(0)), found
 
 
 def _child_seconds():
@@ -78,9 +79,13 @@ def measure():
 
     # MODEL
     began = time.process_time() + _child_seconds()
-    os.environ["SIGNOFF_HEADER"] = str(run_header(folder))
+    blocks = folder / "model"
+    blocks.mkdir(exist_ok=True)
+    spice = (str(run_header(folder, blocks)), os.environ["SIGNOFF_NETLIST"])
     spent = {}
-    model = predicted(volts, code, folder / "model", spent)
+    model, parameters = predicted(volts, code, blocks, spent, spice)
+    found.update({f"model_{name}": parameters[name] for name in MODEL_FIGURES})
+    found.update({f"cpu_{name}_seconds": value for name, value in spent.items()})
     found["cpu_model_seconds"] = time.process_time() + _child_seconds() - began
 
     print("inputs (LSB): " + " ".join(f"{value:.2f}" for value in volts / codes.LSB))

@@ -158,29 +158,31 @@ def test_trim_code_that_changes_fails(tmp_path):
 
 def test_header_is_the_run_deck_ahead_of_its_cells(tmp_path):
     (tmp_path / "run.sp").write_text("* run at tt\n.lib models mos_tt\n.temp 27\n.include cells.spice\nv1 a 0 1\n.end\n")
-    header = sine.run_header(tmp_path)
+    header = sine.run_header(tmp_path, tmp_path)
     assert header.read_text() == ".lib models mos_tt\n.temp 27\n"
 
 
 def test_header_without_cells_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* run at tt\n.lib models mos_tt\n.end\n")
     with pytest.raises(WaveError):
-        sine.run_header(tmp_path)
+        sine.run_header(tmp_path, tmp_path)
 
 
-def _nominal(folder, spent, code, dac=1e-3):
-    """A converter of the plan's loop with noise, which the sine bench must leave out."""
+def _nominal(folder, spent, code, spice=None, dac=1e-3):
+    """A converter of the plan's loop with noise, which the sine bench must leave out, and its figures."""
     weight, alpha = 2.59, 0.85
-    return Converter(weights=tuple(quantizer.NOMINAL), beta=0.95, loop=replace(loop.designed(0.9, weight), alpha=alpha),
-                     g=weight / alpha, ratios=None, noise=Noise(dac=dac, comparator=1e-3))
+    shaped = replace(loop.designed(0.9, weight), alpha=alpha)
+    built = Converter(weights=tuple(quantizer.NOMINAL), beta=0.95, loop=shaped, g=weight / alpha, ratios=None,
+                      noise=Noise(dac=dac, comparator=1e-3))
+    figures = {name: getattr(shaped, name) for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")}
+    return built, {**figures, "g": built.g, "static_gain": 8.0}
 
 
 def test_prediction_leaves_the_noise_out(tmp_path, monkeypatch):
     from model import sndr
-    monkeypatch.setattr(sndr, "converter_at", lambda folder, spent, code: _nominal(folder, spent, code, dac=0.05),
-                        raising=False)
+    monkeypatch.setattr(sndr, "converter_at", lambda *given, **named: _nominal(*given, **named, dac=0.05))
     inputs = 0.7071 * np.sin(2 * np.pi * np.arange(26) / 13)
-    got = sine.predicted(inputs, 13, tmp_path, {})
+    got, _ = sine.predicted(inputs, 13, tmp_path, {})
     assert np.max(np.abs(got - inputs / codes.LSB)) < 2
 
 
@@ -188,13 +190,19 @@ def test_sine_measure_prints_both_records(tmp_path, monkeypatch, capsys):
     from model import sndr
     values, _ = _sine(tmp_path)
     (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n.end\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     asked = []
-    monkeypatch.setattr(sndr, "converter_at", lambda folder, spent, code: asked.append(code) or _nominal(folder, spent, code),
-                        raising=False)
+
+    def nominal(folder, spent, code, spice=None):
+        asked.append((code, spice))
+        return _nominal(folder, spent, code)
+
+    monkeypatch.setattr(sndr, "converter_at", nominal)
     _run_post(tmp_path, monkeypatch, "sine", sine.measure)
     out = capsys.readouterr().out
-    assert asked == [13]
+    assert asked == [(13, (str(tmp_path / "model" / "header.spice"), str(tmp_path / "cells.spice")))]
     assert "trim_code = 13" in out
+    assert "model_g = 3.04706" in out
     assert "transistor codes: " + " ".join(str(value) for value in values) in out
     assert "worst_difference_lsb = " in out
     assert (tmp_path / "model" / "header.spice").read_text() == ".temp 27\n"
