@@ -53,9 +53,10 @@ def figures(waves, high):
 
     # OFFSET
     # As in the convert bench, the mean of the errors' means at each level. The return level takes
-    # only the second half of its conversions, so that a slow recovery does not lean on the offset.
+    # only its last SETTLED conversions, which the figure needs settled anyway, so that a slow
+    # recovery does not lean on the offset.
     returned = values[after] - back
-    offset = (np.mean(values[before] - start) + np.mean(returned[len(returned) // 2:])) / 2
+    offset = (np.mean(values[before] - start) + np.mean(returned[-SETTLED:])) / 2
     errors = returned - offset
 
     count = recovery(errors)

@@ -38,14 +38,14 @@ def _post_stops(tmp_path, monkeypatch, bench, measure):
 
 # OVERRANGE
 def test_overrange_known_answer(tmp_path):
-    after = [30, 55, 62, 66, 64, 65, 64, 64, 65, 64, 64]
+    after = [30, 55, 62, 66, 64, 66, 64, 64, 65, 64, 64]
     found, values, expected, errors = overrange.figures(_overrange(tmp_path, after), synth.HIGH)
 
-    # offset: (mean of 0, 1, 0, 0 + mean of the last six after the return, 1, 0, 0, 1, 0, 0) / 2
+    # offset: (mean of 0, 1, 0, 0 + mean of the last three after the return, 1, 0, 0) / 2
     offset = (0.25 + 1 / 3) / 2
     assert found["offset_lsb"] == pytest.approx(offset)
     assert found["first_error_lsb"] == pytest.approx(-34 - offset)
-    assert found["recovery_conversions"] == 4
+    assert found["recovery_conversions"] == 6
     assert found["beyond_code_min"] == found["beyond_code_max"] == 255
     assert list(expected[4:9]) == [320] * 5
     assert len(errors) == len(after)
