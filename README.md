@@ -51,6 +51,43 @@ The behavioural model (doc/design.md, Behavioural model) takes its parameters fr
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way.
 
+### Overrange and sine
+
+Two whole-converter runs at tt are kept for the datasheet, and no row judges them. Both simulate loop_core extracted and the other blocks schematic, with the sequencer through d_cosim and the trim loaded at code 13, where the cal bench's search ends at tt. Each figure below comes from one run of `make overrange` or `make sine` (`signoff sim signoff/bowsar.toml overrange --corner tt`, and the same for sine) at this revision.
+
+The overrange bench converts four times at mid-scale, five times at 1.25 times full scale (INP at 1.125 V, INN at −0.125 V) and then eleven times at +1/4 FS, a code centre. The five codes beyond full scale were all 255. The loop filter's amplifier was then at its limit, with f at 610 mV against about 2 mV at mid-scale (FP − FN read from the same run), so the code stayed at 255 for two conversions after the return and then swung once to the bottom of the range.
+
+| Conversion after the return | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 255 | 255 | 216 | −256 | 94 | 67 | 71 | 62 | 65 | 64 | 64 |
+
+From the ninth conversion after the return on, every code lies within 1 LSB of 64 with the offset removed as in the convert bench, so recovery_conversions is 8 (80 µs). These are the figures of the post script run again on the same run folder after its offset changed (doc/design_notes.md, Overrange and sine benches), and the count was 8 before and after.
+
+The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversions a period, and the model converts the same sampled inputs. The model's blocks are simulated in the same run at code 13 (`model.sndr.converter_at`), and the model runs without noise, since the transient has none.
+
+| Conversions | Codes |
+|---|---|
+| transistors, 1 to 13 | 0 82 148 180 169 122 45 −41 −119 −168 −180 −151 −85 |
+| model, 1 to 13 | 0 82 149 179 170 121 45 −42 −118 −169 −180 −150 −85 |
+| transistors, 14 to 26 | −2 82 149 178 171 121 45 −41 −119 −168 −180 −151 −85 |
+| model, 14 to 26 | −2 82 149 179 169 122 45 −41 −120 −168 −180 −150 −85 |
+
+| Figure | tt |
+|---|---|
+| worst_difference_lsb, transistors against model | 2 LSB (conversion 18, 171 against 169) |
+| rms_difference_lsb | 0.78 LSB |
+| mean_difference_lsb | 0 LSB |
+| model's loop at code 13: p1, b1, p2, b2a, b2b, α, g | 0.899, 0.820, 0.889, 0.454, 0.356, 0.843, 3.0 |
+
+The two records agree in their mean and differ by one code in 12 of the 26 conversions and by two in one, and neighbouring differences have opposite signs. Against the sampled inputs, both records stay within 1.5 LSB (0.67 LSB rms on transistors, 0.58 LSB in the model, worked out from the printed codes and inputs). The differences lie in where the shaped quantization error falls, which a sub-LSB change moves. With the model rebuilt from the run's own block figures, every input moved by ±0.05 LSB gives records that differ from the transistor codes by 0.98 and 1.04 LSB rms, while g from 2.9 to 3.0 changes no code. The fourteenth input is 1.7 LSB below the first, because the sine starts late (doc/design_notes.md, Overrange and sine benches), and every other input repeats from one period to the next.
+
+| Run | CPU time |
+|---|---|
+| overrange, 20 conversions | 133 s a conversion, 44.6 minutes with its post |
+| sine, 26 conversions | 136 s a conversion, and 161 s for the model's block runs, 61.8 minutes in all |
+
+The two runs went side by side, one ngspice process each, on a machine that other runs shared.
+
 ## Logic flow
 
 The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, sg13g2_stdcell) in one run of the `flow` bench or of `make flow`, on two threads. The flow repairs the slow and fast corners together. The figures then come from OpenSTA on the final database with its extracted parasitics, reading the slow and the fast Liberty one at a time with derates of 0.95 early and 1.05 late. The constraints give the comparator's decision 50 ns after the rising edge, require every switch line to settle within 10 ns of the edge that moves it, and give the data outputs half a period. Logic power is taken at the typical corner with every net toggling once in ten clock periods.
@@ -128,5 +165,5 @@ bash .ci/setup && make test
 
 ## Benches
 
-`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
+`make BENCH CORNER=tt` runs one sign-off bench at one corner (`signoff sim`). `make hand-NAME CORNER=tt` runs a block bench at tt, slow_cold, fast_hot or at the crossings slow_hot and fast_cold_low. `make convert-skew` and `make shaping-skew` run those benches at tt with three of the sequencer's lines 3 ns late. `make overrange` and `make sine` run the two datasheet benches at tt, about an hour each, which the sign-off run leaves out. `make logic-tb` and `make reset-x` run the sequencer's two RTL benches. `make layout` draws loop_core, `make extracted` extracts it for the converter benches, and `make signoff` runs the whole sign-off.
 

@@ -182,3 +182,8 @@ Figures in this section come from `signoff extract` and `signoff run signoff/loo
 - Tracks were still packed without regard to the net, so X1P lay beside X2P (5 fF) and X2N (4 fF), and OUTN ran beside D0 along a full-width track (25 fF). The virtual grounds, outputs and hold nets now run on tracks with an empty track beside them, the two integrators at opposite edges of their channel. That brought X1 to 17 fF, X2 to 23 fF and the outputs to 56 and 63 fF, with under 1 fF between X1 and X2, and settling at tt to 84 ns.
 - `make layout` stopped once in KLayout because the kit's via_stack PCell could not be imported (a file in /tmp was missing). The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after the import, so two KLayout runs on one machine delete each other's files. KLayout now runs with a temporary folder of its own under build/layout.
 - The CI script never built the layout, so loop_core's sign-off would have found no GDS there. It now runs `make layout extracted` before the sign-off runs.
+
+## Overrange and sine benches
+
+- The sine bench was meant to start its sine on the first conversion's sampling edge at t_done + period/2. t_done in the converter benches lies a quarter clock period after the edge that raises CAL_DONE, because t_release sits a quarter period after a rising edge, so the sine started about 190 ns after the first track release (sine bench at tt). The first conversion sampled the flat input at mid-scale, and the fourteenth sampled 1.7 LSB below it instead of repeating it. The comparison with the model is not affected, because the model converts the sampled inputs. The deck's comment now says so, and its timing was kept, so that the deck in the repository is the one that made the recorded run.
+- The overrange post first took the offset of the return level from the second half of the eleven conversions after the return. At tt those six still held two codes of the recovery (67 and 71), which put the offset at 0.75 LSB. It now comes from the last three conversions, which the figure needs within 1 LSB anyway, and the same run gives 0.17 LSB. The count stayed at 8.
