@@ -1,19 +1,15 @@
 """Figures of the sine bench: the transistor codes against the model's codes for the same sampled inputs."""
 
 import os
-import resource
-import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from . import codes, cputime, report
+from .convert import model_run
 from .waves import WaveError, run_file
 
 TRIM_BITS = 5
-HEADER_END = ".include cells.spice"
-MODEL_FIGURES = ("p1", "b1", "p2", "b2a", "b2b", "alpha", "g", "static_gain")
 
 
 def trim_code(waves, when, high):
@@ -35,63 +31,25 @@ def differences(measured, predicted):
             "mean_difference_lsb": float(np.mean(delta))}
 
 
-def run_header(folder, into):
-    """A header in 'into' for the model's block runs: the lines of the transistor run's deck ahead of its cells.
-
-    sign-off writes no header file for a deck bench, so the block runs take the models, options,
-    temperature and supply that the transistor run had.
-    """
-    deck = Path(folder) / "run.sp"
-    if not deck.is_file():
-        raise WaveError(f"{deck} is missing")
-    lines = deck.read_text(errors="replace").splitlines()
-    if HEADER_END not in lines:
-        raise WaveError(f"{deck} has no '{HEADER_END}' line")
-    header = Path(into) / "header.spice"
-    header.write_text("\n".join(lines[1:lines.index(HEADER_END)]) + "\n")
-    return header
-
-
-def predicted(volts, code, folder, spent, spice=None):
-    """The model's codes for the sampled inputs and its figures, with its blocks simulated at the trim code
-    and no noise, as in the transient. spice is (header, netlist) for the block runs."""
-    from model import sndr
-    from model.converter import Noise, run
-
-    converter, found = sndr.converter_at(folder, spent, code, spice=spice)
-    return run(replace(converter, noise=Noise()), volts, np.random.default_rng(0)), found
-
-
-def _child_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def measure():
     folder = Path(os.environ["SIGNOFF_DIR"])
     high = report.logic_high()
     waves = run_file("sine.dat")
     times, measured, _ = codes.calibrated_codes(waves, high)
     _, volts = codes.sampled_inputs(waves, times, high)
-    code = trim_code(waves, times, high)
-    found = {"conversions": len(measured), "trim_code": code,
-             "cpu_seconds_per_conversion": cputime.per_conversion(folder / "run.log", len(measured))}
 
-    # MODEL
-    began = time.process_time() + _child_seconds()
-    blocks = folder / "model"
-    blocks.mkdir(exist_ok=True)
-    spice = (str(run_header(folder, blocks)), os.environ["SIGNOFF_NETLIST"])
-    spent = {}
-    model, parameters = predicted(volts, code, blocks, spent, spice)
-    found.update({f"model_{name}": parameters[name] for name in MODEL_FIGURES})
-    found.update({f"cpu_{name}_seconds": value for name, value in spent.items()})
-    found["cpu_model_seconds"] = time.process_time() + _child_seconds() - began
+    # The model takes the trim word that the deck loads, which the sequencer must have put on TRIM_OUT
+    code = trim_code(waves, times, high)
+    model, word, seconds = model_run(folder, volts)
+    if word != code:
+        raise WaveError(f"the deck loads trim word {word}, and TRIM_OUT holds {code}")
 
     print("inputs (LSB): " + " ".join(f"{value:.2f}" for value in volts / codes.LSB))
     print("transistor codes: " + " ".join(str(int(value)) for value in measured))
     print("model codes: " + " ".join(str(int(value)) for value in model))
-    found.update(differences(measured, model))
+    found = {"conversions": len(measured), "trim_code": code, **differences(measured, model),
+             "cpu_model_seconds": seconds,
+             "cpu_seconds_per_conversion": cputime.per_conversion(folder / "run.log", len(measured))}
     return found
 
 

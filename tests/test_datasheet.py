@@ -1,5 +1,4 @@
 import shutil
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -7,8 +6,6 @@ import pytest
 
 from bowsar import codes, overrange, report, sine, waves
 from bowsar.waves import WaveError
-from model import loop, quantizer
-from model.converter import Converter, Noise
 
 import synth
 
@@ -156,56 +153,36 @@ def test_trim_code_that_changes_fails(tmp_path):
         sine.trim_code(table, times, synth.HIGH)
 
 
-def test_header_is_the_run_deck_ahead_of_its_cells(tmp_path):
-    (tmp_path / "run.sp").write_text("* run at tt\n.lib models mos_tt\n.temp 27\n.include cells.spice\nv1 a 0 1\n.end\n")
-    header = sine.run_header(tmp_path, tmp_path)
-    assert header.read_text() == ".lib models mos_tt\n.temp 27\n"
+def _modelled(monkeypatch, word=13, shift=0):
+    """The model run replaced by one that returns the inputs' own codes plus shift, for trim word 'word'."""
+    asked = []
 
+    def model_run(folder, inputs):
+        asked.append(folder)
+        return np.round(np.asarray(inputs) / codes.LSB).astype(int) + shift, word, 30.0
 
-def test_header_without_cells_fails(tmp_path):
-    (tmp_path / "run.sp").write_text("* run at tt\n.lib models mos_tt\n.end\n")
-    with pytest.raises(WaveError):
-        sine.run_header(tmp_path, tmp_path)
-
-
-def _nominal(folder, spent, code, spice=None, dac=1e-3):
-    """A converter of the plan's loop with noise, which the sine bench must leave out, and its figures."""
-    weight, alpha = 2.59, 0.85
-    shaped = replace(loop.designed(0.9, weight), alpha=alpha)
-    built = Converter(weights=tuple(quantizer.NOMINAL), beta=0.95, loop=shaped, g=weight / alpha, ratios=None,
-                      noise=Noise(dac=dac, comparator=1e-3))
-    figures = {name: getattr(shaped, name) for name in ("p1", "b1", "p2", "b2a", "b2b", "alpha")}
-    return built, {**figures, "g": built.g, "static_gain": 8.0}
-
-
-def test_prediction_leaves_the_noise_out(tmp_path, monkeypatch):
-    from model import sndr
-    monkeypatch.setattr(sndr, "converter_at", lambda *given, **named: _nominal(*given, **named, dac=0.05))
-    inputs = 0.7071 * np.sin(2 * np.pi * np.arange(26) / 13)
-    got, _ = sine.predicted(inputs, 13, tmp_path, {})
-    assert np.max(np.abs(got - inputs / codes.LSB)) < 2
+    monkeypatch.setattr(sine, "model_run", model_run)
+    return asked
 
 
 def test_sine_measure_prints_both_records(tmp_path, monkeypatch, capsys):
-    from model import sndr
     values, _ = _sine(tmp_path)
-    (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n.end\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    asked = []
-
-    def nominal(folder, spent, code, spice=None):
-        asked.append((code, spice))
-        return _nominal(folder, spent, code)
-
-    monkeypatch.setattr(sndr, "converter_at", nominal)
+    asked = _modelled(monkeypatch, shift=np.array([0, 1, 0, -2] + [0] * 9))
     _run_post(tmp_path, monkeypatch, "sine", sine.measure)
     out = capsys.readouterr().out
-    assert asked == [(13, (str(tmp_path / "model" / "header.spice"), str(tmp_path / "cells.spice")))]
+    assert asked == [tmp_path]
     assert "trim_code = 13" in out
-    assert "model_g = 3.04706" in out
     assert "transistor codes: " + " ".join(str(value) for value in values) in out
-    assert "worst_difference_lsb = " in out
-    assert (tmp_path / "model" / "header.spice").read_text() == ".temp 27\n"
+    assert "worst_difference_lsb = 2\n" in out
+    assert f"rms_difference_lsb = {np.sqrt(5 / 13):.6g}" in out
+    assert f"mean_difference_lsb = {1 / 13:.6g}" in out
+    assert f"cpu_seconds_per_conversion = {300 / 13:.6g}" in out
+
+
+def test_sine_trim_word_other_than_trim_out_stops(tmp_path, monkeypatch):
+    _sine(tmp_path)
+    _modelled(monkeypatch, word=12)
+    _post_stops(tmp_path, monkeypatch, "sine", sine.measure)
 
 
 def test_sine_missing_table_stops(tmp_path, monkeypatch):

@@ -53,7 +53,7 @@ doc/design.md gives the loop filter, hold, comparator and calibration figures, a
 
 ### Overrange and sine
 
-Two whole-converter runs at tt are kept for the datasheet, and no row judges them. Both simulate loop_core extracted and the other blocks schematic, with the sequencer through d_cosim and the trim loaded at code 13, where the cal bench's search ends at tt. Each figure below comes from one run of `make overrange` or `make sine` (`signoff sim signoff/bowsar.toml overrange --corner tt`, and the same for sine) at this revision.
+Two whole-converter runs at tt are kept for the datasheet, and no row judges them. Both simulate loop_core extracted and the other blocks schematic, with the sequencer through d_cosim and the trim loaded at code 13, where the cal bench's search ends at tt. Each transient is one run of `make overrange` or `make sine` (`signoff sim signoff/bowsar.toml overrange --corner tt`, and the same for sine) with the decks of this revision, and each post script was run again on its run folder, as said below.
 
 The overrange bench converts four times at mid-scale, five times at 1.25 times full scale (INP at 1.125 V, INN at −0.125 V) and then eleven times at +1/4 FS, a code centre. The five codes beyond full scale were all 255. The loop filter's amplifier was then at its limit, with f at 610 mV against about 2 mV at mid-scale (FP − FN read from the same run), so the code stayed at 255 for two conversions after the return and then swung once to the bottom of the range.
 
@@ -63,7 +63,7 @@ The overrange bench converts four times at mid-scale, five times at 1.25 times f
 
 From the ninth conversion after the return on, every code lies within 1 LSB of 64 with the offset removed as in the convert bench, so recovery_conversions is 8 (80 µs). These are the figures of the post script run again on the same run folder after its offset changed (doc/design_notes.md, Overrange and sine benches), and the count was 8 before and after.
 
-The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversions a period, and the model converts the same sampled inputs. The model's blocks are simulated in the same run at code 13 (`model.sndr.converter_at`), and the model runs without noise, since the transient has none.
+The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversions a period, and the model converts the same sampled inputs. The model's blocks are simulated inside the post script at code 13, as for the convert bench's model_delta_lsb, and the model runs without noise, since the transient has none. The post script was run again on the same run folder once it used the convert bench's model run, whose block decks run at a looser tolerance, and it gave the same model codes. The figures below are from that second run.
 
 | Conversions | Codes |
 |---|---|
@@ -77,14 +77,15 @@ The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversio
 | worst_difference_lsb, transistors against model | 2 LSB (conversion 18, 171 against 169) |
 | rms_difference_lsb | 0.78 LSB |
 | mean_difference_lsb | 0 LSB |
-| model's loop at code 13: p1, b1, p2, b2a, b2b, α, g | 0.899, 0.820, 0.889, 0.454, 0.356, 0.843, 3.0 |
+| model's loop at code 13 (block runs' logs): p1, b1, p2, b2a, b2b, α, g | 0.899, 0.820, 0.889, 0.454, 0.356, 0.843, 3.0 |
 
 The two records agree in their mean and differ by one code in 12 of the 26 conversions and by two in one, and neighbouring differences have opposite signs. Against the sampled inputs, both records stay within 1.5 LSB (0.67 LSB rms on transistors, 0.58 LSB in the model, worked out from the printed codes and inputs). The differences lie in where the shaped quantization error falls, which a sub-LSB change moves. With the model rebuilt from the run's own block figures, every input moved by ±0.05 LSB gives records that differ from the transistor codes by 0.98 and 1.04 LSB rms, while g from 2.9 to 3.0 changes no code. The fourteenth input is 1.7 LSB below the first, because the sine starts late (doc/design_notes.md, Overrange and sine benches), and every other input repeats from one period to the next.
 
 | Run | CPU time |
 |---|---|
 | overrange, 20 conversions | 133 s a conversion, 44.6 minutes with its post |
-| sine, 26 conversions | 136 s a conversion, and 161 s for the model's block runs, 61.8 minutes in all |
+| sine, 26 conversions | 136 s a conversion, 61.8 minutes with its first post |
+| the model's block runs in the sine post, first and second run | 161 s, 44 s |
 
 The two runs went side by side, one ngspice process each, on a machine that other runs shared.
 
