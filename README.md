@@ -16,38 +16,63 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-Every figure below is a simulation of transistors with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined), and the other blocks are schematic. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
+Every transistor figure below simulates the blocks with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined), and the other blocks are schematic. The model figures come from the behavioural model, whose parameters are block simulations at the same corner and mismatch draw. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| convert_tt, convert: worst code error at ±1/4 FS, every valid code | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB |
-| shaping: in-band NTF from the fitted loop | ≤ −29 dB | −32.6 dB | | |
-| shaping_fit: worst recursion residual | ≤ 5% | 0.19% | | |
-| cal_cycles | ≤ 120 | 94 | 94 | 94 |
-| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) |
-| cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (codes 11 to 14) | | |
-| cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% |
-| cal_noise: frozen noise of one decision, 3σ, estimate from .noise | ≤ 1.5% | 1.41% | 1.36% | 1.58% |
-| settle: integrators to 1% after enable | ≤ 300 ns | | 122.9 ns worst | |
-| stability: worst phase margin, codes 0 and 31 | ≥ 60° | | 102.4° worst | |
-| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB |
-| power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | |
+| Row | Limit | tt | slow_cold | fast_hot | Run | Level |
+|---|---|---|---|---|---|---|
+| sndr: −3 dBFS, 300 Hz sine, SNDR in 2 kHz, worst of 20 draws | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
+| sndr_stretch: the same runs | ≥ 78 dB (stretch) | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
+| convert_tt, convert: worst code error at ±1/4 FS, every valid code | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
+| model_agree: mean code of the 16 conversions at +1/4 FS, model against transistors | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
+| cal_cycles | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
+| cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) | A | extracted loop_core |
+| cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (codes 11 to 14) | | | A | extracted loop_core |
+| cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% | A | extracted loop_core |
+| settle: integrators to 1% after enable | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core |
+| stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core |
+| supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
+| power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
+| logic_power: routed sequencer, activity 0.1 | printed | 9.84 µW | | | E | routed logic |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | | | D | RTL |
+| logic_checks: checks made by that bench | ≥ 100 | 216,596 | | | D | RTL |
+| reset_unknown: output bits unknown after reset | 0 | 0 | | | D | RTL |
+| route_violations: DRC violations after detailed routing | 0 | 0 | | | E | routed logic |
+| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.41 ns | | | E | routed logic |
+| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.128 ns | | | E | routed logic |
+| shaping: in-band NTF from the fitted loop (project row) | ≤ −29 dB | −32.6 dB | | | A | extracted loop_core |
+| shaping_fit: worst recursion residual (project row) | ≤ 5% | 0.19% | | | A | extracted loop_core |
+| cal_noise: frozen noise of one decision, 3σ, estimate from .noise (project row) | ≤ 1.5% | 1.41% | 1.36% | 1.58% | A, F | extracted loop_core |
 
-The cal rows come from `signoff sim signoff/bowsar.toml cal` with this revision's cal bench, which stops its search analysis one clock period after CAL_DONE and runs at chgtol = 3e-16 (doc/design_notes.md, Calibration). The other rows come from one `bash .ci/run` on a fresh clone of an earlier revision whose benches and cells are the same as this one's. Both runs simulate loop_core extracted and the other blocks schematic. Before the cal bench's change, ngspice stopped the first mismatch draw inside the search with "timestep too small"; it now gives 0.06% (code 12), and the corners and the other four draws give the same codes and figures as before. cal_noise misses its budget at fast_hot and stands there too. The trim-swap fault is planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run yet.
+| Run | What was run |
+|---|---|
+| A | `bash .ci/run` on a fresh clone of an earlier revision whose cells, converter benches and cal bench are those of this one |
+| B | `signoff sim signoff/bowsar.toml sndr -j 3`, all 60 draws, with this revision's sndr bench |
+| C | the convert bench's post script of this revision, run by hand on copies of run A's three convert run folders |
+| D | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
+| E | `signoff sim signoff/bowsar.toml flow --corner tt` |
+| F | `signoff sim signoff/bowsar.toml cal_noise` at each corner with this revision's bench |
+
+Every row is met except cal_noise, which misses its budget at fast_hot and stands in signoff/pending. It is a project row, the error budget's share for the search's frozen noise, and three attempts to close it are recorded in doc/records/ and doc/design_notes.md (Calibration). With the other budget terms as measured, the search still stays inside the 5% of cal_gain. The stretch goal of 78 dB is missed by 17 of the 60 draws, and the sixth draw is the lowest at every corner.
+
+The loop_core configuration (`signoff run signoff/loop_core.toml`) checks the drawn block: DRC, LVS, extraction, settle at every corner on the extracted netlist alone (54.4 to 122.9 ns in run A), and a planted layout fault.
+
+### Planted faults
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| fault_dac_weight | tests/faults/dac_weight.patch deletes one unit cap of bit 4 | sndr | the sndr bench on a patched copy gave 67.8 and 68.8 dB in the first two draws at tt |
+| fault_cal_sign | tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign | logic_bench | caught with 13,213 failed checks (`signoff run ... --only faults`) |
+| fault_trim_swap | tests/faults/trim_swap.patch swaps two trim-mirror bits | cal_gain | planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run |
+
+The DAC-weight fault reruns the sndr row's 60 draws, about an hour of CPU time, in every CI run.
+
+### Model
+
+The behavioural model (model/, doc/design.md, Behavioural model) follows the converter one conversion at a time, with the DAC's own bit weights, the error-feedback loop, the sampled, amplifier, flicker and comparator noise, and the trim search with the noise of its compares. The sndr bench simulates its blocks at the run's corner and draw: the DAC weights and top-plate capacitance, the amplifier's gain at every trim code, the calibration balance and loop noise, the compare noise, and the loop filter's frames at the code that the model's search finds. Noise of these clocked circuits is an estimate from .noise. One run costs 46 to 76 CPU seconds, and the 60 took 58 CPU minutes in run B. Every run writes its parameters to parameters.json, which `model.converter.load` reads back, and the datasheet's model plots are drawn from draw 1 at tt of run B. The convert bench's post runs the model at the loaded trim code on the bench's own sampled inputs and prints model_delta_lsb.
 
 ### Sequencer
 
-The sequencer's rows are RTL simulations with no corner. `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` gave these figures at this revision.
-
-| Row | Limit | RTL |
-|---|---|---|
-| logic_bench: failed checks of the self-checking bench (`make logic-tb`) | 0 | 0 |
-| logic_checks: checks made by that bench | ≥ 100 | 216,596 |
-| reset_unknown: output bits unknown after reset (`make reset-x`) | 0 | 0 |
-
-The logic bench (benches/logic_tb.cpp) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change. The planted fault tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign, and `signoff run signoff/bowsar.toml --only faults` caught it by logic_bench with 13,213 failed checks.
-
-The behavioural model (doc/design.md, Behavioural model) takes its parameters from block runs at the same corner and sample. On schematic loop_core the sndr bench gives 79.9, 81.5 and 78.8 dB SNDR at tt, slow_cold and fast_hot without mismatch, and 78.7 to 81.0 dB for the first two mismatch draws at each corner (`signoff sim ... sndr --samples 2 --schematic`). With loop_core's extraction, `signoff sim signoff/bowsar.toml sndr -j 3` gives 75.95 to 81.29 dB at tt, 76.26 to 81.28 dB at slow_cold and 75.63 to 79.89 dB at fast_hot over the 20 draws, so every draw meets 70 dB and 17 of the 60 miss the 78 dB stretch goal. One run costs 46 to 76 CPU seconds, and the 60 took 58 CPU minutes. Every run writes its model's parameters to parameters.json, which `model.converter.load` reads back. The convert bench's post runs the model at the loaded trim code on the bench's own inputs and prints model_delta_lsb, which came out 0, 0.125 and 0.0625 LSB at tt, slow_cold and fast_hot when the post was run by hand on copies of an earlier revision's convert runs. The planted fault tests/faults/dac_weight.patch deletes one unit cap of bit 4, and the sndr bench on a patched copy gave 67.8 and 68.8 dB for the first two draws at tt.
+The logic bench (benches/logic_tb.cpp, `make logic-tb`) builds bowsar_ctrl with Verilator and runs it in lock step with a reference sequencer written from the timing tables in doc/design.md. Every output is compared on every clock edge. A behavioural model of the DAC, comparator, amplifier, loop filter, hold and target caps answers the comparator, with the plan's nominal values (8 V/V at code 12 on a tail of 35 + code units, Δ = 4 LSB, p = 0.9 and g = 2.53). Ten searches with gain laws from 0.62 to 1.45 times nominal and comparator offsets of both signs end on the code nearest 8 V/V, among them codes 0, 1, 30 and 31. Four bypass loads and three resets in mid-run are checked as well, and each whole run ends with 12 or 52 conversions whose codes must match the model's quantizer. Through the error-feedback loop, the mean code of 50 conversions of a DC input lies 0.03 to 0.05 LSB from it (limit 0.2 LSB). The model settles once a half cycle, so the order of switches within one clock edge is left to loop_switches and the skew benches. The reset test (benches/reset_x.sv, `make reset-x`) runs the RTL in Icarus from an unknown RST_N through the search and then the bypass path, and counts every output bit that is x or z once reset has been applied. It found none, and the RTL needed no change.
 
 doc/design.md gives the loop filter, hold, comparator and calibration figures, and the block benches at the crossings of the supply and temperature ranges. doc/design_notes.md keeps the failures met on the way. doc/datasheet.md describes the macro for integration into an SoC.
 
@@ -102,7 +127,7 @@ The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
 | output_skew_ns: spread of clock-to-output over the switch lines, slow (no row) | | 0.554 ns |
 | output_delay_ns: longest clock-to-output of a switch line, slow (no row) | | 1.40 ns |
 
-Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on this revision, and `make flow` printed the same ones. The die is 167 µm square. The 492 cells of synthesis grow to 602 with port, hold and clock buffers, which fill 53% of the core.
+Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on this revision, and `make flow` printed the same ones. The routed switch lines spread by 0.554 ns at the slow corner. The skew benches move DUMP1, DAC_TRK and HOLD_TRK 3 ns late, more than five times that spread, and `make shaping-skew` then gives an in-band NTF of −32.8 dB and p1 = 0.897 at tt (schematic loop_core), against −32.6 dB without skew. Every line of loop_switches moved 3 ns either way shifts the loop filter's coefficients by at most 0.4% (doc/design_notes.md, Switch skew). The routed netlist's own skews were not simulated with the analog blocks. The die is 167 µm square. The 492 cells of synthesis grow to 602 with port, hold and clock buffers, which fill 53% of the core.
 
 ## CPU time
 
@@ -110,12 +135,14 @@ Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on th
 |---|---|
 | one conversion at tt, two-conversion deck, Magic's extracted loop_core, 4 to 7 runs sharing the machine | 173 s |
 | the same deck with loop_core's parallel fingers joined, as the benches now run | 131 s |
-| one conversion in the sign-off run (`cpu_seconds_per_conversion`, 8 runs sharing the machine), tt, slow_cold, fast_hot | 151, 151, 149 s |
+| one conversion in run A (`cpu_seconds_per_conversion`, 8 runs sharing the machine), tt, slow_cold, fast_hot | 160 to 162 s |
 | the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
-| the whole `signoff run signoff/bowsar.toml` | 677 CPU minutes, 100 minutes on 8 cores |
+| the whole `signoff run signoff/bowsar.toml` in run A, before the model, the logic benches and the flow | 681 CPU minutes, 101 minutes on 8 cores |
+| one sndr run, block simulations and model (run B, 3 runs sharing the machine) | 46 to 76 s |
+| the sndr row's 60 runs, and again for the DAC-weight fault | 58 CPU minutes each |
 | the logic flow (`signoff sim ... flow`, 2 threads) | 360 s, in 295 s of wall time |
 
-A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run.
+A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run. In run A the sign-off run started its rows in the order of the limits file, so the sndr row's runs now come first, then the eight cal runs, and convert starts once those end. The convert bench's post adds about a minute of model block runs.
 
 ## Getting started
 

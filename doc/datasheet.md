@@ -56,30 +56,30 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 
 | Run | What was run |
 |---|---|
-| S | the sign-off runs named in the README's results table |
-| S2 | a whole `signoff run signoff/bowsar.toml` at the revision that brought the present cal bench. Every row it shares with S gives the same figure. |
-| M | `signoff sim signoff/bowsar.toml sndr --corner tt,fast_hot --samples 2` |
-| M2 | `signoff sim signoff/bowsar.toml sndr --corner tt --samples 2` at this revision, which gave the same tt figures as M |
+| A | a whole `bash .ci/run` on a fresh clone of the revision that brought the present cal bench, whose cells and converter benches are those of this one |
+| B | `signoff sim signoff/bowsar.toml sndr`, all 20 draws at every corner |
+| C | the convert bench's post script, run by hand on copies of run A's three convert runs |
 | R | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
 | F | `signoff sim signoff/bowsar.toml flow --corner tt`, OpenSTA at the flow's slow and fast corners, power at typical |
+| G | `make overrange` and `make sine`, at tt |
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run | Level |
 |---|---|---|---|---|---|---|
-| SNDR, −3 dBFS sine at 299 Hz in 2 kHz, worst of 20 draws a corner | ≥ 70 dB | not yet run | not yet run | not yet run | | model |
-| SNDR, the same sine, draws 1 and 2 | | 79.8, 80.4 dB | not yet run | 79.2, 79.1 dB | M, M2 | model |
-| SNDR, stretch goal on the 20 draws | ≥ 78 dB | not yet run | not yet run | not yet run | | model |
-| worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | S | extracted loop_core |
-| model against transistors, mean code at +1/4 FS | ≤ 1 LSB | not yet run | not yet run | not yet run | | model and extracted loop_core |
-| in-band NTF of the loop fitted to its states | ≤ −29 dB (own) | −32.6 dB | | | S | extracted loop_core |
-| worst residual of that fit | ≤ 5% (own) | 0.19% | | | S | extracted loop_core |
-| gain error after the search (found code) | ≤ 5% | 0.29% (13) | 0.79% (6) | 0.73% (26) | S | extracted loop_core |
-| the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (11 to 14) | | | S | extracted loop_core |
-| clock cycles from reset release to CAL_DONE | ≤ 120 | 94 | 94 | 94 | S | extracted loop_core |
-| frozen noise of one search decision, 3σ, estimate from .noise | ≤ 1.5% (own) | 1.41% | 1.36% | 1.58% | S | extracted loop_core |
-| amplifier settled to 1% after enable, worse integrator | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | S2 | extracted loop_core |
-| worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | S2 | extracted loop_core |
-| mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | S | extracted loop_core |
-| analog supply and reference power while converting | ≤ 60 µW | 14.2 µW | | | S | extracted loop_core |
+| SNDR, −3 dBFS sine at 299 Hz in 2 kHz, worst of 20 draws a corner | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
+| SNDR, the same sine, best of 20 draws | | 81.29 dB | 81.28 dB | 79.89 dB | B | model |
+| SNDR, stretch goal on the 20 draws | ≥ 78 dB | missed by 6 draws | missed by 4 draws | missed by 7 draws | B | model |
+| worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
+| model against transistors, mean code at +1/4 FS | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
+| in-band NTF of the loop fitted to its states | ≤ −29 dB (own) | −32.6 dB | | | A | extracted loop_core |
+| worst residual of that fit | ≤ 5% (own) | 0.19% | | | A | extracted loop_core |
+| gain error after the search (found code) | ≤ 5% | 0.29% (13) | 0.79% (6) | 0.73% (26) | A | extracted loop_core |
+| the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (11 to 14) | | | A | extracted loop_core |
+| clock cycles from reset release to CAL_DONE | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
+| frozen noise of one search decision, 3σ, estimate from .noise | ≤ 1.5% (own) | 1.41% | 1.36% | 1.58% | A | extracted loop_core |
+| amplifier settled to 1% after enable, worse integrator | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core |
+| worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core |
+| mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
+| analog supply and reference power while converting | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
 | logic power, activity 0.1 | printed | 9.84 µW | | | F | routed logic |
 | failed checks of the sequencer's self-checking bench (216,596 checks) | 0 | 0 | | | R | RTL |
 | sequencer outputs unknown after reset | 0 | 0 | | | R | RTL |
@@ -87,13 +87,13 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 
 Limits marked (own) belong to the project's own rows, and the others are the specification's.
 
-The frozen noise of a search decision is above its share of the calibration's error budget at fast_hot, and that row stands open in sign-off. With the other terms as measured the search still stays inside 5% (doc/design.md, Calibration error budget). The SNDR rows need 20 model runs at each corner, about 110 to 180 CPU seconds each, and have not been run.
+The frozen noise of a search decision is above its share of the calibration's error budget at fast_hot, and that row stands open in sign-off. With the other terms as measured the search still stays inside 5% (doc/design.md, Calibration error budget). Every draw meets 70 dB, and the sixth draw is the lowest at every corner.
 
 ## Offset and gain before trim
 
-Bowsar has no offset trim. At zero input the mean code of 8 conversions is +0.125 LSB at tt, slow_cold and fast_hot (supply bench of S2, before its step, trim code 12, no mismatch). Offset from mismatch has not been simulated on the converter. The comparator's part is estimated by hand at 4.2 mV σ at the top plates (1.1 LSB), and the loop holds the mean code within |NTF(DC)|, about 1%, of it. Offsets of the DAC switches and of the sampling enter unshaped and are not estimated.
+Bowsar has no offset trim. At zero input the mean code of 8 conversions is +0.125 LSB at tt, slow_cold and fast_hot (supply bench of run A, before its step, trim code 12, no mismatch). Offset from mismatch has not been simulated on the converter. The comparator's part is estimated by hand at 4.2 mV σ at the top plates (1.1 LSB), and the loop holds the mean code within |NTF(DC)|, about 1%, of it. Offsets of the DAC switches and of the sampling enter unshaped and are not estimated.
 
-Without the search, the amplifier at its nominal code 12 is off target by the figures below (cal bench, runs S and S2). The search corrects this spread.
+Without the search, the amplifier at its nominal code 12 is off target by the figures below (cal bench, run A). The search corrects this spread.
 
 | | tt | slow_cold | fast_hot | 5 draws at tt |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ Without the search, the amplifier at its nominal code 12 is off target by the fi
 
 ## Power
 
-The split below is at tt while converting at zero input with the trim loaded (power bench of S2). The logic power comes from the routed sequencer at the typical corner with every net toggling once in ten clock periods (F), not from a simulation beside the analog blocks.
+The split below is at tt while converting at zero input with the trim loaded (power bench of run A). The logic power comes from the routed sequencer at the typical corner with every net toggling once in ten clock periods (F), not from a simulation beside the analog blocks.
 
 | Pin | Power |
 |---|---|
@@ -123,15 +123,25 @@ With TRIM_BYPASS high at the third rising edge after the release, TRIM_IN is loa
 
 ![trim search](plots/trim_search.png)
 
-The trim code in each clock cycle of the search, from the cal runs of S2 (tt, slow_cold and fast_hot, and the five draws at tt in grey). The dots mark the compares. The search starts at code 16 and ends on codes 13, 6 and 26 at the corners.
+The trim code in each clock cycle of the search, from the cal runs of run A (tt, slow_cold and fast_hot, and the five draws at tt in grey). The dots mark the compares. The search starts at code 16 and ends on codes 13, 6 and 26 at the corners.
 
 ## Recovery from an input beyond full scale
 
-The recovery from an input beyond full scale has not been run on transistors yet, and no recovery time is given here. In the model the loop stays within its swing for a sine up to 0 dBFS (plot below).
+The converter has no overload detector, and the loop filter is not reset after an input beyond full scale. In run G (tt, loop_core extracted, trim code 13) the input was held at mid-scale for four conversions, at 1.25 times full scale for five (INP 1.125 V, INN −0.125 V) and then at +1/4 FS for eleven.
+
+| Conversion after the return | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 255 | 255 | 216 | −256 | 94 | 67 | 71 | 62 | 65 | 64 | 64 |
+
+Beyond full scale every code is 255 and the loop filter's output f runs to about 610 mV, against about 2 mV in normal operation. After the return the codes need 8 conversions (80 µs) before every later code lies within 1 LSB of the in-range answer, and on the way they swing once to the bottom of the range. The decimation filter downstream should treat the codes that follow a run of full-scale codes as invalid for about ten conversions. Other corners and other overload levels have not been run.
+
+The same run set includes a short −3 dBFS sine of 26 conversions at 7.69 kHz on transistors, whose codes lie within 2 LSB of the model's for the same sampled inputs (0.78 LSB rms, equal means). The README gives both records.
+
+In the model the loop stays within its swing for a sine up to 0 dBFS (plot below).
 
 ## Model plots
 
-The three plots below come from draw 1 at tt of run M2, drawn by tools/plots.py (`make plots`) from the run's parameters.json. That draw found trim code 13 and the bench gave 79.8 dB. The plots run the same converter with a noise seed of their own, and the spectrum's SNDR differs from the bench's by a few tenths of a dB.
+The three plots below come from draw 1 at tt of run B, drawn by tools/plots.py (`make plots`) from the run's parameters.json. That draw found trim code 13 and the bench gave 79.85 dB. The plots run the same converter with a noise seed of their own, and the spectrum's SNDR differs from the bench's by a few tenths of a dB.
 
 ![output spectrum](plots/spectrum.png)
 
@@ -139,7 +149,7 @@ The output spectrum at −3 dBFS over 16,384 conversions, without a window. The 
 
 ![SNDR against input level](plots/sndr_level.png)
 
-The SNDR rises by 1 dB per dB of input up to about −14 dBFS and stays between 67.6 and 69.5 dB from −14 to −9 dBFS. At −11 dBFS a third harmonic at −80 dBFS, from the simulated DAC bit weights of this draw, limits it to 67.6 dB, and the same model with binary weights gives 72.5 dB there. The SNDR peaks near 80 dB from −3 to −1 dBFS and falls to 74.4 dB at 0 dBFS.
+The SNDR rises by 1 dB per dB of input up to about −14 dBFS and stays near 68 to 69.5 dB from −14 to −9 dBFS. At −11 dBFS a third harmonic at −80 dBFS, from the simulated DAC bit weights of this draw, limits it to about 67.6 dB, and the same model with binary weights gives 72.5 dB there. The SNDR peaks near 80 dB from −3 to −1 dBFS and falls to 74.4 dB at 0 dBFS.
 
 ![NTF](plots/ntf.png)
 
@@ -156,5 +166,5 @@ loop_core (amplifier, trim mirror, filter, hold and target capacitors) is drawn 
 - The DAC, the comparator, loop_switches and the macro have no layout and no extraction. Their wire loads are estimates.
 - The noise figures of the comparator, the amplifier and the search decisions are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient runs.
 - The SNDR is a model figure. The model has no noise at the second integrator's output, no distortion from the sampling switches, no clock jitter and no noise on the supplies or references. It takes the second pair's weight from the pairs' transconductance ratio (3.0) rather than from the latch firing on the hold network (2.91 to 3.21 on the schematic).
-- Linearity over the full code range, recovery from overload, settling of the input source and the supply and reference impedances that the macro needs have not been characterised. The converter benches check codes at ±1/4 FS only.
+- Linearity over the full code range, recovery from overload at other corners and levels, settling of the input source and the supply and reference impedances that the macro needs have not been characterised. The converter benches check codes at ±1/4 FS only.
 - The decimation filter is not part of the macro.
