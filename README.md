@@ -47,7 +47,7 @@ Every transistor figure below simulates the blocks with junction areas and wire 
 |---|---|
 | A | `bash .ci/run` on a fresh clone of an earlier revision whose cells, converter benches and cal bench are those of this one |
 | B | `signoff sim signoff/bowsar.toml sndr -j 3`, all 60 draws, with this revision's sndr bench |
-| C | the convert bench's post script of this revision, run by hand on copies of run A's three convert run folders |
+| C | the convert bench's post script of this revision, run outside the sign-off command on copies of run A's three convert run folders |
 | D | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
 | E | `signoff sim signoff/bowsar.toml flow --corner tt` |
 | F | `signoff sim signoff/bowsar.toml cal_noise` at each corner with this revision's bench |

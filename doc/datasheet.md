@@ -58,7 +58,7 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 |---|---|
 | A | a whole `bash .ci/run` on a fresh clone of the revision that brought the present cal bench, whose cells and converter benches are those of this one |
 | B | `signoff sim signoff/bowsar.toml sndr`, all 20 draws at every corner |
-| C | the convert bench's post script, run by hand on copies of run A's three convert runs |
+| C | the convert bench's post script, run outside the sign-off command on copies of run A's three convert runs |
 | R | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
 | F | `signoff sim signoff/bowsar.toml flow --corner tt`, OpenSTA at the flow's slow and fast corners, power at typical |
 | G | `make overrange` and `make sine`, at tt |
@@ -91,7 +91,7 @@ The frozen noise of a search decision is above its share of the calibration's er
 
 ## Offset and gain before trim
 
-Bowsar has no offset trim. At zero input the mean code of 8 conversions is +0.125 LSB at tt, slow_cold and fast_hot (supply bench of run A, before its step, trim code 12, no mismatch). Offset from mismatch has not been simulated on the converter. The comparator's part is estimated by hand at 4.2 mV σ at the top plates (1.1 LSB), and the loop holds the mean code within |NTF(DC)|, about 1%, of it. Offsets of the DAC switches and of the sampling enter unshaped and are not estimated.
+Bowsar has no offset trim. At zero input the mean code of 8 conversions is +0.125 LSB at tt, slow_cold and fast_hot (supply bench of run A, before its step, trim code 12, no mismatch). Offset from mismatch has not been simulated on the converter. The comparator's part is estimated at 4.2 mV σ at the top plates (1.1 LSB), and the loop holds the mean code within |NTF(DC)|, about 1%, of it. Offsets of the DAC switches and of the sampling enter unshaped and are not estimated.
 
 Without the search, the amplifier at its nominal code 12 is off target by the figures below (cal bench, run A). The search corrects this spread.
 

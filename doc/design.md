@@ -347,7 +347,7 @@ The null comes from the balance run as A·(1 − s/(s + 2·T·VREF)), where s is
 
 g is the ratio of the comparator pairs' transconductance with equal gate levels (3.0 at every corner), not the weight on the hold network with the latch firing (2.93, 3.21 and 2.91 in the second_pair bench), which costs too much here.
 
-Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run by hand with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames had a reversed run, which at tt gives the same figures to four digits, and before the gain table was scaled to the balance run, which at fast_hot moves the table by 1.1% and the null by about 1%. The mismatch draws below have both.
+Figures of `python3 -m model.sndr` at the nominal corners without mismatch, on schematic loop_core, run outside the sign-off command with the header that sign-off writes for the corner. The slow_cold and fast_hot columns come from the bench before its frames had a reversed run, which at tt gives the same figures to four digits, and before the gain table was scaled to the balance run, which at fast_hot moves the table by 1.1% and the null by about 1%. The mismatch draws below have both.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -425,7 +425,7 @@ Every run of the sndr bench writes parameters.json in its own folder, and `model
 
 The convert bench's post runs the model on the bench's own input sequence, eight conversions at −1/4 FS and then sixteen at +1/4 FS, with the inputs read at each track release in convert.dat. The blocks are simulated at the run's corner with the trim code that the deck loads through the bypass (the last trim_word of run.sp), and the model runs without its noise sources, because the transient is noiseless. A deck bench's post sees SIGNOFF_HEADER, but sign-off writes that file only for command benches, so the post takes the header from the top of run.sp and the cells from the run's cells.spice, loop_core's extraction included. The post prints the model's codes and model_delta_lsb, the difference of the mean codes at +1/4 FS, and any failure of the model stops it.
 
-The post was run by hand with this revision's model on copies of the three convert runs of a sign-off run of an earlier revision (convert.dat, run.sp and cells.spice, trim code 12 at every corner). Its convert deck, cells, sequencer and extracted loop_core are the same as this revision's. The convert bench itself was not run again.
+The post was run outside the sign-off command with this revision's model on copies of the three convert runs of a sign-off run of an earlier revision (convert.dat, run.sp and cells.spice, trim code 12 at every corner). Its convert deck, cells, sequencer and extracted loop_core are the same as this revision's. The convert bench itself was not run again.
 
 | Model against transistors, +1/4 FS | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -124,7 +124,7 @@ Figures in this section come from the model (model/, `python3 -m pytest tests/te
 
 ### CPU time of the sndr bench
 
-One run of the bench cost 110 to 180 CPU seconds, so its 60 runs (three corners, 20 draws) did not fit beside the converter's benches in CI. The attempts below were made on the decks that the bench wrote for tt draw 1 on the extracted loop_core, run by hand one or three at a time while two other ngspice jobs held cores, so their CPU seconds carry about 20% of noise. The reference is the bench as it was: frames 80.9 s with p1 0.90015, b1 0.8227, p2 0.88993, b2a 0.45479, b2b 0.35693 and α 0.84351, balance 45.7 s with a swing of 302.95 µV and a gain of 8.06721 V/V, cal_noise 21.9 s, gain 8.4 s and DAC weights 5.5 s.
+One run of the bench cost 110 to 180 CPU seconds, so its 60 runs (three corners, 20 draws) did not fit beside the converter's benches in CI. The attempts below were made on the decks that the bench wrote for tt draw 1 on the extracted loop_core, run one or three at a time while two other ngspice jobs held cores, so their CPU seconds carry about 20% of noise. The reference is the bench as it was: frames 80.9 s with p1 0.90015, b1 0.8227, p2 0.88993, b2a 0.45479, b2b 0.35693 and α 0.84351, balance 45.7 s with a swing of 302.95 µV and a gain of 8.06721 V/V, cal_noise 21.9 s, gain 8.4 s and DAC weights 5.5 s.
 
 - The frames and the balance make no comparator decision, so they do not need the header's reltol of 1e-4. At reltol 1e-3 with chgtol 1e-14 the frames took 32.9 s, but p2 moved by +0.4%, b2a by −1.3% and b2b by +1.2%. With chgtol kept at 1e-15 they took 36.2 s and every coefficient stayed within 0.17%. chgtol 3e-15 at reltol 3e-3 moved b2a by −1.6%. chgtol therefore stays at 1e-15.
 - A 20 ns maximum step cut the frames at reltol 1e-3 to 25.3 s with the same coefficients to four digits, and 100 ns at reltol 3e-3 to 17 to 22 s, within 0.06% of the reference (p1 0.89986, b1 0.82256, p2 0.89029, b2a 0.45476, b2b 0.35716, α 0.8434). At reltol 1e-4 a 100 ns step saved nothing (78.9 s), since the truncation error sets the step there. reltol 1e-2 took 11.7 s but moved b2a by −0.9% and b2b by +0.9%, and 5e-3 was no faster than 3e-3. The frames now run at reltol 3e-3 and a 100 ns maximum step. Each of the two runs still has about 1,000 accepted time points, 45 to 75 in every half cycle with a switch edge and 3 to 5 in a quiet one, so the edges of loop_switches set what is left.
