@@ -60,11 +60,11 @@ The loop_core configuration (`signoff run signoff/loop_core.toml`) checks the dr
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| fault_dac_weight | tests/faults/dac_weight.patch deletes one unit cap of bit 4 | sndr | the sndr bench on a patched copy gave 67.8 and 68.8 dB in the first two draws at tt |
+| fault_dac_weight | tests/faults/dac_weight.patch deletes one unit cap of bit 4 | sndr | planted only with `signoff run --release`, and not yet run there. `signoff sim` of the sndr bench on a patched copy gave 67.8 and 68.8 dB in the first two draws at tt |
 | fault_cal_sign | tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign | logic_bench | caught with 13,213 failed checks (`signoff run ... --only faults`) |
 | fault_trim_swap | tests/faults/trim_swap.patch swaps two trim-mirror bits | cal_gain | planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run |
 
-The DAC-weight fault reruns the sndr row's 60 draws, about an hour of CPU time, in every CI run.
+The DAC-weight fault reruns the sndr row's 60 draws, about an hour of CPU time. In a CI run of this revision with the fault in it, stopped 20 minutes in, the sndr row's 60 runs took 9 minutes of wall time at about 70 CPU seconds each. With the cal and convert runs of run A behind them and the fault's own 60 runs at the end, the whole run comes to about 124 minutes on 8 cores (an estimate from those run times), past CI's 120, so the fault runs with `--release`, beside the trim-swap fault.
 
 ### Model
 
@@ -139,7 +139,7 @@ Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on th
 | the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
 | the whole `signoff run signoff/bowsar.toml` in run A, before the model, the logic benches and the flow | 681 CPU minutes, 101 minutes on 8 cores |
 | one sndr run, block simulations and model (run B, 3 runs sharing the machine) | 46 to 76 s |
-| the sndr row's 60 runs, and again for the DAC-weight fault | 58 CPU minutes each |
+| the sndr row's 60 runs (run B), and again for the DAC-weight fault at a release | 58 CPU minutes each |
 | the logic flow (`signoff sim ... flow`, 2 threads) | 360 s, in 295 s of wall time |
 
 A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run. In run A the sign-off run started its rows in the order of the limits file, so the sndr row's runs now come first, then the eight cal runs, and convert starts once those end. The convert bench's post adds about a minute of model block runs.

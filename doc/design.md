@@ -439,7 +439,7 @@ The noiseless model dithers between 63 and 65 at a code centre, while the transi
 
 ### DAC-weight fault
 
-tests/faults/dac_weight.patch deletes the last unit capacitor of bit 4 on the P side of cells/sar_dac.sp, a slip that a hand edit of the generated lines could make. The weight run then gives bit 4 −0.48 LSB and the MSB +0.22 to +0.24 LSB, and `signoff sim signoff/bowsar.toml sndr --corner tt --samples 2` on a patched copy gives 67.8 and 68.8 dB, so the sndr row fails. A deleted unit is the smallest slip of the array, since it moves one bit by half a unit across the two sides. With the other parameters of tt draw 1, the model gives 55.6 to 68.3 dB for a unit deleted from bit 1, 4, 5, 6 or 7 and 52.6 to 66.1 dB for a unit of bit 3 to 8 moved to the next bit down, but 69.9 dB for a unit deleted from bit 2, too close to the limit to fail every draw. The fault reruns the row's 60 runs in `signoff run --only faults`, which has not been run.
+tests/faults/dac_weight.patch deletes the last unit capacitor of bit 4 on the P side of cells/sar_dac.sp, a slip that a hand edit of the generated lines could make. The weight run then gives bit 4 −0.48 LSB and the MSB +0.22 to +0.24 LSB, and `signoff sim signoff/bowsar.toml sndr --corner tt --samples 2` on a patched copy gives 67.8 and 68.8 dB, so the sndr row fails. A deleted unit is the smallest slip of the array, since it moves one bit by half a unit across the two sides. With the other parameters of tt draw 1, the model gives 55.6 to 68.3 dB for a unit deleted from bit 1, 4, 5, 6 or 7 and 52.6 to 66.1 dB for a unit of bit 3 to 8 moved to the next bit down, but 69.9 dB for a unit deleted from bit 2, too close to the limit to fail every draw. The fault reruns the row's 60 runs, about an hour of CPU time, so it is planted only with `signoff run --release`, which has not been run.
 
 ## Layout of loop_core
 
