@@ -56,14 +56,14 @@ delete all
 rusage
 
 * Clock of the first analysis, for the later ones, which stop it after cycle 10 of the first conversion:
-* the pulses before reset release and 14 more
+* the pulses before reset release and 16 more
 let high = vecmax(v(clk))/2
 meas tran edge1 when v(clk)=high rise=1
 meas tran edge2 when v(clk)=high rise=2
 meas tran release when v(rst_n)=high rise=1
 let clock_period = edge2 - edge1
 let clock_delay = edge1 - 0.5e-9
-let pulses = floor((release - clock_delay)/clock_period) + 15
+let pulses = floor((release - clock_delay)/clock_period) + 17
 let drive_start = clock_delay + pulses*clock_period
 let clock_end = drive_start + 2.5e-6
 let clock_width = clock_period/2 - 1e-9

@@ -11,9 +11,9 @@ Bowsar conversion of -1/4 and +1/4 of full scale, from reset, trim loaded
 .include frame.inc
 
 * Eight conversions at -1/4 FS (two of them warm-up), then sixteen at +1/4 FS
-* CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
+* CAL_DONE rises on the sixth clock edge after reset release in bypass, and the first conversion
 * samples half a cycle later
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_switch={t_done+98*period}
 .param t_stop={t_done+313*period}
 vinp inp_s 0 pwl(0 0.375 {t_switch} 0.375 {t_switch+20n} 0.625)

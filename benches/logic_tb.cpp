@@ -128,7 +128,7 @@ class Analog {
   double input = 0.0;
   bool cmp = false;
 
-  // Stale charge left by the previous run, which only the clear cycle removes.
+  // Stale charge left by the previous run, which only the clear phase removes.
   void start(double stale) {
     q = midcode;
     x1 = stale;
@@ -202,7 +202,7 @@ class Analog {
 // REFERENCE SEQUENCER
 // Written from the timing tables of the design notes: two synchroniser cycles after reset
 // release, then five trim bits of a -Delta measurement (4 set-up cycles, 9 decisions) and a
-// +Delta one (4 set-up cycles, 1 decision), one clear cycle, and 13-cycle conversions.
+// +Delta one (4 set-up cycles, 1 decision), three clear cycles, and 13-cycle conversions.
 enum class Segment { sync, minus, plus, clear, convert };
 
 class Reference {
@@ -240,7 +240,7 @@ class Reference {
       if (decision) out.trim &= ~(1u << before_bit);
       if (before_bit > 0) out.trim |= 1u << (before_bit - 1);
     }
-    if (before == Segment::clear) out.cal_done = true;
+    if (before == Segment::clear && before_cycle == clear_cycles - 1) out.cal_done = true;
     if (segment == Segment::minus && cycle == 0) out.dac_bit = midcode + 4;
     if (segment == Segment::plus && cycle == 0) out.dac_bit = midcode;
     if (segment == Segment::convert && cycle == 12) out.dout = out.dac_bit ^ 0x100u;
@@ -264,6 +264,7 @@ class Reference {
   bool in_reset = true, search = true, decision = false;
   int edges = 0, cycle = 0;
   int trim_bit = 4;  // bit under search
+  static constexpr int clear_cycles = 3;
   unsigned minus_code = 0;
   Segment segment = Segment::sync;
 
@@ -291,13 +292,13 @@ class Reference {
         c -= 5;
       }
     }
-    if (c == 0) {
+    if (c < clear_cycles) {
       segment = Segment::clear;
-      cycle = 0;
+      cycle = c;
       return;
     }
     segment = Segment::convert;
-    cycle = (c - 1) % 13;
+    cycle = (c - clear_cycles) % 13;
   }
 
   // decision j tests bit 9 - j
@@ -321,8 +322,10 @@ class Reference {
     out.sel2 = clear || (convert && m == 11);
     out.dump1 = (cal && m >= 2) || (convert && m == 10);
     out.dump2 = convert && m == 11;
-    out.hold_con = cal || ((clear || (convert && m == 11)) && half == 0);
-    out.hold_trk = (cal && m == 0) || ((clear || (convert && m == 11)) && half == 0);
+    // the hold is released on the falling edge of the last clear cycle and of cycle 11
+    const bool held = (clear && (m < clear_cycles - 1 || half == 0)) || (convert && m == 11 && half == 0);
+    out.hold_con = cal || held;
+    out.hold_trk = (cal && m == 0) || held;
     out.dac_rst = (cal && (m == 0 || (m == 2 && half == 1))) || (convert && m == 0 && half == 0);
     out.dac_trk = convert && m == 0 && half == 0;
     const int last = minus ? 12 : 4;
@@ -429,7 +432,7 @@ std::vector<Scenario> scenarios() {
     list.push_back(s);
   }
 
-  // reset returning in the middle of a search, of a conversion and of the clear cycle
+  // reset returning in the middle of a search, of a conversion and of the clear phase
   Scenario s;
   s.name = "reset inside the search";
   s.law.scale = 1.1;
@@ -441,7 +444,7 @@ std::vector<Scenario> scenarios() {
   s.abort_after = 100;
   s.release_high = true;
   list.push_back(s);
-  s.name = "reset at the bypass clear cycle";
+  s.name = "reset in the bypass clear phase";
   s.bypass = true;
   s.trim_in = 17;
   s.abort_after = 3;
@@ -491,7 +494,7 @@ class Bench {
     reference.release();
 
     int done_cycle = -1;
-    const int limit = s.abort_after ? s.abort_after : 94 + 13 * (static_cast<int>(s.inputs.size()) + 1) + 10;
+    const int limit = s.abort_after ? s.abort_after : 96 + 13 * (static_cast<int>(s.inputs.size()) + 1) + 10;
     for (cycle = 1; cycle <= limit; cycle++) {
       for (int h = 0; h < 2; h++) {
         half(true, s.name);
@@ -572,7 +575,7 @@ class Bench {
   }
 
   void judge(const Scenario& s, int done_cycle) {
-    const int expected_done = s.bypass ? 4 : 94;
+    const int expected_done = s.bypass ? 6 : 96;
     checks++;
     if (done_cycle != expected_done)
       fail("%s: cal_done after %d cycles, expected %d", s.name.c_str(), done_cycle, expected_done);

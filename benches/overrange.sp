@@ -13,7 +13,7 @@ Bowsar recovery from an input beyond full scale, from reset, trim loaded
 * Four conversions at mid-scale, five at 1.25 times full scale, then eleven at +1/4 FS
 * Each step falls six cycles ahead of the next conversion's tracking. At 1.25 FS INP sits 75 mV under
 * VDDA and INN 125 mV under VSSA, which the input switches' junctions take without conducting.
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_over={t_done+46*period}
 .param t_back={t_done+111*period}
 .param t_stop={t_done+261*period}

@@ -11,9 +11,9 @@ Bowsar analog supply and reference power at zero input, trim loaded
 .include frame.inc
 
 * Two warm-up conversions, then six measured
-* CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
+* CAL_DONE rises on the sixth clock edge after reset release in bypass, and the first conversion
 * samples half a cycle later
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_from={t_done+2*13*period}
 .param t_to={t_done+8*13*period}
 .param t_stop={t_to+period}

@@ -4,7 +4,7 @@
 module reset_x;
 
   localparam real PERIOD = 769.2;   // 1.3 MHz
-  localparam int  RUN_CYCLES = 160; // search, clear cycle and five conversions
+  localparam int  RUN_CYCLES = 162; // search, three clear cycles and five conversions
 
   logic       clk = 1'b0, rst_n, cmp = 1'b0, trim_bypass = 1'b0;
   logic [4:0] trim_in = 5'd22;

@@ -12,7 +12,7 @@ Bowsar noise shaping: conversions off a code centre and the second pair's weight
 
 * Two warm-up conversions at -1/4 FS, then ten at 0.37 LSB above +1/4 FS, where the loop's states
 * move from one conversion to the next. The weight run stays at -1/4 FS, a code centre.
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_switch={t_done+(26+200*weight_run)*period}
 .param t_stop={t_done+157*period}
 .param shift={0.37*2/512}

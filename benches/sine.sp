@@ -14,7 +14,7 @@ Bowsar sine of 13 conversions a period, -3 dBFS, from reset, trim loaded
 * t_done lies a quarter period after the edge that raises CAL_DONE, so the sine starts 190 ns after the
 * first conversion's track release. The first conversion samples mid-scale and the fourteenth 1.7 LSB
 * under it, and every other input repeats from one period to the next.
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_start={t_done+period/2}
 .param t_stop={t_done+339*period}
 .param amplitude=0.7071 conversions_per_period=13

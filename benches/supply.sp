@@ -13,9 +13,9 @@ Bowsar mean code at zero input across a 60 mV step of the analog supply, trim lo
 * Ten conversions before the step (two of them warm-up) and eight after it. The step goes up at the low
 * supply corner and down elsewhere, so it stays inside 1.08 to 1.32 V.
 .param vstep={vdd < 1.1 ? 0.06 : -0.06}
-* CAL_DONE rises on the fourth clock edge after reset release in bypass, and the first conversion
+* CAL_DONE rises on the sixth clock edge after reset release in bypass, and the first conversion
 * samples half a cycle later
-.param t_done={t_release+4*period}
+.param t_done={t_release+6*period}
 .param t_step={t_done+124*period}
 .param t_stop={t_done+236*period}
 vinp inp_s 0 0.5
@@ -29,7 +29,7 @@ vdda vdda 0 pwl(0 {vdd} {t_step} {vdd} {t_step+100n} {vdd+vstep})
 * In the second analysis the clock stops after the falling edge of cycle 10 of the first conversion,
 * which leaves the amplifier on with integrator 1 selected and X1 on Cs1 alone. X1 is driven from here
 * by 1 mV and then -1 mV differential before the supply step and again after it.
-.param t_drive={t_clock+18*period}
+.param t_drive={t_clock+20*period}
 .param t_gain_step={t_drive+2u}
 vdda vdda 0 pwl(0 {vdd} {t_gain_step} {vdd} {t_gain_step+100n} {vdd+vstep})
 vxp x1p_drive vcm pwl(0 0 {t_drive} 0 {t_drive+1n} 0.5m {t_drive+1u} 0.5m {t_drive+1u+1n} -0.5m
@@ -56,7 +56,7 @@ set wr_vecnames
 run
 rusage
 
-* Clock of the first analysis, for the second one that stops after 18 pulses
+* Clock of the first analysis, for the second one that stops after 20 pulses
 let high = vecmax(v(clk))/2
 meas tran edge1 when v(clk)=high rise=1
 meas tran edge2 when v(clk)=high rise=2
@@ -64,7 +64,7 @@ let clock_period = edge2 - edge1
 let clock_delay = edge1 - 0.5e-9
 let clock_width = clock_period/2 - 1e-9
 let clock_high = 2*high
-let clock_end = clock_delay + 18*clock_period + 4.6e-6
+let clock_end = clock_delay + 20*clock_period + 4.6e-6
 set clock = ( "$&clock_high" "$&clock_delay" "$&clock_width" "$&clock_period" "$&clock_end" )
 linearize
 let dac_trk = v(xdut.dac_trk)
@@ -73,7 +73,7 @@ wrdata supply.dat vdda cal_done dout_valid inp inn dac_trk dout8 dout7 dout6 dou
 * The converter's own amplifier at the loaded code across the same supply step
 alterparam measure=1
 reset
-alter @vclk[pulse] = [ 0 $clock[1] $clock[2] 1e-9 1e-9 $clock[3] $clock[4] 18 ]
+alter @vclk[pulse] = [ 0 $clock[1] $clock[2] 1e-9 1e-9 $clock[3] $clock[4] 20 ]
 tran 10n $clock[5] 0 10n uic
 linearize
 let outp = v(xdut.outp)

@@ -67,7 +67,9 @@ def calibrated_codes(waves, high):
 
 
 def sampled_inputs(waves, valid_times, high, track="dac_trk", positive="inp", negative="inn"):
-    """The differential input at the sampling instant of each valid code: the last track release before it."""
+    """The sampling instant of each valid code, the last track release before it, and the differential
+    input there. The input is read on the last table row before the release, because the opening switches
+    kick the pins and a row just after the release would weigh that kick in."""
     releases = crossings(waves.time, waves[track], high / 2, rising=False)
     instants = []
     for when in valid_times:
@@ -76,7 +78,10 @@ def sampled_inputs(waves, valid_times, high, track="dac_trk", positive="inp", ne
             raise WaveError(f"the code valid at {when * 1e6:.3f} us has no sampling instant before it")
         instants.append(before[-1])
     instants = np.array(instants)
-    volts = sample(waves.time, waves[positive], instants) - sample(waves.time, waves[negative], instants)
+    rows = np.searchsorted(waves.time, instants, side="left") - 1
+    if np.any(rows < 0):
+        raise WaveError("a sampling instant lies at the start of the run")
+    volts = waves[positive][rows] - waves[negative][rows]
     return instants, volts
 
 

@@ -40,8 +40,8 @@ The plan was reviewed against the specification and the locked limits before any
    * - 6
      - moderate
      - Calibration charge stayed on Ci, the virtual grounds and the hold caps, so the first valid codes at zero input were 29, −52 and 23 LSB. The bypass path never cleared them.
-     - One clear cycle before CAL_DONE, on the bypass path too.
-     - convert bench judges every valid code from the first after CAL_DONE (``bowsar.convert``).
+     - A clear phase before CAL_DONE, on the bypass path too (three cycles, row 29).
+     - The startup row judges every valid code from the first after CAL_DONE on the search path (``bowsar.startup``), and the convert bench on the bypass path (``bowsar.convert``).
    * - 7
      - moderate
      - Switching the amplifier off in the cycle that releases the hold caps let u2 droop about 1% per 100 ps of skew.
@@ -197,3 +197,23 @@ The changes above were reviewed against the specification alone, with hand arith
      - The target plates' levels were not stated. A plate stepped from VREFN to VREFP would put the null at 16 V/V.
      - Each target plate steps by 0.5 V from VCM, as the control-line table now says.
      - cal_gain at tt: 0.29% (code 13, extracted).
+
+Review of the codes after the search
+------------------------------------
+
+The whole converter was run from reset release through the search and on into conversion, at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 29
+     - serious
+     - At slow_cold one clear cycle left f 11 mV off (virtual grounds settling with τ ≈ 300 ns), and the first codes after the search missed by 14 LSB.
+     - Three clear cycles.
+     - The startup row at every corner.

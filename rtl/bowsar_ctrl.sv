@@ -33,12 +33,17 @@ module bowsar_ctrl (
     IDLE,
     CAL_MINUS,   // -Delta measurement, 4 set-up cycles and 9 decisions
     CAL_PLUS,    // +Delta measurement, 4 set-up cycles and 1 decision
-    CLEAR,
+    CLEAR,       // 3 cycles, hold released on the falling edge of the last
     CONVERT
   } phase_t;
 
   localparam logic [8:0] MIDCODE = 9'd256;
   localparam logic [8:0] STEPCODE = 9'd260;  // midcode + Delta of 4 LSB
+
+  // At slow_cold the virtual grounds leave the search's last state with a time constant of about
+  // 300 ns, because the reset switches have little gate drive and see Ci through the amplifier's
+  // gain. One clear cycle left f 11 mV off at the first decision, so the clear lasts three.
+  localparam logic [3:0] CLEAR_LAST = 4'd2;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
@@ -81,10 +86,11 @@ module bowsar_ctrl (
             trim_index_next = trim_index - 3'd1;
           end
         end
-      CLEAR: begin
-        phase_next = CONVERT;
-        count_next = 4'd0;
-      end
+      CLEAR:
+        if (count == CLEAR_LAST) begin
+          phase_next = CONVERT;
+          count_next = 4'd0;
+        end
       CONVERT:
         if (count == 4'd12) count_next = 4'd0;
       default: begin
@@ -155,12 +161,15 @@ module bowsar_ctrl (
   assign trk_hold_first = (next_cal && count_next == 4'd0) || next_clear
                        || (next_convert && count_next == 4'd11);
 
-  // The hold is released on the falling edge of cycle 11 and of the clear
-  // cycle, half a cycle before the amplifier goes off. In calibration it
-  // stays on the powered amplifier through the decisions.
+  // The hold is released on the falling edge of cycle 11 and of the last
+  // clear cycle, half a cycle before the amplifier goes off. In calibration
+  // it stays on the powered amplifier through the decisions.
+  logic clear_held;
+
+  assign clear_held      = now_clear && count != CLEAR_LAST;
   assign rst_second      = now_cal && (count == 4'd0 || count == 4'd2);
-  assign con_second      = now_cal;
-  assign trk_hold_second = now_cal && count == 4'd0;
+  assign con_second      = now_cal || clear_held;
+  assign trk_hold_second = (now_cal && count == 4'd0) || clear_held;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -251,7 +260,7 @@ module bowsar_ctrl (
       if (next_convert && count_next == 4'd12) dout <= {~dac_bit[8], dac_bit[7:0]};
       dout_valid <= next_convert && count_next == 4'd12;
 
-      if (now_clear) cal_done <= 1'b1;
+      if (now_clear && next_convert) cal_done <= 1'b1;
     end
 
   assign trim_out = trim;

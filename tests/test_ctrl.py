@@ -64,7 +64,7 @@ def test_search_lands_on_nearest_code(bench, ideal, offset, expected):
     found, codes = simulate(bench, ideal=ideal, offset=offset)
     assert found["trim"] == expected
     assert found["done_cycles"] <= 120
-    assert found["done_cycles"] == 94
+    assert found["done_cycles"] == 96
     assert codes and all(code == math.floor(x) - 256 for x, code in codes)
 
 
@@ -72,7 +72,7 @@ def test_search_lands_on_nearest_code(bench, ideal, offset, expected):
 def test_bypass_loads_trim_in(bench, word):
     found, codes = simulate(bench, bypass=1, trim_in=word, ideal=30.0)
     assert found["trim"] == word
-    assert found["done_cycles"] == 4
+    assert found["done_cycles"] == 6
     assert codes and all(code == math.floor(x) - 256 for x, code in codes)
 
 
@@ -102,7 +102,7 @@ def test_cosim_smoke():
     found = figures(text)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"cosim smoke: {cpu:.2f} CPU seconds for 100 us")
-    assert found["done_cycles"] == 4
+    assert found["done_cycles"] == 6
     assert found["valid_width"] == pytest.approx(1.0, abs=0.01)
     assert found["valid_spacing"] == pytest.approx(13.0, abs=0.01)
     assert found["dout_code"] == 192

@@ -54,6 +54,20 @@ def test_codes_and_inputs_are_read_per_conversion(tmp_path):
     assert np.allclose(volts, [-0.25, 0.246, 0.004, -0.008])
 
 
+def test_inputs_are_read_before_the_kick_of_the_release(tmp_path):
+    columns = synth.frames([64, -64], [0.25, -0.25])
+    time, track = columns["time"], columns["dac_trk"]
+    after = np.flatnonzero((track[:-1] > 0) & (track[1:] == 0)) + 1
+    for name, kick in (("inp", 3e-3), ("inn", -3e-3)):
+        columns[name] = columns[name].copy()
+        columns[name][after] += kick
+    table = waves.read(synth.write(tmp_path / "c.dat", columns))
+    times, _ = codes.valid_codes(table, synth.HIGH)
+    instants, volts = codes.sampled_inputs(table, times, synth.HIGH)
+    assert np.allclose(volts, [0.25, -0.25])
+    assert np.all((instants > time[after - 1]) & (instants <= time[after]))
+
+
 # CODE ERROR
 def test_code_error_known_answer_in_both_orders():
     got = [-64, -63, 64, 66]
@@ -568,3 +582,78 @@ def test_convert_fails_when_the_model_cannot_run(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         report.run("convert", convert.measure)
     assert stop.value.code != 0 and "cells.spice" in str(stop.value.code)
+
+
+# CODES AFTER THE SEARCH
+def _startup(path, values, done_after=96, trim=6, f_mv=-11.2):
+    """Reset released at 0.3 periods, CAL_DONE raised by rising edge done_after, then one conversion per
+    code at +1/4 FS from the next cycle, with FP - FN at f_mv until just before the first decision."""
+    done = (done_after + 0.01) * synth.PERIOD
+    columns = synth.frames(values, [0.25] * len(values), start=(done_after + 1) * synth.PERIOD, calibrated=done)
+    time = columns["time"]
+    cycle = time / synth.PERIOD
+    columns["clk"] = np.where(np.mod(cycle, 1) < 0.5, synth.HIGH, 0.0)
+    columns["rst_n"] = np.where(cycle > 0.3, synth.HIGH, 0.0)
+    level = np.where(cycle < done_after + 0.95, f_mv * 1e-3, 0.0)
+    columns["fp"], columns["fn"] = 0.5 + level / 2, 0.5 - level / 2
+    for bit in range(5):
+        columns[f"trim_out{bit}"] = np.full_like(time, synth.HIGH if (trim >> bit) & 1 else 0.0)
+    return synth.write(path, columns)
+
+
+@pytest.mark.parametrize("values, error", [([55, 78, 56, 66, 63, 64], 14 + 1 / 3),
+                                            ([64, 63, 66, 56, 78, 55], 14 + 1 / 3),
+                                            ([64, 64, 63, 64, 65, 64], 1)])
+def test_startup_judges_every_code_after_the_search(tmp_path, values, error):
+    from bowsar import startup
+    found, got = startup.figures(waves.read(_startup(tmp_path / "s.dat", values)), synth.HIGH)
+    assert list(got) == values
+    assert found["code_error_lsb"] == pytest.approx(error)
+    assert found["conversions"] == 6
+
+
+def test_startup_counts_cycles_and_reads_the_search_state(tmp_path):
+    from bowsar import startup
+    found, _ = startup.figures(waves.read(_startup(tmp_path / "s.dat", [64] * 6, 94, 26, 0.4)), synth.HIGH)
+    assert found["done_cycles"] == 94
+    assert found["trim_code"] == 26
+    assert found["first_f_mv"] == pytest.approx(0.4, rel=1e-3)
+    found, _ = startup.figures(waves.read(_startup(tmp_path / "s.dat", [64] * 6)), synth.HIGH)
+    assert (found["done_cycles"], found["trim_code"]) == (96, 6)
+    assert found["first_f_mv"] == pytest.approx(-11.2, rel=1e-3)
+
+
+def test_startup_needs_six_codes(tmp_path):
+    from bowsar import startup
+    with pytest.raises(WaveError):
+        startup.figures(waves.read(_startup(tmp_path / "s.dat", [64] * 5)), synth.HIGH)
+
+
+@pytest.mark.parametrize("column", ["rst_n", "trim_out4", "fn"])
+def test_startup_needs_its_lines(tmp_path, column):
+    from bowsar import startup
+    path = _startup(tmp_path / "s.dat", [64] * 6)
+    table = waves.read(path)
+    names = [name for name in table.names if name != column]
+    synth.write(path, {name: table[name] for name in names})
+    with pytest.raises(WaveError):
+        startup.figures(waves.read(path), synth.HIGH)
+
+
+def test_startup_measure_prints_codes_and_cpu(tmp_path, monkeypatch, capsys):
+    from bowsar import report, startup
+    _startup(tmp_path / "startup.dat", [55, 78, 56, 66, 63, 64])
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 820\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    report.run("startup", startup.measure)
+    out = capsys.readouterr().out
+    assert "codes: 55 78 56 66 63 64\n" in out
+    assert "cpu_seconds = 820" in out and "done_cycles = 96" in out
+
+
+def test_startup_without_a_run_fails(tmp_path, monkeypatch):
+    from bowsar import report, startup
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        report.run("startup", startup.measure)
+    assert stop.value.code != 0

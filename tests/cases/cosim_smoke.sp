@@ -22,7 +22,7 @@ vtrim0 trim_in0 0 0
 
 * Comparator stand-in: high for decisions 1 to 3 of every conversion, so
 * each code is 1_1100_0000 and DOUT reads +192.
-vcmp cmp_source 0 pulse(0 {vddd} {6*period} 1n 1n {3*period} {13*period})
+vcmp cmp_source 0 pulse(0 {vddd} {8*period} 1n 1n {3*period} {13*period})
 rcmp cmp_source cmp 1k
 
 xlogic vddd 0 clk rst_n cmp bypass trim_in4 trim_in3 trim_in2 trim_in1 trim_in0

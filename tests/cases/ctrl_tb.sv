@@ -6,6 +6,7 @@ module ctrl_tb;
   localparam real PERIOD = 769.2;         // 1.3 MHz
   localparam real LSB_PER_GAIN = 40.0;    // second-pair input per V/V of gain error
   localparam int  CONVERSIONS = 8;
+  localparam int  CLEAR_CYCLES = 3;
 
   logic       clk = 1'b0, rst_n = 1'b0, cmp = 1'b0, trim_bypass = 1'b0;
   logic [4:0] trim_in = '0;
@@ -116,8 +117,9 @@ module ctrl_tb;
     if (rst_n) edges++;
 
   task automatic check_half(input int half);
-    int clear_edge, start, index;
+    int clear_edge, last_clear, start, index;
     clear_edge = trim_bypass ? 3 : 93;
+    last_clear = clear_edge + CLEAR_CYCLES - 1;
     cal_now = {amp_en, sel1, cal_open, vg_rst, hold_con, hold_trk, dac_rst, dump1, tgt_step, tgt_neg, cmp_en, cal_tie};
     convert_now = {amp_en, sel1, sel2, dump1, dump2, hold_con, hold_trk, dac_rst, dac_trk, cmp_en, dout_valid};
 
@@ -143,23 +145,24 @@ module ctrl_tb;
       if (edges == 20 && dac_bit !== minus_code) error("+Delta compare code held");
     end
 
-    // clear cycle
-    if (edges == clear_edge) begin
+    // clear cycles
+    if (edges >= clear_edge && edges <= last_clear) begin
       if ({amp_en, sel1, sel2, vg_rst} !== 4'b1111) error("clear cycle lines low");
-      if (!half && {hold_con, hold_trk} !== 2'b11) error("clear cycle hold lines low");
+      if ((!half || edges < last_clear) && {hold_con, hold_trk} !== 2'b11) error("clear cycle hold lines low");
       if ({dac_trk, dac_rst, cmp_en, dump1, dump2, cal_open, tgt_step, tgt_neg, cal_tie, cal_done} !== '0)
         error("clear cycle lines high");
-      if (half && {hold_con, hold_trk} !== '0) error("hold not released on the falling edge of the clear cycle");
+      if (half && edges == last_clear && {hold_con, hold_trk} !== '0)
+        error("hold not released on the falling edge of the last clear cycle");
     end
 
     // conversions
-    if (edges > clear_edge && cal_done) begin
-      index = 2 * ((edges - clear_edge - 1) % 13) + half;
+    if (edges > last_clear && cal_done) begin
+      index = 2 * ((edges - last_clear - 1) % 13) + half;
       for (int line = 0; line < 11; line++)
         compare($sformatf("conversion line %0d", line), convert_now[10 - line], convert_lines[line][index], index);
       if ({cal_open, cal_tie, vg_rst, tgt_step, tgt_neg} !== '0) error("calibration line high in conversion");
     end
-    if (cal_done !== (edges > clear_edge)) error("cal_done");
+    if (cal_done !== (edges > last_clear)) error("cal_done");
   endtask
 
   always @(posedge clk) begin

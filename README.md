@@ -16,20 +16,20 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices at 1.2 
 
 ## Results
 
-Every transistor figure below simulates the blocks with junction areas and wire loads, with the sequencer in the loop through d_cosim. loop_core is its extracted layout (capacitance only, parallel fingers joined), and the other blocks are schematic. The model figures come from the behavioural model, whose parameters are block simulations at the same corner and mismatch draw. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
+Every transistor figure below simulates the blocks with junction areas and wire loads. loop_core is its extracted layout (capacitance only, parallel fingers joined), and the other blocks are schematic. At the level "extracted loop_core" the whole converter runs with the sequencer in the loop through d_cosim. At "extracted loop_core, block bench" the bench holds loop_core with some of the other blocks and drives the control lines from sources. The model figures come from the behavioural model, whose parameters are block simulations at the same corner and mismatch draw. `signoff run signoff/bowsar.toml`, which CI runs on every commit, prints every row again for the commit it runs on.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | Level |
 |---|---|---|---|---|---|---|
 | sndr: −3 dBFS, 300 Hz sine, SNDR in 2 kHz, worst of 20 draws | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
 | sndr_stretch: the same runs | ≥ 78 dB (stretch) | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
-| convert_tt, convert: worst code error at ±1/4 FS, every valid code | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
+| convert_tt, convert: worst code error at ±1/4 FS, every valid code, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
 | model_agree: mean code of the 16 conversions at +1/4 FS, model against transistors | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
 | cal_cycles | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
 | cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) | A | extracted loop_core |
 | cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (codes 11 to 14) | | | A | extracted loop_core |
 | cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% | A | extracted loop_core |
-| settle: integrators to 1% after enable | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core |
-| stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core |
+| settle: integrators to 1% after enable, settle bench, 20 mV residue at code 12 | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core, block bench |
+| stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core, block bench |
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
 | logic_power: routed sequencer, activity 0.1 | printed | 9.84 µW | | | E | routed logic |
@@ -41,7 +41,7 @@ Every transistor figure below simulates the blocks with junction areas and wire 
 | hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.128 ns | | | E | routed logic |
 | shaping: in-band NTF from the fitted loop (project row) | ≤ −29 dB | −32.6 dB | | | A | extracted loop_core |
 | shaping_fit: worst recursion residual (project row) | ≤ 5% | 0.19% | | | A | extracted loop_core |
-| cal_noise: frozen noise of one decision, 3σ, estimate from .noise (project row) | ≤ 1.5% | 1.41% | 1.36% | 1.58% | A, F | extracted loop_core |
+| cal_noise: frozen noise of one decision, 3σ, estimate from .noise (project row) | ≤ 1.5% | 1.41% | 1.36% | 1.58% | A, F | extracted loop_core, block bench |
 
 | Run | What was run |
 |---|---|
@@ -78,41 +78,41 @@ doc/design.md gives the loop filter, hold, comparator and calibration figures, a
 
 ### Overrange and sine
 
-Two whole-converter runs at tt are kept for the datasheet, and no row judges them. Both simulate loop_core extracted and the other blocks schematic, with the sequencer through d_cosim and the trim loaded at code 13, where the cal bench's search ends at tt. Each transient is one run of `make overrange` or `make sine` (`signoff sim signoff/bowsar.toml overrange --corner tt`, and the same for sine) with the decks of this revision, and each post script was run again on its run folder, as said below.
+Two whole-converter runs at tt are kept for the datasheet, and no row judges them. Both simulate loop_core extracted and the other blocks schematic, with the sequencer through d_cosim and the trim loaded at code 13, where the cal bench's search ends at tt. Both transients come from one run of `signoff sim signoff/bowsar.toml overrange sine --corner tt -j 2` (the decks of `make overrange` and `make sine`) with the decks and posts of this revision. The overrange post ran before the posts read the input on the last table row before each track release, so it was run again on its run folder with this revision's post and printed the same figures.
 
-The overrange bench converts four times at mid-scale, five times at 1.25 times full scale (INP at 1.125 V, INN at −0.125 V) and then eleven times at +1/4 FS, a code centre. The five codes beyond full scale were all 255. The loop filter's amplifier was then at its limit, with f at 610 mV against about 2 mV at mid-scale (FP − FN read from the same run), so the code stayed at 255 for two conversions after the return and then swung once to the bottom of the range.
+The overrange bench converts four times at mid-scale, five times at 1.25 times full scale (INP at 1.125 V, INN at −0.125 V) and then eleven times at +1/4 FS, a code centre. The five codes beyond full scale were all 255. The loop filter's amplifier was then at its limit, with f up to 671 mV against about 2 mV at mid-scale (the largest FP − FN in each conversion of the same run), so the code stayed at 255 for two conversions after the return and then swung once to the bottom of the range.
 
 | Conversion after the return | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 255 | 255 | 216 | −256 | 94 | 67 | 71 | 62 | 65 | 64 | 64 |
 
-From the ninth conversion after the return on, every code lies within 1 LSB of 64 with the offset removed as in the convert bench, so recovery_conversions is 8 (80 µs). These are the figures of the post script run again on the same run folder after its offset changed (doc/design_notes.md, Overrange and sine benches), and the count was 8 before and after.
+From the ninth conversion after the return on, every code lies within 1 LSB of 64 with the offset removed as in the convert bench, so recovery_conversions is 8 (80 µs).
 
-The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversions a period, and the model converts the same sampled inputs. The model's blocks are simulated inside the post script at code 13, as for the convert bench's model_delta_lsb, and the model runs without noise, since the transient has none. The post script was run again on the same run folder once it used the convert bench's model run, whose block decks run at a looser tolerance, and it gave the same model codes. The figures below are from that second run.
+The sine bench converts 26 samples of a −3 dBFS sine at 7.69 kHz, 13 conversions a period, and the model converts the same sampled inputs. The model's blocks are simulated inside the post script at code 13, as for the convert bench's model_delta_lsb, and the model runs without noise, since the transient has none. The figures below are the post's own.
 
 | Conversions | Codes |
 |---|---|
 | transistors, 1 to 13 | 0 82 148 180 169 122 45 −41 −119 −168 −180 −151 −85 |
-| model, 1 to 13 | 0 82 149 179 170 121 45 −42 −118 −169 −180 −150 −85 |
+| model, 1 to 13 | 0 82 148 180 169 122 45 −41 −119 −168 −181 −149 −86 |
 | transistors, 14 to 26 | −2 82 149 178 171 121 45 −41 −119 −168 −180 −151 −85 |
-| model, 14 to 26 | −2 82 149 179 169 122 45 −41 −120 −168 −180 −150 −85 |
+| model, 14 to 26 | −2 82 148 180 169 122 45 −41 −119 −169 −179 −151 −85 |
 
 | Figure | tt |
 |---|---|
-| worst_difference_lsb, transistors against model | 2 LSB (conversion 18, 171 against 169) |
-| rms_difference_lsb | 0.78 LSB |
+| worst_difference_lsb, transistors against model | 2 LSB (conversions 12, 17 and 18, for example 171 against 169 in 18) |
+| rms_difference_lsb | 0.83 LSB |
 | mean_difference_lsb | 0 LSB |
 | model's loop at code 13 (block runs' logs): p1, b1, p2, b2a, b2b, α, g | 0.899, 0.820, 0.889, 0.454, 0.356, 0.843, 3.0 |
 
-The two records agree in their mean and differ by one code in 12 of the 26 conversions and by two in one, and neighbouring differences have opposite signs. Against the sampled inputs, both records stay within 1.5 LSB (0.67 LSB rms on transistors, 0.58 LSB in the model, worked out from the printed codes and inputs). The differences lie in where the shaped quantization error falls, which a sub-LSB change moves. With the model rebuilt from the run's own block figures, every input moved by ±0.05 LSB gives records that differ from the transistor codes by 0.98 and 1.04 LSB rms, while g from 2.9 to 3.0 changes no code. The fourteenth input is 1.7 LSB below the first, because the sine starts late (doc/design_notes.md, Overrange and sine benches), and every other input repeats from one period to the next.
+The two records agree in their mean and differ by one code in 6 of the 26 conversions and by two in three, and neighbouring differences have opposite signs. Against the sampled inputs, both records stay within 1.5 LSB (0.65 LSB rms on transistors, 0.60 LSB in the model, worked out from the printed codes and inputs). The differences lie in where the shaped quantization error falls, which a sub-LSB change moves. With the model rebuilt from the run's own block figures, every input moved by −0.05 and +0.05 LSB gives records that differ from the transistor codes by 1.07 and 0.81 LSB rms, while g from 2.9 to 3.0 changes no code (model runs on a copy of the run folder). The fourteenth input is 1.9 LSB below the first, because the sine starts late (doc/design_notes.md, Overrange and sine benches), and every other input repeats from one period to the next.
 
 | Run | CPU time |
 |---|---|
-| overrange, 20 conversions | 133 s a conversion, 44.6 minutes with its post |
-| sine, 26 conversions | 136 s a conversion, 61.8 minutes with its first post |
-| the model's block runs in the sine post, first and second run | 161 s, 44 s |
+| overrange, 20 conversions | 53 s a conversion, 1,067 s for the transient |
+| sine, 26 conversions | 53 s a conversion, 1,391 s for the transient |
+| the model's block runs in the sine post | 20 s |
 
-The two runs went side by side, one ngspice process each, on a machine that other runs shared.
+The two runs went side by side, one ngspice process each, and six runs of the startup bench shared the machine for their first 16 minutes.
 
 ## Logic flow
 

@@ -30,8 +30,8 @@ A conversion takes 13 clock cycles. Cycle 0 starts on a rising edge of CLK, and 
 | Event | Clock cycles |
 |---|---|
 | RST_N release to the edge that loads TRIM_BYPASS and TRIM_IN | 3rd rising edge |
-| RST_N release to CAL_DONE, with the search | 94 (72.3 µs) |
-| RST_N release to CAL_DONE, with TRIM_BYPASS high | 4 |
+| RST_N release to CAL_DONE, with the search | 96 (73.8 µs) |
+| RST_N release to CAL_DONE, with TRIM_BYPASS high | 6 |
 | CAL_DONE to the first DOUT_VALID | 12 |
 | input sampling instant to DOUT_VALID | 11.5 (8.85 µs) |
 | DOUT_VALID to the next DOUT_VALID | 13 (10 µs) |
@@ -52,7 +52,7 @@ The cal bench's mismatch draws are taken at tt, and the SNDR rows draw at every 
 
 ## Results
 
-The level "extracted loop_core" means transistors with loop_core as its extracted layout (capacitance only) and the other blocks as schematics, with junction areas and wire loads and with the sequencer in the loop through d_cosim. The model figures come from the behavioural model, whose parameters are block runs at the same corner and draw with loop_core extracted. The README gives the CPU time of each run and the details of sign-off.
+The level "extracted loop_core" means transistors with loop_core as its extracted layout (capacitance only) and the other blocks as schematics, with junction areas and wire loads and with the sequencer in the loop through d_cosim. At "extracted loop_core, block bench" the bench holds loop_core with some of the other blocks and drives the control lines from sources. The model figures come from the behavioural model, whose parameters are block runs at the same corner and draw with loop_core extracted. The README gives the CPU time of each run and the details of sign-off.
 
 | Run | What was run |
 |---|---|
@@ -61,23 +61,23 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 | C | the convert bench's post script, run outside the sign-off command on copies of run A's three convert runs |
 | R | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
 | F | `signoff sim signoff/bowsar.toml flow --corner tt`, OpenSTA at the flow's slow and fast corners, power at typical |
-| G | `make overrange` and `make sine`, at tt |
+| G | `signoff sim signoff/bowsar.toml overrange sine --corner tt -j 2`, the decks of `make overrange` and `make sine` |
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run | Level |
 |---|---|---|---|---|---|---|
 | SNDR, −3 dBFS sine at 299 Hz in 2 kHz, worst of 20 draws a corner | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
 | SNDR, the same sine, best of 20 draws | | 81.29 dB | 81.28 dB | 79.89 dB | B | model |
 | SNDR, stretch goal on the 20 draws | ≥ 78 dB | missed by 6 draws | missed by 4 draws | missed by 7 draws | B | model |
-| worst code error at ±1/4 FS, offset removed | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
+| worst code error at ±1/4 FS, offset removed, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
 | model against transistors, mean code at +1/4 FS | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
 | in-band NTF of the loop fitted to its states | ≤ −29 dB (own) | −32.6 dB | | | A | extracted loop_core |
 | worst residual of that fit | ≤ 5% (own) | 0.19% | | | A | extracted loop_core |
 | gain error after the search (found code) | ≤ 5% | 0.29% (13) | 0.79% (6) | 0.73% (26) | A | extracted loop_core |
 | the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (11 to 14) | | | A | extracted loop_core |
 | clock cycles from reset release to CAL_DONE | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
-| frozen noise of one search decision, 3σ, estimate from .noise | ≤ 1.5% (own) | 1.41% | 1.36% | 1.58% | A | extracted loop_core |
-| amplifier settled to 1% after enable, worse integrator | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core |
-| worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core |
+| frozen noise of one search decision, 3σ, estimate from .noise | ≤ 1.5% (own) | 1.41% | 1.36% | 1.58% | A | extracted loop_core, block bench |
+| amplifier settled to 1% after enable, worse integrator, settle bench, 20 mV residue at code 12 | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core, block bench |
+| worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core, block bench |
 | mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
 | analog supply and reference power while converting | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
 | logic power, activity 0.1 | printed | 9.84 µW | | | F | routed logic |
@@ -117,9 +117,9 @@ VREFN sits at 0 V and takes no power. While converting, the amplifier is powered
 
 ## Calibration
 
-The search sets the loop amplifier's gain to 8 V/V, which sets the loop filter's coefficients. It runs after every release of RST_N. For each of the five trim bits, MSB first, the sequencer steps the DAC by 4 LSB in each polarity, and the comparator judges the amplified response against a step on a target capacitor. Comparator and amplifier offsets cancel between the two polarities. A bit takes 18 clock cycles and one clear cycle follows the last bit. CAL_DONE therefore comes 94 cycles after the release at every corner. During the search TRIM_OUT shows the trial code. DOUT_VALID stays low until CAL_DONE.
+The search sets the loop amplifier's gain to 8 V/V, which sets the loop filter's coefficients. It runs after every release of RST_N. For each of the five trim bits, MSB first, the sequencer steps the DAC by 4 LSB in each polarity, and the comparator judges the amplified response against a step on a target capacitor. Comparator and amplifier offsets cancel between the two polarities. A bit takes 18 clock cycles, and a clear phase of three cycles follows the last bit and sets the loop filter's nodes back to VCM. CAL_DONE therefore comes 96 cycles after the release at every corner. During the search TRIM_OUT shows the trial code. DOUT_VALID stays low until CAL_DONE.
 
-With TRIM_BYPASS high at the third rising edge after the release, TRIM_IN is loaded instead and CAL_DONE follows after 4 cycles, with the same clear cycle. The sequencer's logic bench checks both counts, bypass loads with the pins moved after loading and resets in mid-run (R). The trim is held until the next reset, and drift of the trimmed gain with temperature after the search has not been simulated.
+With TRIM_BYPASS high at the third rising edge after the release, TRIM_IN is loaded instead and CAL_DONE follows after 6 cycles, with the same clear phase. The sequencer's logic bench checks both counts, bypass loads with the pins moved after loading and resets in mid-run (R). The trim is held until the next reset, and drift of the trimmed gain with temperature after the search has not been simulated.
 
 ![trim search](plots/trim_search.png)
 
@@ -133,9 +133,9 @@ The converter has no overload detector, and the loop filter is not reset after a
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 255 | 255 | 216 | −256 | 94 | 67 | 71 | 62 | 65 | 64 | 64 |
 
-Beyond full scale every code is 255 and the loop filter's output f runs to about 610 mV, against about 2 mV in normal operation. After the return the codes need 8 conversions (80 µs) before every later code lies within 1 LSB of the in-range answer, and on the way they swing once to the bottom of the range. The decimation filter downstream should treat the codes that follow a run of full-scale codes as invalid for about ten conversions. Other corners and other overload levels have not been run.
+Beyond full scale every code is 255 and the loop filter's output f runs to about 670 mV, against about 2 mV in normal operation. After the return the codes need 8 conversions (80 µs) before every later code lies within 1 LSB of the in-range answer, and on the way they swing once to the bottom of the range. The decimation filter downstream should treat the codes that follow a run of full-scale codes as invalid for about ten conversions. Other corners and other overload levels have not been run.
 
-The same run set includes a short −3 dBFS sine of 26 conversions at 7.69 kHz on transistors, whose codes lie within 2 LSB of the model's for the same sampled inputs (0.78 LSB rms, equal means). The README gives both records.
+The same run set includes a short −3 dBFS sine of 26 conversions at 7.69 kHz on transistors, whose codes lie within 2 LSB of the model's for the same sampled inputs (0.83 LSB rms, equal means). The README gives both records.
 
 In the model the loop stays within its swing for a sine up to 0 dBFS (plot below).
 

@@ -63,7 +63,7 @@ loop_switches builds every order between its switch groups from the gate lines t
 | hold_con and hold_trk rise | flip open | hold caps on the outputs, FP on VCM | outputs shorted to VCM and FP |
 | hold release | hold caps off the outputs, FP off VCM | flip closed | u2 sampled after the flip has started |
 
-At tt on the extracted core (a copy of the loop filter bench that records the gate lines) the X1 tail lets go 3.3 ns after Cs1, and the X2 tail, the hold caps and the dump into X2 follow 0.9 to 1.5 ns later, so integrator 2 starts 4.4 to 5.0 ns after the clock edge. The settle bench (extracted core) gives 89.6 ns and 62.8 ns for the two integrators at tt and 122.9 ns for integrator 2 at slow_cold, against 300 ns. The waits are lifted while vg_rst is high, because every node is then being reset, and the clear cycle keeps both tails on. In calibration the hold follows hold_con alone (cal_open), because the search needs it on the powered amplifier. At C3 either order of cal_tie and dump1 leaves Cs1 and X1 at the top plates' voltage, and Ccal and the integrating caps move with cal_open only in set-up cycles that vg_rst resets. The target step and the opening of the tie share the edge of C3 with no order built, and with cal_tie 3 ns late the search's null moved by 0.2% (Design failures and their fixes, Switch skew).
+At tt on the extracted core (a copy of the loop filter bench that records the gate lines) the X1 tail lets go 3.3 ns after Cs1, and the X2 tail, the hold caps and the dump into X2 follow 0.9 to 1.5 ns later, so integrator 2 starts 4.4 to 5.0 ns after the clock edge. The settle bench (extracted core) gives 89.6 ns and 62.8 ns for the two integrators at tt and 122.9 ns for integrator 2 at slow_cold, against 300 ns. The waits are lifted while vg_rst is high, because every node is then being reset, and the clear phase keeps both tails on. In calibration the hold follows hold_con alone (cal_open), because the search needs it on the powered amplifier. At C3 either order of cal_tie and dump1 leaves Cs1 and X1 at the top plates' voltage, and Ccal and the integrating caps move with cal_open only in set-up cycles that vg_rst resets. The target step and the opening of the tie share the edge of C3 with no order built, and with cal_tie 3 ns late the search's null moved by 0.2% (Design failures and their fixes, Switch skew).
 
 ## Conversion
 
@@ -153,7 +153,7 @@ During the decisions the amplifier stays on with its input held by Cs1, Ccal and
 
     A·k·β·Δ·Cha = Ctgt·(VREFP − VREFN),
 
-a ratio of MIM capacitors and of VREF. For each trim bit, MSB first, the logic converts the −Δ response to D−, then compares the +Δ response with the DAC preset to D−, and keeps the bit where the decision says that the gain is low. Comparator and amplifier offsets cancel between the two halves, and the second pair's weight g drops out. A bit takes 18 cycles (4 + 9 and 4 + 1), and CAL_DONE comes 94 cycles after reset release. One clear cycle follows the search (amp_en, sel1, sel2, vg_rst, hold_con, hold_trk), and the bypass path gets the same cycle before CAL_DONE.
+a ratio of MIM capacitors and of VREF. For each trim bit, MSB first, the logic converts the −Δ response to D−, then compares the +Δ response with the DAC preset to D−, and keeps the bit where the decision says that the gain is low. Comparator and amplifier offsets cancel between the two halves, and the second pair's weight g drops out. A bit takes 18 cycles (4 + 9 and 4 + 1). A clear phase of three cycles follows the search (amp_en, sel1, sel2, vg_rst, hold_con and hold_trk, the hold released on the falling edge of the last cycle), and CAL_DONE rises on the edge that ends it, 96 cycles after reset release. The bypass path gets the same clear phase, so CAL_DONE comes 6 cycles after the release there. The clear lasts three cycles because at slow_cold the virtual grounds leave the search's last state with a time constant of about 300 ns, and one cycle left f 11 mV off at the first decision (doc/design_notes.md, Calibration).
 
 The search ends on the highest code whose response is below the null. Ctgt = 27.0 fF puts the null at a static gain of 8.07 V/V at tt, which is 8 V/V plus half the trim step near the found code (0.9%), so that the search rounds to the nearest code. The response that the search sees is smaller than the static gain by the pair's compression at Δ (0.45% at tt), and Ctgt absorbs it, so in terms of the response the null sits at 8·(1 + 0.009)·(1 − 0.0045) V/V. The DAC stand-in of the loop filter bench carries 250 fF of top-plate parasitics, so that its step at X1 (13.45 mV at tt) matches the converter's.
 
@@ -176,7 +176,6 @@ The cal bench runs the whole converter from reset release through the search. La
 
 | Cal bench (`signoff sim ... cal`), schematic loop_core, Ctgt 27 fF | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| cycles to CAL_DONE | 94 | 94 | 94 |
 | code found | 13 | 6 | 27 |
 | gain error at the found code (cal_gain) | 0.25% | 0.67% | 1.69% |
 | gain error at code 12 (cal_untrimmed) | −2.05% | +12.2% | −17.8% |
@@ -186,11 +185,11 @@ The cal bench runs the whole converter from reset release through the search. La
 | largest second-pair input during the search | 8.0 mV | 18.1 mV | 10.7 mV |
 | main-pair input at the first decision of each conversion | 0.17 mV | 0.21 mV | 0.09 mV |
 
-On the extracted loop_core the routes of FP and TP add about 1 fF to Ctgt, and the search at tt found code 15 (3.2%). Ctgt is therefore drawn at 26.0 fF. On the extracted core with it, `signoff sim ... cal` found code 13 at tt (0.29%, gain 7.98 V/V, untrimmed −2.1%) and code 26 at fast_hot (0.73%, gain 8.06 V/V, untrimmed −17.8%, code 31 at 8.40 V/V), both in 94 cycles, with the largest second-pair input 9.7 and 11.2 mV. slow_cold and the mismatch draws were not run on the extracted core before the sign-off run.
+On the extracted loop_core the routes of FP and TP add about 1 fF to Ctgt, and the search at tt found code 15 (3.2%). Ctgt is therefore drawn at 26.0 fF. On the extracted core with it, `signoff sim ... cal` found code 13 at tt (0.29%, gain 7.98 V/V, untrimmed −2.1%) and code 26 at fast_hot (0.73%, gain 8.06 V/V, untrimmed −17.8%, code 31 at 8.40 V/V), with the largest second-pair input 9.7 and 11.2 mV. slow_cold and the mismatch draws were not run on the extracted core before the sign-off run.
 
 With mismatch (`signoff sim ... cal --samples 5`, five draws at tt) the search found codes 12, 15, 14, 11 and 14, with gain errors of 0.55, 0.41, 0.04, 0.10 and 0.54%, against untrimmed errors of +0.55, −5.49, −3.69, +1.84 and −4.24%. In every draw the response of the last trial lies 0.43 to 0.45% below its static gain, as it does without mismatch, which shows that the later analyses keep the run's mismatch. The fifth run stopped with "timestep too small" at a falling clock edge of a decision cycle in its code-0 gain analysis, after the search, so sign-off voided it. Its figures come from its analyses that completed.
 
-With this revision's cal bench (chgtol = 3e-16 and the search analysis ending one clock period after CAL_DONE), `signoff sim signoff/bowsar.toml cal` on the extracted core ran every corner and every draw through. The corners found codes 13, 6 and 26, as before. The five draws at tt found codes 12, 14, 12, 12 and 11, with gain errors of 0.06, 0.96, 1.89, 0.55 and 1.51% and untrimmed errors from −4.53 to +0.10%. Over the draws the gain at code 0 lies between 5.69 and 6.06 V/V and at code 31 between 9.91 and 10.27 V/V, and the search ends in 94 cycles.
+With this revision's cal bench (chgtol = 3e-16 and the search analysis ending one clock period after CAL_DONE), `signoff sim signoff/bowsar.toml cal` on the extracted core ran every corner and every draw through. The corners found codes 13, 6 and 26, as before. The five draws at tt found codes 12, 14, 12, 12 and 11, with gain errors of 0.06, 0.96, 1.89, 0.55 and 1.51% and untrimmed errors from −4.53 to +0.10%. Over the draws the gain at code 0 lies between 5.69 and 6.06 V/V and at code 31 between 9.91 and 10.27 V/V.
 
 ## Trim
 
