@@ -123,7 +123,7 @@ The first cut (whole converter at tt, one sign-off run at each corner) was read 
      - moderate
      - A conversion cost 49 to 70 CPU seconds and the whole run 244 CPU minutes.
      - Fewer transistor evaluations per conversion.
-     - Not met. convert prints cpu_seconds_per_conversion, about 130 s against 30; the README records the runs and doc/design_notes.md the attempts.
+     - Not met. convert prints cpu_seconds_per_conversion, 63 to 67 s against 30 in the last sign-off run; the README records the runs and doc/design_notes.md the attempts.
    * - 20
      - serious
      - ngspice stopped with "timestep too small" 0.3 ns into a falling clock edge of a decision cycle: the first Newton attempt diverged and the PSP models never recovered.

@@ -22,9 +22,9 @@ Every transistor figure below simulates the blocks with junction areas and wire 
 |---|---|---|---|---|---|---|
 | sndr: −3 dBFS, 300 Hz sine, SNDR in 2 kHz, worst of 20 draws | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
 | sndr_stretch: the same runs | ≥ 78 dB (stretch) | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
-| convert_tt, convert: worst code error at ±1/4 FS, every valid code, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
-| model_agree: mean code of the 16 conversions at +1/4 FS, model against transistors | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
-| cal_cycles | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
+| convert_tt, convert: worst code error at ±1/4 FS, every valid code, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.04 LSB | 1 LSB | A | extracted loop_core |
+| model_agree: mean code of the 16 conversions at +1/4 FS, model against transistors | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | A | model and extracted loop_core |
+| cal_cycles | ≤ 120 | 96 | 96 | 96 | A | extracted loop_core |
 | cal_gain: gain error after the search | ≤ 5% | 0.29% (code 13) | 0.79% (code 6) | 0.73% (code 26) | A | extracted loop_core |
 | cal_gain_mismatch: the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (codes 11 to 14) | | | A | extracted loop_core |
 | cal_untrimmed: gain error at code 12 | printed | −2.1% | +12.1% | −17.8% | A | extracted loop_core |
@@ -32,27 +32,25 @@ Every transistor figure below simulates the blocks with junction areas and wire 
 | stability: worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core, block bench |
 | supply_step: mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
 | power: analog supply and reference power | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
-| logic_power: routed sequencer, activity 0.1 | printed | 9.84 µW | | | E | routed logic |
-| logic_bench: failed checks of the self-checking bench | 0 | 0 | | | D | RTL |
-| logic_checks: checks made by that bench | ≥ 100 | 216,596 | | | D | RTL |
-| reset_unknown: output bits unknown after reset | 0 | 0 | | | D | RTL |
-| route_violations: DRC violations after detailed routing | 0 | 0 | | | E | routed logic |
-| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.41 ns | | | E | routed logic |
-| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.128 ns | | | E | routed logic |
+| logic_power: routed sequencer, activity 0.1 | printed | 9.78 µW | | | A | routed logic |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | | | A | RTL |
+| logic_checks: checks made by that bench | ≥ 100 | 217,856 | | | A | RTL |
+| reset_unknown: output bits unknown after reset | 0 | 0 | | | A | RTL |
+| route_violations: DRC violations after detailed routing | 0 | 0 | | | A | routed logic |
+| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.38 ns | | | A | routed logic |
+| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.133 ns | | | A | routed logic |
 | shaping: in-band NTF from the fitted loop (project row) | ≤ −29 dB | −32.6 dB | | | A | extracted loop_core |
 | shaping_fit: worst recursion residual (project row) | ≤ 5% | 0.19% | | | A | extracted loop_core |
-| cal_noise: frozen noise of one decision, 3σ, estimate from .noise (project row) | ≤ 1.5% | 1.41% | 1.36% | 1.58% | A, F | extracted loop_core, block bench |
+| cal_noise: frozen noise of one decision, 3σ, estimate from .noise (project row) | ≤ 1.5% | 1.41% | 1.36% | 1.58% | A | extracted loop_core, block bench |
+| startup: worst code error at +1/4 FS, every valid code from the first after the start-up search, six conversions (project row) | ≤ 4 LSB | 0 LSB (code 13) | 1.17 LSB (code 6) | 0 LSB (code 26) | A | extracted loop_core |
 
 | Run | What was run |
 |---|---|
-| A | `bash .ci/run` on a fresh clone of an earlier revision whose cells, converter benches and cal bench are those of this one |
-| B | `signoff sim signoff/bowsar.toml sndr -j 3`, all 60 draws, with this revision's sndr bench |
-| C | the convert bench's post script of this revision, run outside the sign-off command on copies of run A's three convert run folders |
-| D | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
-| E | `signoff sim signoff/bowsar.toml flow --corner tt` |
-| F | `signoff sim signoff/bowsar.toml cal_noise` at each corner with this revision's bench |
+| A | `bash .ci/run` on a fresh clone of the revision that brought the three-cycle clear phase, whose cells, logic, benches and posts are those of this one; it ran in 54 minutes |
+| B | `signoff sim signoff/bowsar.toml sndr -j 3`, all 60 draws, with this revision's sndr bench; run A gave the same worst and best figure and the same count below 78 dB at each corner |
+| H | `signoff sim signoff/bowsar.toml startup --samples 3 -j 6`, the startup bench at the corners and in three mismatch draws at tt, its post run again on the run folders once the posts read the input on the last table row before each track release |
 
-Every row is met except cal_noise, which misses its budget at fast_hot and stands in signoff/pending. It is a project row, the error budget's share for the search's frozen noise, and three attempts to close it are recorded in doc/records/ and doc/design_notes.md (Calibration). With the other budget terms as measured, the search still stays inside the 5% of cal_gain. The stretch goal of 78 dB is missed by 17 of the 60 draws, and the sixth draw is the lowest at every corner.
+Every row is met except cal_noise, which misses its budget at fast_hot and stands in signoff/pending. It is a project row, the error budget's share for the search's frozen noise, and three attempts to close it are recorded in doc/records/ and doc/design_notes.md (Calibration). With the other budget terms as measured, the search still stays inside the 5% of cal_gain. The stretch goal of 78 dB is missed by 17 of the 60 draws, and the sixth draw is the lowest at every corner. In run H the startup bench gave the same figures as run A at the corners, and 3.33, 1 and 1.67 LSB (codes 12, 14 and 12 found) in the three mismatch draws at tt, where f stood 3.19, 0.46 and 2.59 mV off before the first decision against 0.24 mV without mismatch.
 
 The loop_core configuration (`signoff run signoff/loop_core.toml`) checks the drawn block: DRC, LVS, extraction, settle at every corner on the extracted netlist alone (54.4 to 122.9 ns in run A), and a planted layout fault.
 
@@ -61,10 +59,10 @@ The loop_core configuration (`signoff run signoff/loop_core.toml`) checks the dr
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
 | fault_dac_weight | tests/faults/dac_weight.patch deletes one unit cap of bit 4 | sndr | planted only with `signoff run --release`, and not yet run there. `signoff sim` of the sndr bench on a patched copy gave 67.8 and 68.8 dB in the first two draws at tt |
-| fault_cal_sign | tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign | logic_bench | caught with 13,213 failed checks (`signoff run ... --only faults`) |
+| fault_cal_sign | tests/faults/cal_sign.patch gives the decision on trim bit 0 the wrong sign | logic_bench | caught with 13,301 failed checks (run A) |
 | fault_trim_swap | tests/faults/trim_swap.patch swaps two trim-mirror bits | cal_gain | planted only with `signoff run --release`, because its three cal runs cost about 100 CPU minutes, and it has not been run |
 
-The DAC-weight fault reruns the sndr row's 60 draws, about an hour of CPU time. In a CI run of this revision with the fault in it, stopped 20 minutes in, the sndr row's 60 runs took 9 minutes of wall time at about 70 CPU seconds each. With the cal and convert runs of run A behind them and the fault's own 60 runs at the end, the whole run comes to about 124 minutes on 8 cores (an estimate from those run times), past CI's 120, so the fault runs with `--release`, beside the trim-swap fault.
+The DAC-weight fault reruns the sndr row's 60 draws, about an hour of CPU time. In a CI run of an earlier revision with the fault in it, stopped 20 minutes in, the sndr row's 60 runs took 9 minutes of wall time at about 70 CPU seconds each. With the cal and convert runs of run A behind them and the fault's own 60 runs at the end, the whole run comes to about 124 minutes on 8 cores (an estimate from those run times), past CI's 120, so the fault runs with `--release`, beside the trim-swap fault. Run A took 54 minutes on a machine where a conversion cost 63 to 67 CPU seconds against 160 in that estimate, and the fault's runs were not timed on it.
 
 ### Model
 
@@ -121,13 +119,13 @@ The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
 | Row | Limit | Figure |
 |---|---|---|
 | route_violations: DRC violations after detailed routing | 0 | 0 |
-| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.41 ns (slow, dac_bit[2] against its 10 ns) |
-| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.128 ns (fast) |
-| logic_power: typical corner, activity 0.1 | printed | 9.84 µW |
-| output_skew_ns: spread of clock-to-output over the switch lines, slow (no row) | | 0.554 ns |
-| output_delay_ns: longest clock-to-output of a switch line, slow (no row) | | 1.40 ns |
+| setup_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 8.38 ns (slow, dac_bit[5] against its 10 ns) |
+| hold_slack: worst of slow and fast, 5% derate | ≥ 0 ns | 0.133 ns (fast) |
+| logic_power: typical corner, activity 0.1 | printed | 9.78 µW |
+| output_skew_ns: spread of clock-to-output over the switch lines, slow (no row) | | 0.619 ns |
+| output_delay_ns: longest clock-to-output of a switch line, slow (no row) | | 1.47 ns |
 
-Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on this revision, and `make flow` printed the same ones. The routed switch lines spread by 0.554 ns at the slow corner. The skew benches move DUMP1, DAC_TRK and HOLD_TRK 3 ns late, more than five times that spread, and `make shaping-skew` then gives an in-band NTF of −32.8 dB and p1 = 0.897 at tt (schematic loop_core), against −32.6 dB without skew. Every line of loop_switches moved 3 ns either way shifts the loop filter's coefficients by at most 0.4% (doc/design_notes.md, Switch skew). The routed netlist's own skews were not simulated with the analog blocks. The die is 167 µm square. The 492 cells of synthesis grow to 602 with port, hold and clock buffers, which fill 53% of the core.
+Every figure comes from the flow bench of run A. The routed switch lines spread by 0.619 ns at the slow corner. The skew benches move DUMP1, DAC_TRK and HOLD_TRK 3 ns late, nearly five times that spread, and `make shaping-skew` then gives an in-band NTF of −32.8 dB and p1 = 0.897 at tt (schematic loop_core), against −32.6 dB without skew. Every line of loop_switches moved 3 ns either way shifts the loop filter's coefficients by at most 0.4% (doc/design_notes.md, Switch skew). The routed netlist's own skews were not simulated with the analog blocks. The die is 161 µm square. The 407 cells of synthesis grow to 528 with port, hold and clock buffers, which fill 54% of the core.
 
 ## CPU time
 
@@ -135,14 +133,15 @@ Every figure comes from `signoff sim signoff/bowsar.toml flow --corner tt` on th
 |---|---|
 | one conversion at tt, two-conversion deck, Magic's extracted loop_core, 4 to 7 runs sharing the machine | 173 s |
 | the same deck with loop_core's parallel fingers joined, as the benches now run | 131 s |
-| one conversion in run A (`cpu_seconds_per_conversion`, 8 runs sharing the machine), tt, slow_cold, fast_hot | 160 to 162 s |
-| the longest single run (convert at slow_cold, 24 conversions) | about 62 minutes |
-| the whole `signoff run signoff/bowsar.toml` in run A, before the model, the logic benches and the flow | 681 CPU minutes, 101 minutes on 8 cores |
+| one conversion in run A (`cpu_seconds_per_conversion` of convert and shaping, 8 runs sharing the machine) | 63 to 68 s |
+| the longest single run in run A (convert at tt, 24 conversions) | 26.7 minutes, and 26 s of model block runs in its post |
+| the whole `signoff run signoff/bowsar.toml` in run A | 349 CPU minutes, 52 minutes on 8 cores |
+| the startup bench in run A, at each corner | 880 to 979 s |
 | one sndr run, block simulations and model (run B, 3 runs sharing the machine) | 46 to 76 s |
 | the sndr row's 60 runs (run B), and again for the DAC-weight fault at a release | 58 CPU minutes each |
-| the logic flow (`signoff sim ... flow`, 2 threads) | 360 s, in 295 s of wall time |
+| the logic flow in run A (2 threads) | 144 s, in 130 s of wall time |
 
-A conversion costs about 130 to 150 CPU seconds against the plan's 20 to 30, and the whole run 100 minutes against 30. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that cuts it by four. The convert bench therefore runs for about 60 CPU minutes, the longest single run. In run A the sign-off run started its rows in the order of the limits file, so the sndr row's runs now come first, then the eight cal runs, and convert starts once those end. The convert bench's post adds about a minute of model block runs.
+A conversion cost 63 to 68 CPU seconds in run A against the plan's 20 to 30, and the whole run 52 minutes against 30. Earlier sign-off runs of nearly the same decks gave 130 to 160 s a conversion, so these times depend on the machine. About 1,600 Newton iterations a clock cycle over 395 transistors and 1,024 unit caps account for it, and 82% of the time is spent loading the matrix, mostly in the PSP model. The rules that keep the comparator's decisions exact (reltol 1e-4, Gear, chgtol 1e-15 and a 10 ns maximum step) leave no setting that brings it to the plan. The convert bench therefore runs for about 27 CPU minutes, the longest single run. The sign-off run starts its rows in the order of the limits file, so the sndr row's runs come first, then the eight cal runs, and convert starts once those end. The project rows' benches follow, and in run A the startup bench's three runs started last, 38 minutes in. The convert bench's post adds under half a minute of model block runs.
 
 ## Getting started
 

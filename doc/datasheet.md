@@ -56,11 +56,8 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 
 | Run | What was run |
 |---|---|
-| A | a whole `bash .ci/run` on a fresh clone of the revision that brought the present cal bench, whose cells and converter benches are those of this one |
+| A | a whole `bash .ci/run` on a fresh clone of the revision that brought the three-cycle clear phase, whose cells, logic, benches and posts are those of this one |
 | B | `signoff sim signoff/bowsar.toml sndr`, all 20 draws at every corner |
-| C | the convert bench's post script, run outside the sign-off command on copies of run A's three convert runs |
-| R | `signoff sim signoff/bowsar.toml logic_tb reset_x --corner tt` |
-| F | `signoff sim signoff/bowsar.toml flow --corner tt`, OpenSTA at the flow's slow and fast corners, power at typical |
 | G | `signoff sim signoff/bowsar.toml overrange sine --corner tt -j 2`, the decks of `make overrange` and `make sine` |
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run | Level |
@@ -68,24 +65,27 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 | SNDR, −3 dBFS sine at 299 Hz in 2 kHz, worst of 20 draws a corner | ≥ 70 dB | 75.95 dB | 76.26 dB | 75.63 dB | B | model |
 | SNDR, the same sine, best of 20 draws | | 81.29 dB | 81.28 dB | 79.89 dB | B | model |
 | SNDR, stretch goal on the 20 draws | ≥ 78 dB | missed by 6 draws | missed by 4 draws | missed by 7 draws | B | model |
-| worst code error at ±1/4 FS, offset removed, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.07 LSB | 1 LSB | A | extracted loop_core |
-| model against transistors, mean code at +1/4 FS | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | C | model and extracted loop_core |
+| worst code error at ±1/4 FS, offset removed, trim word 12 loaded through TRIM_BYPASS | ≤ 4 LSB | 1 LSB | 1.04 LSB | 1 LSB | A | extracted loop_core |
+| worst code error at +1/4 FS, offset removed, six codes from the first after the start-up search | ≤ 4 LSB (own) | 0 LSB | 1.17 LSB | 0 LSB | A | extracted loop_core |
+| model against transistors, mean code at +1/4 FS | ≤ 1 LSB | 0 LSB | 0.125 LSB | 0.0625 LSB | A | model and extracted loop_core |
 | in-band NTF of the loop fitted to its states | ≤ −29 dB (own) | −32.6 dB | | | A | extracted loop_core |
 | worst residual of that fit | ≤ 5% (own) | 0.19% | | | A | extracted loop_core |
 | gain error after the search (found code) | ≤ 5% | 0.29% (13) | 0.79% (6) | 0.73% (26) | A | extracted loop_core |
 | the same, 5 draws at tt | ≤ 5% | 0.06 to 1.89% (11 to 14) | | | A | extracted loop_core |
-| clock cycles from reset release to CAL_DONE | ≤ 120 | 94 | 94 | 94 | A | extracted loop_core |
+| clock cycles from reset release to CAL_DONE | ≤ 120 | 96 | 96 | 96 | A | extracted loop_core |
 | frozen noise of one search decision, 3σ, estimate from .noise | ≤ 1.5% (own) | 1.41% | 1.36% | 1.58% | A | extracted loop_core, block bench |
 | amplifier settled to 1% after enable, worse integrator, settle bench, 20 mV residue at code 12 | ≤ 300 ns | 89.5 ns | 122.9 ns | 85.5 ns | A | extracted loop_core, block bench |
 | worst phase margin, codes 0 and 31 | ≥ 60° | 104.2° | 102.4° | 107.1° | A | extracted loop_core, block bench |
 | mean-code shift for a 60 mV VDDA step | ≤ 1 LSB | 0.125 LSB | 0.125 LSB | 0.125 LSB | A | extracted loop_core |
 | analog supply and reference power while converting | ≤ 60 µW | 14.2 µW | | | A | extracted loop_core |
-| logic power, activity 0.1 | printed | 9.84 µW | | | F | routed logic |
-| failed checks of the sequencer's self-checking bench (216,596 checks) | 0 | 0 | | | R | RTL |
-| sequencer outputs unknown after reset | 0 | 0 | | | R | RTL |
-| routed sequencer: DRC violations, worst setup and hold slack with 5% derate | 0, ≥ 0, ≥ 0 | 0, 8.41 ns, 0.128 ns | | | F | routed logic |
+| logic power, activity 0.1, OpenSTA at typical | printed | 9.78 µW | | | A | routed logic |
+| failed checks of the sequencer's self-checking bench (217,856 checks) | 0 | 0 | | | A | RTL |
+| sequencer outputs unknown after reset | 0 | 0 | | | A | RTL |
+| routed sequencer: DRC violations, worst setup and hold slack with 5% derate, OpenSTA at the flow's slow and fast corners | 0, ≥ 0, ≥ 0 | 0, 8.38 ns, 0.133 ns | | | A | routed logic |
 
 Limits marked (own) belong to the project's own rows, and the others are the specification's.
+
+The codes after the start-up search were also judged in three mismatch draws at tt (`signoff sim signoff/bowsar.toml startup --samples 3`, its post run again with the posts of this revision): 3.33, 1 and 1.67 LSB. In those draws the first codes swing by up to 3 LSB about the input for a few conversions, and the codes of the bypass path and of the later conversions have not been judged with mismatch.
 
 The frozen noise of a search decision is above its share of the calibration's error budget at fast_hot, and that row stands open in sign-off. With the other terms as measured the search still stays inside 5% (doc/design.md, Calibration error budget). Every draw meets 70 dB, and the sixth draw is the lowest at every corner.
 
@@ -102,7 +102,7 @@ Without the search, the amplifier at its nominal code 12 is off target by the fi
 
 ## Power
 
-The split below is at tt while converting at zero input with the trim loaded (power bench of run A). The logic power comes from the routed sequencer at the typical corner with every net toggling once in ten clock periods (F), not from a simulation beside the analog blocks.
+The split below is at tt while converting at zero input with the trim loaded (power bench of run A). The logic power comes from the routed sequencer at the typical corner with every net toggling once in ten clock periods (flow bench of run A), not from a simulation beside the analog blocks.
 
 | Pin | Power |
 |---|---|
@@ -111,7 +111,7 @@ The split below is at tt while converting at zero input with the trim loaded (po
 | VCM | 1.99 µW |
 | IBIAS (the total less the other three) | 0.46 µW |
 | analog supply and references | 14.25 µW |
-| VDDD, logic | 9.84 µW |
+| VDDD, logic | 9.78 µW |
 
 VREFN sits at 0 V and takes no power. While converting, the amplifier is powered in cycles 10 and 11 only, and its trim mirror runs continuously from IBIAS.
 
@@ -119,7 +119,7 @@ VREFN sits at 0 V and takes no power. While converting, the amplifier is powered
 
 The search sets the loop amplifier's gain to 8 V/V, which sets the loop filter's coefficients. It runs after every release of RST_N. For each of the five trim bits, MSB first, the sequencer steps the DAC by 4 LSB in each polarity, and the comparator judges the amplified response against a step on a target capacitor. Comparator and amplifier offsets cancel between the two polarities. A bit takes 18 clock cycles, and a clear phase of three cycles follows the last bit and sets the loop filter's nodes back to VCM. CAL_DONE therefore comes 96 cycles after the release at every corner. During the search TRIM_OUT shows the trial code. DOUT_VALID stays low until CAL_DONE.
 
-With TRIM_BYPASS high at the third rising edge after the release, TRIM_IN is loaded instead and CAL_DONE follows after 6 cycles, with the same clear phase. The sequencer's logic bench checks both counts, bypass loads with the pins moved after loading and resets in mid-run (R). The trim is held until the next reset, and drift of the trimmed gain with temperature after the search has not been simulated.
+With TRIM_BYPASS high at the third rising edge after the release, TRIM_IN is loaded instead and CAL_DONE follows after 6 cycles, with the same clear phase. The sequencer's logic bench checks both counts, bypass loads with the pins moved after loading and resets in mid-run (run A). The trim is held until the next reset, and drift of the trimmed gain with temperature after the search has not been simulated.
 
 ![trim search](plots/trim_search.png)
 

@@ -189,7 +189,7 @@ On the extracted loop_core the routes of FP and TP add about 1 fF to Ctgt, and t
 
 With mismatch (`signoff sim ... cal --samples 5`, five draws at tt) the search found codes 12, 15, 14, 11 and 14, with gain errors of 0.55, 0.41, 0.04, 0.10 and 0.54%, against untrimmed errors of +0.55, −5.49, −3.69, +1.84 and −4.24%. In every draw the response of the last trial lies 0.43 to 0.45% below its static gain, as it does without mismatch, which shows that the later analyses keep the run's mismatch. The fifth run stopped with "timestep too small" at a falling clock edge of a decision cycle in its code-0 gain analysis, after the search, so sign-off voided it. Its figures come from its analyses that completed.
 
-With this revision's cal bench (chgtol = 3e-16 and the search analysis ending one clock period after CAL_DONE), `signoff sim signoff/bowsar.toml cal` on the extracted core ran every corner and every draw through. The corners found codes 13, 6 and 26, as before. The five draws at tt found codes 12, 14, 12, 12 and 11, with gain errors of 0.06, 0.96, 1.89, 0.55 and 1.51% and untrimmed errors from −4.53 to +0.10%. Over the draws the gain at code 0 lies between 5.69 and 6.06 V/V and at code 31 between 9.91 and 10.27 V/V.
+With the cal bench at chgtol = 3e-16 and its search analysis ending one clock period after CAL_DONE, `signoff sim signoff/bowsar.toml cal` on the extracted core ran every corner and every draw through, and the sign-off run with the three-cycle clear phase (README, run A) gave the same codes and figures. The corners found codes 13, 6 and 26, as before. The five draws at tt found codes 12, 14, 12, 12 and 11, with gain errors of 0.06, 0.96, 1.89, 0.55 and 1.51% and untrimmed errors from −4.53 to +0.10%. Over the draws the gain at code 0 lies between 5.69 and 6.06 V/V and at code 31 between 9.91 and 10.27 V/V.
 
 ## Trim
 
