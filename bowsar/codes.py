@@ -78,9 +78,8 @@ def sampled_inputs(waves, valid_times, high, track="dac_trk", positive="inp", ne
             raise WaveError(f"the code valid at {when * 1e6:.3f} us has no sampling instant before it")
         instants.append(before[-1])
     instants = np.array(instants)
+    # a falling crossing lies after its first row, so every row found here lies inside the run
     rows = np.searchsorted(waves.time, instants, side="left") - 1
-    if np.any(rows < 0):
-        raise WaveError("a sampling instant lies at the start of the run")
     volts = waves[positive][rows] - waves[negative][rows]
     return instants, volts
 

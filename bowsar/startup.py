@@ -4,7 +4,7 @@ judges its codes."""
 import os
 from pathlib import Path
 
-from . import cal, codes, convert, cputime, report
+from . import cal, codes, convert, cputime, report, sine
 from .waves import WaveError, run_file
 
 CONVERSIONS = 6
@@ -20,7 +20,7 @@ def figures(waves, high):
     held = codes.sample(waves.time, waves["fp"] - waves["fn"], before_decision)[0]
     found.update({
         "done_cycles": cycles,
-        "trim_code": int(codes.word(waves, "trim_out", 5, [waves.time[-1]], high)[0]),
+        "trim_code": sine.trim_code(waves, [waves.time[-1]], high),
         "first_f_mv": held * 1e3,
     })
     return found, values
