@@ -49,7 +49,7 @@ Every transistor figure below simulates the blocks with junction areas and wire 
 | A | `bash .ci/run` on a fresh clone of the revision that brought the three-cycle clear phase, whose cells, logic, benches and posts are those of this one; it ran in 54 minutes |
 | B | `signoff sim signoff/bowsar.toml sndr -j 3`, all 60 draws, with this revision's sndr bench; run A gave the same worst and best figure and the same count below 78 dB at each corner |
 | H | `signoff sim signoff/bowsar.toml startup --samples 3 -j 6`, the startup bench at the corners and in three mismatch draws at tt, its post run again on the run folders once the posts read the input on the last table row before each track release |
-| I | `signoff sim signoff/bowsar.toml startup --corner tt --samples 6 -j 6`, the startup bench at tt without mismatch and in six mismatch draws, with the benches and posts of this revision |
+| I | `signoff sim signoff/bowsar.toml startup --corner tt --samples 6 -j 6`, the startup bench on extracted loop_core at tt without mismatch and in six mismatch draws, with the benches and posts of this revision |
 
 Every row is met except cal_noise, which misses its budget at fast_hot and stands in signoff/pending. It is a project row, the error budget's share for the search's frozen noise, and three attempts to close it are recorded in doc/records/ and doc/design_notes.md (Calibration). With the other budget terms as measured, the search still stays inside the 5% of cal_gain. The stretch goal of 78 dB is missed by 17 of the 60 draws, and the sixth draw is the lowest at every corner. In run H the startup bench gave the same figures as run A at the corners, and 3.33, 1 and 1.67 LSB (codes 12, 14 and 12 found) in the three mismatch draws at tt, where f stood 3.19, 0.46 and 2.59 mV off before the first decision against 0.24 mV without mismatch. Run I repeated tt and those three draws with the same figures and added three more, which gave 5.17, 2.5 and 2.5 LSB (codes 12, 11 and 13 found, f at 8.44, −6.74 and 5.87 mV). The fourth draw's first code was 70 for 64, outside the convert row's 4 LSB. The startup row is judged at the corners without mismatch, so it still holds.
 

@@ -86,7 +86,7 @@ The level "extracted loop_core" means transistors with loop_core as its extracte
 
 Limits marked (own) belong to the project's own rows, and the others are the specification's.
 
-The codes after the start-up search were also judged in six mismatch draws at tt (run I). They gave 3.33, 1, 1.67, 5.17, 2.5 and 2.5 LSB, with codes 12, 14, 12, 12, 11 and 13 found. In the fourth draw the first code after CAL_DONE was 70 for an input at 64, which fails the convert row's 4 LSB.
+The codes after the start-up search were also judged in six mismatch draws at tt (run I, extracted loop_core). They gave 3.33, 1, 1.67, 5.17, 2.5 and 2.5 LSB, with codes 12, 14, 12, 12, 11 and 13 found. In the fourth draw the first code after CAL_DONE was 70 for an input at 64, which fails the convert row's 4 LSB.
 
 With mismatch the clear phase leaves f off zero before the first decision, by −6.74 to 8.44 mV in these draws against 0.24 mV without mismatch. We take this to be the amplifier's offset times its gain, which the hold tracks through the clear. After CAL_DONE the first codes therefore swing about the input for a few conversions. In the six draws the first code lay up to 6 LSB from 64, the second up to 3 LSB and the third up to 2 LSB, and the fourth to sixth codes lay within 1 LSB. The bypass path ends with the same clear phase, so its first codes are expected to swing in the same way, but it has not been run with mismatch, and neither have conversions after the sixth. A decimation filter should treat the first few codes after CAL_DONE as settling.
 

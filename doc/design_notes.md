@@ -48,7 +48,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - On the extracted loop_core the search at tt ended on code 15 (3.2%) where the schematic's ended on 13, and the loop_filter bench balanced at 8.36 V/V against 8.07. The routes of FP and TP run side by side to the target cap and add 0.97 fF on P and 1.05 fF on N, 3.6% of its 27 fF, while the wiring on the amplifier's side moves the balance by only about 0.2%. Ctgt is now drawn at 26.0 fF, and the cal bench on the extracted core finds code 13 at tt (0.29%) and code 26 at fast_hot (0.73%). A run on the schematic alone, which has no wire loads on FP and TP, now puts the null 3.7% low.
 - The frozen noise of one search decision stays above its 1.5% share of the error budget at fast_hot after three attempts. The first estimate, with the step charged into the amplifier's input, gave 1.64 to 1.89% (3 sigma, estimate from .noise and kT/C). Tying X1 to the top plates with 2 pF of Ccal on it and 500 fF on each hold plate cut the X1 and hold terms, and the comparator with long separate tails cut its own term from 0.98 to 0.54% at tt. The cal_noise bench on the extracted core now gives 1.41% at tt, 1.36% at slow_cold and 1.58% at fast_hot, where X1's kT/C (0.99%) and the amplifier's noise at f (0.96%) are the largest terms. With the other budget terms as measured (rounding 1.15%, truncation 0.4%, drift 0.4%, offset point 0.2%) the total stays near 3.7% at fast_hot, inside 5%, but the row stands in signoff/pending with its best figure of 1.58%.
 - The amplifier's term at f integrates the .noise spectrum flat from 100 kHz to 10 GHz. Weighted instead by the comparator's integration over t_int (|sinc(f·t_int)|², t_int = 2.77 ns) and by the difference against the reference 1.9 µs earlier (1 − cos 2πfT), the same spectrum at fast_hot gives 241 µV against 260 µV, because 214 µV of it lies below 10 MHz. The total would be 1.54%, still above 1.5%, so the bench keeps the flat estimate. The three attempts are recorded in doc/records/, which the cal_noise row names.
-- The first codes after the search were wrong at slow_cold while DOUT_VALID marked them valid. The startup bench (`signoff sim signoff/bowsar.toml startup`, search from reset release with TRIM_BYPASS low, then six conversions at +1/4 FS) gave codes 55, 78, 56, 66, 63 and 64 after finding code 6, 14.33 LSB off with the offset removed, against 3 LSB at tt and 2 LSB at fast_hot. The last +Δ measurement leaves the amplifier's outputs about 109 mV apart and X1 and X2 13 to 16 mV off VCM. The single clear cycle put them on VCM through the vg_rst switches and released the hold half a cycle later, but at slow_cold the virtual grounds relax with a time constant of about 300 ns, because the reset switches have little gate drive at 1.08 V and see Ci through the amplifier's gain. FP − FN was −11.2 mV 0.1 period before the first decision, where conversion keeps f within about ±1.5 mV, and the loop rang for about five conversions. No bench converted after the search: the convert bench loads its trim through TRIM_BYPASS, whose clear starts from the reset state, and the cal bench stops in the first conversion. The clear phase now lasts three cycles and releases the hold on the falling edge of the last, so CAL_DONE comes 96 cycles after the release (6 with TRIM_BYPASS high). Wider reset switches would have changed loop_core and its layout, and the longer clear costs two cycles once a reset. The same bench then gave (README, runs A and H) 64 at every conversion at tt and fast_hot and 63 to 65 at slow_cold (1.17 LSB), with f within 0.25 mV before the first decision. In six mismatch draws at tt (README, run I) it gave 3.33, 1, 1.67, 5.17, 2.5 and 2.5 LSB, with f at 3.19, 0.46, 2.59, 8.44, −6.74 and 5.87 mV before the first decision. The fourth draw's first code (70 for 64) fails the convert row, which binds at the corners without mismatch. We take that f to be the amplifier's offset times its gain, held through the clear, and have not traced it further. If so, a longer clear would not remove it. The clear is left at three cycles, and the datasheet asks the decimation filter to treat the first codes after CAL_DONE as settling.
+- The first codes after the search were wrong at slow_cold while DOUT_VALID marked them valid. The startup bench (`signoff sim signoff/bowsar.toml startup`, search from reset release with TRIM_BYPASS low, then six conversions at +1/4 FS) gave codes 55, 78, 56, 66, 63 and 64 after finding code 6, 14.33 LSB off with the offset removed, against 3 LSB at tt and 2 LSB at fast_hot. The last +Δ measurement leaves the amplifier's outputs about 109 mV apart and X1 and X2 13 to 16 mV off VCM. The single clear cycle put them on VCM through the vg_rst switches and released the hold half a cycle later, but at slow_cold the virtual grounds relax with a time constant of about 300 ns, because the reset switches have little gate drive at 1.08 V and see Ci through the amplifier's gain. FP − FN was −11.2 mV 0.1 period before the first decision, where conversion keeps f within about ±1.5 mV, and the loop rang for about five conversions. No bench converted after the search: the convert bench loads its trim through TRIM_BYPASS, whose clear starts from the reset state, and the cal bench stops in the first conversion. The clear phase now lasts three cycles and releases the hold on the falling edge of the last, so CAL_DONE comes 96 cycles after the release (6 with TRIM_BYPASS high). Wider reset switches would have changed loop_core and its layout, and the longer clear costs two cycles once a reset. The same bench then gave (README, runs A and H) 64 at every conversion at tt and fast_hot and 63 to 65 at slow_cold (1.17 LSB), with f within 0.25 mV before the first decision. In six mismatch draws at tt (README, runs H and I) f stood −6.74 to 8.44 mV off before the first decision, and the fourth draw's first code (70 for 64) fails the convert row, which binds at the corners without mismatch. We take that f to be the amplifier's offset times its gain, held through the clear, and have not traced it further. If so, a longer clear would not remove it. The clear is left at three cycles, and the datasheet asks the decimation filter to treat the first codes after CAL_DONE as settling.
 - The first post run of the startup bench on the fixed design stopped on "no conversion has its input at a code centre": the input read at each track release was 63.6 to 63.8 LSB for a source at 64. The opening input switches kick INP and INN through their 1 kΩ, and on the 10 ns table the interpolation at the release weighed in the row after it. Every converter post now reads the input on the last row before the release.
 
 ## Sequencer and co-simulation
